@@ -1,0 +1,67 @@
+# atsyn: `make` builds the library into build/, `make test` runs the tests and sign-off.
+
+PYTHON ?= python3
+ATSYN := $(PYTHON) -m atsyn
+SIGNOFF ?= signoff
+
+# central cells first
+CENTRAL := atsyn_xor2_1
+CELLS := $(CENTRAL)
+
+SOURCES := $(wildcard atsyn/*.py atsyn/views/*.py) rules/sg13g2_rules.json template/sg13g2_9t.json template/kit_measures.json
+
+LAYOUTS := $(CELLS:%=build/layout/%.json)
+GDS := $(CELLS:%=build/gds/%.gds)
+LEFS := $(CELLS:%=build/lef/%.lef)
+CDLS := $(CELLS:%=build/cdl/%.cdl)
+
+.PHONY: all library central views test unit signoff pending clean
+.DELETE_ON_ERROR:
+
+all: library
+
+library: $(LAYOUTS) $(GDS) $(LEFS) $(CDLS)
+
+central: $(CENTRAL:%=build/gds/%.gds) $(CENTRAL:%=build/lef/%.lef) $(CENTRAL:%=build/cdl/%.cdl)
+
+build/layout/%.json: cells/%.sp $(SOURCES)
+	$(ATSYN) layout $< --out $@
+
+build/gds/%.gds: build/layout/%.json klayout/draw_cell.rb atsyn/draw.py
+	$(ATSYN) draw $< --out $@ --folder build/draw/$*
+
+build/lef/%.lef: build/gds/%.gds cells/%.sp atsyn/views/lef.py
+	$(ATSYN) lef $< --netlist cells/$*.sp --out $@
+
+build/cdl/%.cdl: cells/%.sp atsyn/views/cdl.py
+	$(ATSYN) cdl $< --out $@
+
+# copy rebuilt views over the committed ones, after a change that moves them
+views: library
+	cp $(LAYOUTS) layout/
+	cp $(LEFS) lef/
+	cp $(CDLS) cdl/
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "signoff/pending, the figures, cells, rows and faults not met or built yet:"
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' | sed 's/^/  /'
+
+signoff:
+	$(SIGNOFF) run signoff/atsyn.toml
+
+# each stage prints its wall time
+stage = @start=$$(date +%s); echo "== $(1)"; $(MAKE) --no-print-directory $(2); status=$$?; \
+	echo "== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+
+test:
+	$(call stage,unit tests,unit)
+	$(call stage,central cells,central)
+	$(call stage,library,library)
+	@$(MAKE) --no-print-directory pending
+	$(call stage,signoff,signoff)
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Layout synthesis of IHP SG13G2 standard cells."""

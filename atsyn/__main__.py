@@ -1,0 +1,5 @@
+import sys
+
+from atsyn.cli import main
+
+sys.exit(main())

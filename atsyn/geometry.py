@@ -1,0 +1,135 @@
+"""Rectangles in integer nanometres, and the device-level shapes of a placement."""
+
+import dataclasses
+import math
+
+from atsyn.errors import AtsynError
+
+
+@dataclasses.dataclass(frozen=True, order=True)
+class Rect:
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    def __post_init__(self):
+        if self.x1 < self.x0 or self.y1 < self.y0:
+            raise ValueError(f"inverted rectangle {self}")
+
+    @staticmethod
+    def around(x, y, half_x, half_y):
+        return Rect(x - half_x, y - half_y, x + half_x, y + half_y)
+
+    def gap(self, other):
+        """Euclidean distance between the two; 0 when they overlap or touch."""
+        dx = max(other.x0 - self.x1, self.x0 - other.x1, 0)
+        dy = max(other.y0 - self.y1, self.y0 - other.y1, 0)
+        return math.hypot(dx, dy)
+
+    def joins(self, other):
+        """True when the two overlap or share an edge of some length (a corner alone does not join)."""
+        overlap_x = min(self.x1, other.x1) - max(self.x0, other.x0)
+        overlap_y = min(self.y1, other.y1) - max(self.y0, other.y0)
+        return overlap_x >= 0 and overlap_y >= 0 and (overlap_x > 0 or overlap_y > 0) and max(overlap_x, overlap_y) > 0 \
+            and not (overlap_x == 0 and overlap_y == 0)
+
+    @property
+    def area(self):
+        return (self.x1 - self.x0) * (self.y1 - self.y0)
+
+    def list(self):
+        return [self.x0, self.y0, self.x1, self.y1]
+
+
+@dataclasses.dataclass
+class Terminal:
+    """A place where a net must be contacted: a diffusion or a gate."""
+    net: str
+    kind: str        # "diffusion" or "gate"
+    x: int
+    rows: list       # y of each Metal1 track where a contact may sit
+    low: int = 0     # contact centres may sit anywhere in low..high (diffusions)
+    high: int = 0
+    side: str = ""
+
+
+@dataclasses.dataclass
+class Devices:
+    activ: list
+    poly: list
+    terminals: list
+    gate_contacts: list  # (x, y) of each gate's poly contact
+
+
+def device_span(row, finger):
+    return row.device_span(finger.kind, finger.w)
+
+
+def _region_x(row, columns, region):
+    from atsyn.place import end_reach
+    left = columns[region.left] if region.left is not None else None
+    right = columns[region.right] if region.right is not None else None
+    if left is not None:
+        x0 = left.x + left.side(region.kind).l // 2
+    else:
+        x0 = right.x - end_reach(row, right.side(region.kind))
+    if right is not None:
+        x1 = right.x - right.side(region.kind).l // 2
+    else:
+        x1 = left.x + end_reach(row, left.side(region.kind))
+    return x0, x1
+
+
+def _contact_x(row, columns, region, x0, x1):
+    half = row.rule("Cnt.a") // 2
+    if region.left is None:
+        return x1 - row.rule("Cnt.f") - half
+    if region.right is None:
+        return x0 + row.rule("Cnt.f") + half
+    return (x0 + x1) // 2
+
+
+def devices(row, placement):
+    columns = placement.columns
+    activ, poly, terminals, gate_contacts = [], [], [], []
+
+    # gates
+    gate_y = row.track_y(row.gate_track)
+    pad_half = row.rule("Cnt.a") // 2 + row.rule("Cnt.d")
+    for column in columns:
+        half = max(finger.l for finger in (column.p, column.n) if finger) // 2
+        for finger in (column.p, column.n):
+            if finger:
+                low, high = device_span(row, finger)
+                activ.append(Rect(column.x - finger.l // 2, low, column.x + finger.l // 2, high))
+        bottom = device_span(row, column.n)[0] - row.rule("Gat.c") if column.n else gate_y - pad_half
+        top = device_span(row, column.p)[1] + row.rule("Gat.c") if column.p else gate_y + pad_half
+        poly.append(Rect(column.x - half, bottom, column.x + half, top))
+        poly.append(Rect.around(column.x, gate_y, pad_half, pad_half))
+        gate_contacts.append((column.x, gate_y))
+        terminals.append(Terminal(column.gate, "gate", column.x, [gate_y], gate_y, gate_y))
+
+    # diffusions
+    reach = row.contact_reach
+    for region in placement.diffusions:
+        x0, x1 = _region_x(row, columns, region)
+        if x1 <= x0:
+            raise AtsynError(f"the {region.kind} diffusion of {region.net} has no room between its gates")
+        spans = [device_span(row, columns[index].side(region.kind)) for index in (region.left, region.right) if index is not None]
+        narrow = min(spans, key=lambda span: span[1] - span[0])
+        wide = max(spans, key=lambda span: span[1] - span[0])
+        activ.append(Rect(x0, narrow[0], x1, narrow[1]))
+        if wide != narrow:
+            if not (wide[0] <= narrow[0] and narrow[1] <= wide[1]):
+                raise AtsynError(f"devices beside {region.net} are not nested in y")
+            narrow_left = spans[0] == narrow and region.left is not None
+            pull = row.rule("Gat.d")
+            activ.append(Rect(x0 + pull, wide[0], x1, wide[1]) if narrow_left else Rect(x0, wide[0], x1 - pull, wide[1]))
+        if not region.contacted:
+            continue
+        x = _contact_x(row, columns, region, x0, x1)
+        low, high = narrow[0] + reach, narrow[1] - reach
+        rows = [row.track_y(track) for track in row.signal_tracks if low <= row.track_y(track) <= high]
+        terminals.append(Terminal(region.net, "diffusion", x, rows, low, high, region.kind))
+    return Devices(activ, poly, terminals, gate_contacts)

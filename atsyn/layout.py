@@ -1,0 +1,106 @@
+"""From a sized netlist to the layout source of the cell: placement and routes in integer nanometres."""
+
+import json
+import re
+from pathlib import Path
+
+from atsyn import geometry, netlist, place, route
+from atsyn import row as row_module
+from atsyn.errors import AtsynError
+from atsyn.route import SUPPLIES
+
+# a cell may grow by this many sites when it does not route at its least width
+WIDER = 2
+
+
+def _finger(finger):
+    if finger is None:
+        return None
+    return {"device": finger.device, "finger": finger.index, "fingers": finger.count, "w": finger.w, "l": finger.l,
+            "left": finger.left, "right": finger.right}
+
+
+def _rects(rects):
+    return [rect.list() for rect in sorted(set(rects))]
+
+
+def source(cell, row, placement, devices, routing, netlist_path):
+    nets = {}
+    for net in sorted(routing.metal1):
+        nets[net] = {
+            "Metal1": _rects(routing.metal1[net]),
+            "Metal2": _rects(routing.metal2.get(net, [])),
+            "Cont": sorted([list(point) for point in set(routing.contacts.get(net, []))]),
+            "Via1": sorted([list(point) for point in set(routing.vias.get(net, []))]),
+        }
+    gate_nets = {}
+    for column, point in zip(placement.columns, devices.gate_contacts):
+        gate_nets.setdefault(column.gate, []).append(point)
+    pins = {}
+    for port in cell.ports:
+        if port in SUPPLIES:
+            y = row.rail_top_y if port == "VDD" else row.rail_bottom_y
+            pins[port] = {"direction": "inout", "use": "power" if port == "VDD" else "ground",
+                          "label": [routing.width // 2, y], "shapes": nets[port]["Metal1"]}
+        else:
+            pins[port] = {"direction": cell.direction(port), "use": "signal", "label": list(routing.pins[port]),
+                          "shapes": nets[port]["Metal1"]}
+    return {
+        "generated": f"by python3 -m atsyn layout from {netlist_path}; do not edit",
+        "cell": cell.name,
+        "template": row.template["name"],
+        "rules_sha256": row.rules_hash,
+        "width": routing.width,
+        "height": row.height,
+        "ports": list(cell.ports),
+        "pins": pins,
+        "placement": {
+            "columns": [{"x": column.x, "gate": column.gate, "p": _finger(column.p), "n": _finger(column.n)}
+                        for column in placement.columns],
+            "diffusions": [{"side": region.kind, "net": region.net, "left": region.left, "right": region.right,
+                            "contacted": region.contacted} for region in placement.diffusions],
+        },
+        "devices": {"Activ": _rects(devices.activ), "GatPoly": _rects(devices.poly)},
+        "nets": nets,
+    }
+
+
+def dumps(data):
+    """JSON with each list of numbers on one line, so that a diff of two layouts reads."""
+    text = json.dumps(data, indent=1)
+    flat = re.sub(r"\[\s+([-\d,\s]+?)\s+\]", lambda found: "[" + ", ".join(found.group(1).replace(",", " ").split()) + "]", text)
+    return flat + "\n"
+
+
+def build(netlist_path, out_path, row=None):
+    cell = netlist.read(netlist_path)
+    row = row or row_module.load()
+    failures = []
+    for extra in range(WIDER + 1):
+        placement = place.place(cell, row, extra)
+        devices = geometry.devices(row, placement)
+        try:
+            routing, router = route.route(row, cell, placement, devices)
+            break
+        except route.Unroutable as error:
+            failures.append(f"{placement.width // row.site} sites: {error}")
+    else:
+        raise AtsynError("no width routes:\n  " + "\n  ".join(failures))
+    data = source(cell, row, placement, devices, routing, Path(netlist_path).as_posix())
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(dumps(data))
+    return data, router
+
+
+def add_arguments(parser):
+    parser.add_argument("netlist", help="the cell's sized subcircuit, cells/NAME.sp")
+    parser.add_argument("--out", help="layout JSON (default layout/NAME.json)")
+
+
+def run(args):
+    name = Path(args.netlist).stem
+    out = args.out or f"layout/{name}.json"
+    data, router = build(args.netlist, out)
+    print(f"{data['cell']}: {data['width'] // 480} sites, {len(data['placement']['columns'])} columns, "
+          f"routed in {router.passes_used} passes; wrote {out}")

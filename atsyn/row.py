@@ -1,0 +1,156 @@
+"""The row's geometry in nanometres, derived from the template, the kit's measures and the rule table."""
+
+import dataclasses
+import hashlib
+from pathlib import Path
+
+from atsyn import measure, rules
+from atsyn.errors import AtsynError
+
+TEMPLATE = Path("template/sg13g2_9t.json")
+MEASURES = Path("template/kit_measures.json")
+RULES = Path("rules/sg13g2_rules.json")
+
+
+@dataclasses.dataclass
+class Row:
+    template: dict
+    measures: dict
+    rules: object
+    rules_hash: str
+
+    def rule(self, name):
+        return self.rules.nm(name)
+
+    # template
+    @property
+    def height(self):
+        return self.template["height"]
+
+    @property
+    def site(self):
+        return self.template["site"]["width"]
+
+    @property
+    def track_pitch(self):
+        return self.template["metal1"]["pitch"]
+
+    def track_y(self, track):
+        return self.template["metal1"]["offset"] + track * self.track_pitch
+
+    @property
+    def signal_tracks(self):
+        return list(self.template["metal1"]["signal_tracks"])
+
+    @property
+    def metal2_pitch(self):
+        return self.template["metal2"]["pitch"]
+
+    @property
+    def metal2_offset(self):
+        return self.template["metal2"]["offset"]
+
+    # kit measures
+    @property
+    def rail_half(self):
+        return self.measures["rails"]["bottom"]["width"] // 2
+
+    @property
+    def rail_top_y(self):
+        return self.measures["rails"]["top"]["y_centre"]
+
+    @property
+    def rail_bottom_y(self):
+        return self.measures["rails"]["bottom"]["y_centre"]
+
+    # device bands
+    @property
+    def n_band(self):
+        tie = self.measures["substrate_tie"]
+        low = max(tie["activ"]["y_high"] + self.rule("Act.b"),
+                  tie["psd"]["y_high"] + self.rule("pSD.d"),
+                  tie["psd"]["y_high"] + self.rule("pSD.j"))
+        high = min(self.measures["nwell"]["y_low"] - self.rule("NW.d"),
+                   self.measures["psd_p_devices"]["y_low"] - self.rule("pSD.j"),
+                   self.measures["psd_p_devices"]["y_low"] - self.rule("pSD.d"))
+        return low, high
+
+    @property
+    def p_band(self):
+        tie = self.measures["well_tie"]["activ"]
+        psd = self.measures["psd_p_devices"]
+        low = max(self.measures["nwell"]["y_low"] + self.rule("NW.c"),
+                  psd["y_low"] + self.rule("pSD.c"),
+                  psd["y_low"] + self.rule("pSD.i"))
+        high = min(tie["y_low"] - self.rule("Act.b"),
+                   psd["y_high"] - self.rule("pSD.c"),
+                   psd["y_high"] - self.rule("pSD.i"))
+        return low, high
+
+    @property
+    def contact_reach(self):
+        """From a diffusion contact's centre to the Activ edge that encloses it."""
+        return self.rule("Cnt.a") // 2 + self.rule("Cnt.c")
+
+    def contact_tracks(self, low, high):
+        reach = self.contact_reach
+        return [track for track in self.signal_tracks if low <= self.track_y(track) - reach and self.track_y(track) + reach <= high]
+
+    @property
+    def n_home(self):
+        tracks = self.contact_tracks(*self.n_band)
+        if not tracks:
+            raise AtsynError("no Metal1 track holds an N diffusion contact in this template")
+        return min(tracks)
+
+    @property
+    def p_home(self):
+        tracks = self.contact_tracks(*self.p_band)
+        if not tracks:
+            raise AtsynError("no Metal1 track holds a P diffusion contact in this template")
+        return max(tracks)
+
+    @property
+    def gate_track(self):
+        """The channel track whose poly contact keeps Cnt.e to both bands."""
+        clearance = self.rule("Cnt.a") // 2 + self.rule("Cnt.e")
+        n_high, p_low = self.n_band[1], self.p_band[0]
+        found = [track for track in self.signal_tracks
+                 if self.track_y(track) - clearance >= n_high and self.track_y(track) + clearance <= p_low]
+        if len(found) != 1:
+            raise AtsynError(f"expected one gate-contact track between the bands, found {found}")
+        return found[0]
+
+    def device_span(self, kind, width):
+        """Activ y range of a device: from its home contact row toward the channel, or pinned at the band edge."""
+        reach = self.contact_reach
+        if kind == "n":
+            low, high = self.n_band
+            bottom = self.track_y(self.n_home) - reach
+            if bottom + width > high:
+                bottom = high - width
+            span = (bottom, bottom + width)
+        else:
+            low, high = self.p_band
+            top = self.track_y(self.p_home) + reach
+            if top - width < low:
+                top = low + width
+            span = (top - width, top)
+        if span[0] < low or span[1] > high:
+            raise AtsynError(f"a {kind}-device {width} nm wide does not fit its band {low}..{high}")
+        return span
+
+    def max_width(self, kind):
+        low, high = self.n_band if kind == "n" else self.p_band
+        return high - low
+
+    @property
+    def min_width(self):
+        return self.rule("Cnt.a") + 2 * self.rule("Cnt.c")
+
+
+def load(template=TEMPLATE, measures=MEASURES, rule_table=RULES):
+    rule_path = Path(rule_table)
+    table = rules.load(rule_path)
+    digest = hashlib.sha256(rule_path.read_bytes()).hexdigest()
+    return Row(measure.load_template(template), measure.load_measures(measures), table, digest)
