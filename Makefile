@@ -15,7 +15,10 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
 CDLS := $(CELLS:%=build/cdl/%.cdl)
 
-.PHONY: all library central views test unit signoff pending clean
+# planted layout cases of the design review: a Via1 beside each contact strap, and a gate net that hops tracks
+CASES := atsyn_case_chain16 atsyn_case_hop
+
+.PHONY: all library central views cases test unit signoff pending clean
 .DELETE_ON_ERROR:
 
 all: library
@@ -35,6 +38,18 @@ build/lef/%.lef: build/gds/%.gds cells/%.sp atsyn/views/lef.py
 
 build/cdl/%.cdl: cells/%.sp atsyn/views/cdl.py
 	$(ATSYN) cdl $< --out $@
+
+build/cases/layout/%.json: tests/cases/%.sp $(SOURCES)
+	$(ATSYN) layout $< --out $@ $(if $(wildcard tests/cases/$*.route.json),--preroute tests/cases/$*.route.json)
+
+build/cases/gds/%.gds: build/cases/layout/%.json klayout/draw_cell.rb atsyn/draw.py
+	$(ATSYN) draw $< --out $@ --folder build/cases/draw/$*
+
+build/cases/lef/%.lef: build/cases/gds/%.gds tests/cases/%.sp atsyn/views/lef.py
+	$(ATSYN) lef $< --netlist tests/cases/$*.sp --out $@
+
+cases: $(CASES:%=build/cases/gds/%.gds) $(CASES:%=build/cases/lef/%.lef)
+	$(SIGNOFF) run signoff/cases.toml --only drc,lvs
 
 # copy rebuilt views over the committed ones, after a change that moves them
 views: library
@@ -60,6 +75,7 @@ test:
 	$(call stage,unit tests,unit)
 	$(call stage,central cells,central)
 	$(call stage,library,library)
+	$(call stage,planted layout cases,cases)
 	@$(MAKE) --no-print-directory pending
 	$(call stage,signoff,signoff)
 

@@ -72,7 +72,7 @@ def dumps(data):
     return flat + "\n"
 
 
-def build(netlist_path, out_path, row=None):
+def build(netlist_path, out_path, row=None, preroutes=None):
     cell = netlist.read(netlist_path)
     row = row or row_module.load()
     failures = []
@@ -80,7 +80,7 @@ def build(netlist_path, out_path, row=None):
         placement = place.place(cell, row, extra)
         devices = geometry.devices(row, placement)
         try:
-            routing, router = route.route(row, cell, placement, devices)
+            routing, router = route.route(row, cell, placement, devices, preroutes=preroutes)
             break
         except route.Unroutable as error:
             failures.append(f"{placement.width // row.site} sites: {error}")
@@ -95,12 +95,19 @@ def build(netlist_path, out_path, row=None):
 
 def add_arguments(parser):
     parser.add_argument("netlist", help="the cell's sized subcircuit, cells/NAME.sp")
-    parser.add_argument("--out", help="layout JSON (default layout/NAME.json)")
+    parser.add_argument("--out", help="layout JSON (default build/layout/NAME.json)")
+    parser.add_argument("--preroute", help="JSON of nets routed in advance: {net: [[layer, x, y], ...]}")
 
 
 def run(args):
     name = Path(args.netlist).stem
-    out = args.out or f"layout/{name}.json"
-    data, router = build(args.netlist, out)
+    out = args.out or f"build/layout/{name}.json"
+    preroutes = None
+    if args.preroute:
+        try:
+            preroutes = json.loads(Path(args.preroute).read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise AtsynError(f"can't read the pre-route {args.preroute}: {error}") from None
+    data, router = build(args.netlist, out, preroutes=preroutes)
     print(f"{data['cell']}: {data['width'] // 480} sites, {len(data['placement']['columns'])} columns, "
           f"routed in {router.passes_used} passes; wrote {out}")

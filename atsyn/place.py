@@ -9,6 +9,8 @@ import networkx
 from atsyn.errors import AtsynError
 
 EXHAUSTIVE_LIMIT = 8
+# complete orders compared for wire length, a bound by count
+SEARCH_LIMIT = 20000
 
 
 @dataclasses.dataclass(frozen=True)
@@ -124,32 +126,63 @@ def _moves(p_edges, n_edges, state):
 
 
 def _exhaustive(p_edges, n_edges):
+    """Fewest columns and breaks by dynamic programming; among the orders that reach it, the shortest wiring."""
     full_p, full_n = (1 << len(p_edges)) - 1, (1 << len(n_edges)) - 1
 
     @lru_cache(maxsize=None)
-    def best(state):
+    def least(state):
         if state[0] == full_p and state[1] == full_n:
-            return 0, ()
-        found = None
-        for cost, move, next_state in _moves(p_edges, n_edges, state):
-            rest, moves = best(next_state)
-            if found is None or cost + rest < found[0]:
-                found = (cost + rest, (move,) + moves)
-        return found
+            return 0
+        return min(cost + least(next_state) for cost, move, next_state in _moves(p_edges, n_edges, state))
 
-    return best((0, 0, None, None))[1]
+    start = (0, 0, None, None)
+    target = least(start)
+    found = {"best": None, "leaves": 0}
+
+    def walk(state, spent, moves):
+        if found["leaves"] >= SEARCH_LIMIT:
+            return
+        if state[0] == full_p and state[1] == full_n:
+            found["leaves"] += 1
+            key = _span(moves)
+            if found["best"] is None or key < found["best"][0]:
+                found["best"] = (key, moves)
+            return
+        for cost, move, next_state in _moves(p_edges, n_edges, state):
+            if spent + cost + least(next_state) == target:
+                walk(next_state, spent + cost, moves + (move,))
+
+    walk(start, 0, ())
+    return found["best"][1]
+
+
+def _span(moves):
+    """Total column span of the signal nets, the placer's estimate of wire length."""
+    seen = {}
+    for index, (gate, p, n) in enumerate(moves):
+        nets = {gate} | {net for side in (p, n) if side for net in side[1:3]}
+        for net in nets - {"VDD", "VSS"}:
+            seen.setdefault(net, []).append(index)
+    return sum(max(places) - min(places) for places in seen.values())
 
 
 def _greedy(p_edges, n_edges):
-    """Cheapest next column, with ties going to paired columns that continue both trails."""
+    """Cheapest next column; ties go to paired columns that continue both trails and touch the nets just placed."""
     full_p, full_n = (1 << len(p_edges)) - 1, (1 << len(n_edges)) - 1
     state, moves = (0, 0, None, None), []
     while not (state[0] == full_p and state[1] == full_n):
+        recent = {}
+        for age, (gate, p, n) in enumerate(reversed(moves)):
+            for net in {gate} | {net for side in (p, n) if side for net in side[1:3]}:
+                recent.setdefault(net, age)
+
         def rank(item):
             cost, (gate, p, n), next_state = item
             paired = p is not None and n is not None
             future = _dead_ends(p_edges, next_state[0], next_state[2]) + _dead_ends(n_edges, next_state[1], next_state[3])
-            return cost, not paired, future
+            nets = ({gate} | {net for side in (p, n) if side for net in side[1:3]}) - {"VDD", "VSS"}
+            distance = min((recent[net] for net in nets if net in recent), default=len(moves) + 1)
+            return cost, not paired, future, distance
         cost, move, state = min(_moves(p_edges, n_edges, state), key=rank)
         moves.append(move)
     return tuple(moves)

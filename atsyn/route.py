@@ -77,8 +77,11 @@ class Grid:
         self.landing = (self.via_half + rule("V1.c1"), self.via_half + rule("V1.c"))
         # Wires are as wide as a Via1 landing, so that a landing on a wire leaves no step for a notch.
         self.wire_half = max(rule("M1.a") // 2, self.landing[1])
-        # Contact pads are a wire wide and take their endcaps across the track, which serves any wire direction.
-        self.contact_pad = (max(self.contact_half + rule("M1.c"), self.wire_half), self.contact_half + rule("M1.c1"))
+        # Pads and landings come in both turns; either meets its enclosure rules whatever wires meet it, and the
+        # router takes the one that leaves no notch.
+        pad = (self.contact_half + rule("M1.c1"), max(self.contact_half + rule("M1.c"), self.wire_half))
+        self.contact_pads = (pad, pad[::-1])
+        self.landings = (self.landing, self.landing[::-1])
         self.metal2_half = max(rule("M2.a"), rule("V1.a") + 2 * rule("M2.c")) // 2
         self.metal2_pad = (self.metal2_half, self.via_half + rule("M2.c1"))
 
@@ -108,18 +111,20 @@ class Grid:
                 rect = Rect(x - self.metal2_half, y0, x + self.metal2_half, y1)
                 self._add("m2", (("m2", x, y0), ("m2", x, y1)), [("Metal2", rect)], (y1 - y0) * METAL2_FACTOR)
             for y in self.tracks:
-                shapes = [("Metal1", Rect.around(x, y, *self.landing)), ("Via1", Rect.around(x, y, self.via_half, self.via_half)),
-                          ("Metal2", Rect.around(x, y, *self.metal2_pad))]
-                self._add("via", (("m1", x, y), ("m2", x, y)), shapes, VIA_COST, at=(x, y))
+                for landing in self.landings:
+                    shapes = [("Metal1", Rect.around(x, y, *landing)), ("Via1", Rect.around(x, y, self.via_half, self.via_half)),
+                              ("Metal2", Rect.around(x, y, *self.metal2_pad))]
+                    self._add("via", (("m1", x, y), ("m2", x, y)), shapes, VIA_COST, at=(x, y))
 
         # terminals
         for terminal in sorted(signal, key=lambda terminal: (terminal.net, terminal.kind, terminal.x)):
             members = []
             group = len(self.groups)
             for y in terminal.rows:
-                shapes = [("Metal1", Rect.around(terminal.x, y, *self.contact_pad)),
-                          ("Cont", Rect.around(terminal.x, y, self.contact_half, self.contact_half))]
-                members.append(self._add("contact", (("m1", terminal.x, y), ("group", group)), shapes, 0, group, (terminal.x, y)))
+                for pad in self.contact_pads:
+                    shapes = [("Metal1", Rect.around(terminal.x, y, *pad)),
+                              ("Cont", Rect.around(terminal.x, y, self.contact_half, self.contact_half))]
+                    members.append(self._add("contact", (("m1", terminal.x, y), ("group", group)), shapes, 0, group, (terminal.x, y)))
             if not members:
                 raise AtsynError(f"the {terminal.kind} of {terminal.net} at x = {terminal.x} nm holds no contact on a track")
             self.groups.append((terminal.net, members))
@@ -133,10 +138,11 @@ class Grid:
             members = []
             for x in self.metal2_x:
                 for y in self.tracks:
-                    shapes = [("Metal1", Rect.around(x, y, *self.landing))]
-                    element = self._add("pin", (("m1", x, y), ("group", group)), shapes, 0, group, (x, y))
-                    self._conflicts_of(element)
-                    members.append(element)
+                    for landing in self.landings:
+                        shapes = [("Metal1", Rect.around(x, y, *landing))]
+                        element = self._add("pin", (("m1", x, y), ("group", group)), shapes, 0, group, (x, y))
+                        self._conflicts_of(element)
+                        members.append(element)
             self.groups.append((net, members))
             self._pin_groups[net] = group
         return self._pin_groups[net]
@@ -210,7 +216,7 @@ class Grid:
 
 
 class Router:
-    def __init__(self, grid, cell):
+    def __init__(self, grid, cell, preroutes=None):
         self.grid = grid
         self.cell = cell
         self.nets = {}
@@ -227,6 +233,64 @@ class Router:
         self.own_history = {net: {} for net in self.nets}
         self.users = [set() for _ in grid.elements]
         self.routes = {net: [] for net in self.nets}
+        self.fixed = set()
+        for net, path in sorted((preroutes or {}).items()):
+            self._preroute(net, path)
+
+    # pre-routes
+    def _preroute(self, net, path):
+        """A net given as a path of [layer, x, y] points, kept as it is; layer is m1, m2, contact or pin."""
+        if net not in self.nets:
+            raise AtsynError(f"pre-route for {net}, which {self.cell.name} does not route")
+        grid, numbers = self.grid, []
+
+        def find(kind, nodes):
+            for number in grid.adjacent.get(nodes[0], []):
+                element = grid.elements[number]
+                if element.kind == kind and set(nodes) <= set(element.nodes):
+                    if kind in ("contact", "pin") and grid.groups[element.terminal][0] != net:
+                        continue
+                    return number
+            raise AtsynError(f"pre-route of {net}: no {kind} at {nodes}")
+
+        for point in path:
+            if len(point) != 3 or point[0] not in ("m1", "m2", "contact", "pin"):
+                raise AtsynError(f"pre-route of {net}: can't read the point {point}")
+        previous = None
+        for point in path:
+            layer, x, y = point
+            if layer in ("contact", "pin"):
+                numbers.append(find(layer, [("m1", x, y)]))
+                layer = "m1"
+            if previous is not None:
+                numbers += self._between(net, previous, (layer, x, y), find)
+            previous = (layer, x, y)
+        reached = {grid.elements[number].terminal for number in numbers if grid.elements[number].terminal >= 0}
+        missing = set(self.nets[net].groups) - reached
+        if missing:
+            raise AtsynError(f"pre-route of {net} leaves {len(missing)} of its terminals unreached")
+        self.routes[net] = sorted(set(numbers))
+        for number in self.routes[net]:
+            self.users[number].add(net)
+        self.fixed.add(net)
+
+    def _between(self, net, before, after, find):
+        (layer_a, x_a, y_a), (layer_b, x_b, y_b) = before, after
+        if layer_a != layer_b:
+            if (x_a, y_a) != (x_b, y_b):
+                raise AtsynError(f"pre-route of {net}: a layer change must stay in place, not {before} to {after}")
+            return [find("via", [("m1", x_a, y_a), ("m2", x_a, y_a)])]
+        if x_a != x_b and y_a != y_b:
+            raise AtsynError(f"pre-route of {net}: {before} to {after} is not straight")
+        axis = self.grid.xs if y_a == y_b else self.grid.tracks
+        low, high = sorted((x_a, x_b) if y_a == y_b else (y_a, y_b))
+        stops = [value for value in axis if low <= value <= high]
+        numbers = []
+        for first, second in zip(stops, stops[1:]):
+            nodes = [(layer_a, first, y_a), (layer_a, second, y_a)] if y_a == y_b else \
+                [(layer_a, x_a, first), (layer_a, x_a, second)]
+            numbers.append(find(layer_a, nodes))
+        return numbers
 
     # costs
     def _others(self, number, net):
@@ -305,7 +369,7 @@ class Router:
     # negotiation
     def run(self, passes=PASSES):
         present = PRESENT_START
-        order = sorted(self.nets)
+        order = sorted(set(self.nets) - self.fixed)
         for attempt in range(passes):
             for net in order:
                 for number in self.routes[net]:
@@ -401,24 +465,43 @@ def _grow(by_net, net, space, width, least, grid_step, limit):
         polygon = small[0]
         box = polygon.bbox()
         inside = [rect for rect in by_net[net] if db.Box(rect.x0, rect.y0, rect.x1, rect.y1).inside(box)]
-        deficit = least - polygon.area()
         candidates = []
-        for rect in sorted(inside, key=lambda rect: -(rect.x1 - rect.x0)):
-            height, length = rect.y1 - rect.y0, rect.x1 - rect.x0
-            step = -(-deficit // height // grid_step) * grid_step
-            candidates += [Rect(rect.x0, rect.y0, rect.x1 + step, rect.y1), Rect(rect.x0 - step, rect.y0, rect.x1, rect.y1)]
-            step = -(-deficit // length // grid_step) * grid_step
-            candidates += [Rect(rect.x0, rect.y0, rect.x1, rect.y1 + step), Rect(rect.x0, rect.y0 - step, rect.x1, rect.y1)]
-        for candidate in candidates:
-            if candidate.x0 < limit.x0 or candidate.x1 > limit.x1 or candidate.y0 < limit.y0 or candidate.y1 > limit.y1:
+        for rect in sorted(inside, key=lambda rect: -max(rect.x1 - rect.x0, rect.y1 - rect.y0)):
+            sideways = [(1, 0, 0, 0), (0, 0, 1, 0)]
+            upright = [(0, 0, 0, 1), (0, 1, 0, 0)]
+            lying = rect.x1 - rect.x0 >= rect.y1 - rect.y0
+            for direction in (sideways + upright if lying else upright + sideways):
+                grown = _lengthen(rect, direction, by_net[net], least, grid_step)
+                if grown:
+                    candidates.append((rect, grown))
+        for rect, grown in candidates:
+            if grown.x0 < limit.x0 or grown.x1 > limit.x1 or grown.y0 < limit.y0 or grown.y1 > limit.y1:
                 continue
             trial = dict(by_net)
-            trial[net] = by_net[net] + [candidate]
+            trial[net] = [grown if other == rect else other for other in by_net[net]]
             if not check_layer(trial, space, width, 0):
                 by_net[net] = trial[net]
                 break
         else:
             raise AtsynError(f"{net}'s piece at {box} is under the area rule and can't grow along its track")
+
+
+def _lengthen(rect, direction, rects, least, grid_step, reach=2000):
+    """rect moved out one grid step at a time on one side until its piece meets the area rule, or None."""
+    left, bottom, right, top = direction
+    for steps in range(1, reach // grid_step + 1):
+        grown = Rect(rect.x0 - left * steps * grid_step, rect.y0 - bottom * steps * grid_step,
+                     rect.x1 + right * steps * grid_step, rect.y1 + top * steps * grid_step)
+        pieces = _region([grown if other == rect else other for other in rects])
+        if all(polygon.area() >= least for polygon in pieces.each() if polygon.bbox().overlaps(
+                _box(grown)) or polygon.bbox().touches(_box(grown))):
+            return grown
+    return None
+
+
+def _box(rect):
+    import klayout.db as db
+    return db.Box(rect.x0, rect.y0, rect.x1, rect.y1)
 
 
 def finish(grid, router):
@@ -470,8 +553,8 @@ def _area(row, name):
     return row.rules.nm2(name)
 
 
-def route(row, cell, placement, devices, passes=PASSES):
+def route(row, cell, placement, devices, passes=PASSES, preroutes=None):
     grid = Grid(row, placement.width, devices)
-    router = Router(grid, cell)
+    router = Router(grid, cell, preroutes)
     router.passes_used = router.run(passes)
     return finish(grid, router), router

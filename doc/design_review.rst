@@ -1,0 +1,163 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who read only the
+requirements and the plan. Each row below is a fault that they showed with a failing case, the fix
+that the plan took, and the test or run that now covers it. Where the part is not built yet, the row
+names the part and the case stands on ``signoff/pending``. A second review of the plan added rows
+S1 to S5; they concern the flip-flops, none of which is built yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The placer checked its own diffusion shares, so a planted wrong share stopped the build before
+       any GDS existed, and a fault whose build fails is not caught.
+     - high
+     - The placer shares a diffusion exactly where the facing nets of two neighbouring devices agree
+       and keeps no check of its own. The planted fault changes only that step.
+     - ``signoff run``, faults item ``wrong_diffusion_share``, caught by lvs.
+   * - 2
+     - Gat.c, Cnt.f, M1.c1, M1.d, Mn.d, V1.c1, Act.d, Gat.e, NW.c and pSD.c are checked only by the
+       extra-rules deck, with numbers typed into the checks, so a table read from the rule JSON alone
+       could drift from what signoff enforces.
+     - high
+     - ``atsyn rules`` records for each rule its JSON line and the deck line that outputs the check,
+       and fails when no deck line checks it or when the numbers differ.
+     - ``tests/test_rules.py``: copies of the deck with the Gat.c check removed and with its number
+       changed both fail naming Gat.c; a fresh table equals the committed one.
+   * - 3
+     - Pin access points at x = 0.24 + 0.48 k miss most kit pins, so a QA deck on that grid would fail
+       on the kit's own cells.
+     - medium
+     - Access points at x = 0.48 k and y = 0.42 j, read from the technology LEF; the router puts each
+       pin's Via1 landing on one of them.
+     - The template is checked against the technology LEF in ``tests/test_measure.py``. The QA deck
+       and its runs on kit cells are not built yet (``part:cell_qa``).
+   * - 4
+     - Contacts on the 0.51 um contacted pitch and Via1 sites on the 0.48 um grid drift together, so
+       two grid nodes can hold shorting shapes.
+     - high
+     - The router keeps occupancy as real shapes: every element carries its rectangles, and two nets
+       may not hold elements closer than the layer's spacing.
+     - ``tests/cases/atsyn_case_chain16.sp``, sixteen inverters whose outputs cross the channel on
+       Metal2 beside their straps, clean in ``make cases`` (drc and lvs).
+   * - 5
+     - The grid keeps width and spacing but not area: a lone Via1 landing is 0.061 um2 against M1.d
+       (0.09 um2), and a one-pitch Metal2 stub is 0.142 um2 against M2.d (0.144 um2).
+     - high
+     - The area rules are in the table, and the router lengthens every piece under its rule along
+       its own direction.
+     - ``tests/cases/atsyn_case_hop.sp`` with its pre-route: a gate net that hops from track 4 to
+       track 3 on one Metal2 pitch to a one-contact pin, clean in ``make cases``.
+   * - 6
+     - The carry and XOR flip-flops and the CVSL latch take complementary inputs; without ``legal``
+       the logic check drives A = AN = 1.
+     - high
+     - ``legal`` on each such cell, and the characteriser switches each pair together.
+     - Not built yet (``cell:atsyn_dfmaj_1``, ``cell:atsyn_dfxor_1``, ``cell:atsyn_latcvsl_1``).
+   * - 7
+     - Characterisation by one ngspice run a point needs about 16,000 runs, 80 minutes on 2 cores.
+     - high
+     - Batched decks, at most 6 secant steps, both edges a transient, pairs searched once.
+     - Not built yet (``part:characteriser``).
+   * - 8
+     - The budget summed to 21 to 33 minutes on 8 cores, 42 to 132 minutes on the 2-core runner.
+     - medium
+     - Budgets are stated for 2 cores and measured per stage.
+     - ``make test`` prints each stage's wall time; the 2-core table comes with the characteriser.
+   * - 9
+     - A setup step or Monte Carlo sample whose latch never flips has no clock-to-Q, and the plan
+       stopped the cell on any failed measure.
+     - high
+     - A step that never switches is a failing step, capture is read from voltages at fixed times,
+       and the clock-to-Q measures are in ``may_fail``.
+     - Not built yet (``cell:atsyn_dfsstc_1``, ``part:characteriser``).
+   * - 10
+     - The capture bench printed a flag per edge and two clock-to-Q values, so signoff judged 100 flags
+       for 50 samples and mixed the edges.
+     - medium
+     - One ``captured`` a run, one ``clk_to_q_ps`` (the slower edge), each edge under its own name.
+     - Not built yet (``atsyn:spec:dfsstc_capture``).
+   * - 11
+     - signoff's 50 samples use the kit's statistical sections and our driver draws its own, so the
+       200 of ``make mc`` were not the rest of CI's 50.
+     - medium
+     - Both engines are kept and named, and compared at one point.
+     - Not built yet (``part:monte_carlo``).
+   * - 12
+     - At a true fail rate of 2 %, a 50-sample count row passes 74 % of the time.
+     - medium
+     - A continuous figure gates too: clock-to-Q mean plus three sigma at most 400 ps.
+     - The locked row ``dfsstc_clk_to_q_3sigma``; its bench is not built yet.
+   * - 13
+     - The dynamic flip-flop's floating node was read half a period after the edge, when it had only
+       begun to float.
+     - medium
+     - The retention bench samples just before the next edge and runs at tt 125 C too.
+     - Not built yet (``cell:atsyn_dfdstc_1``).
+   * - 14
+     - A block that uses every row cell can't be routed first while only the central cells exist.
+     - medium
+     - The block's RTL uses exactly the library's row cells.
+     - Not built yet (``part:block``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Covered by
+   * - S1
+     - Both latches take CLK directly. On a falling CLK edge as slow as the largest table slew
+       (2.5074 ns, a 4.18 ns ramp) both clocked devices conduct together for over a nanosecond, so
+       data changed during the high phase can reach Q on the falling edge. No arc or bench looks.
+     - high
+     - A bench changes D during the high phase and lets CLK fall at each table slew, at both corners
+       and under mismatch; Q must hold. Either CLK is buffered in the cell, or the CLK pin's
+       max_transition is set below the slowest slew that passes, with margin.
+     - Not built yet; ``case:slow_clock_fall`` on ``signoff/pending``.
+   * - S2
+     - The capture bench changes D half a period before the rising edge, when the p-latch's clocked
+       device is already on, so the state in which both clamp devices of SSTC2(P) are on and must be
+       overcome is never entered.
+     - high
+     - The capture bench also changes D early in the high phase, just after the hold time, before
+       each capture; the present timing stays as a second case.
+     - Not built yet; ``case:capture_after_hold`` on ``signoff/pending``.
+   * - S3
+     - While CLK is low, D pulses share the DSTC1(N) common node's charge with the floating low
+       output, which climbs with each pulse; glitches before setup are legal.
+     - medium
+     - The retention bench adds repeated D pulses at every low-phase length, and the stated minimum
+       clock rate names the pulse count tested.
+     - Not built yet; ``case:retention_pulses`` on ``signoff/pending``.
+   * - S4
+     - The dynamic flip-flop's low node also floats during the high phase once D changes after the
+       hold time, so the floating time is nearly a whole period, twice what the bench tests.
+     - medium
+     - The retention bench changes D at the hold limit after capture, sweeps both phases, and the
+       minimum rate comes from the whole floating time up to the next rising edge.
+     - Not built yet; ``case:retention_high_phase`` on ``signoff/pending``.
+   * - S5
+     - Nothing sets Q before the first capture, so a sample that starts at Q = 1 and can't write a 1
+       still counts as captured.
+     - high
+     - The bench captures 0, then 1, then 0, and ``captured`` is 1 only if Q and QN were at the
+       opposite levels just before each of the last two edges and right after them.
+     - Not built yet; ``case:capture_from_opposite`` on ``signoff/pending``.

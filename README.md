@@ -1,0 +1,46 @@
+# atsyn
+
+atsyn synthesises the layout of IHP SG13G2 standard cells from a sized SPICE subcircuit. It places the P and N devices on shared-diffusion Euler trails, routes the cell on poly, Metal1 tracks and short Metal2 stubs, draws it with a KLayout Ruby macro, and writes the views that a digital flow needs. The first library holds XOR, majority and adder cells and the single-clock flip-flops of Yuan and Svensson, and its aim is mismatch tolerance.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds the library into `build/`: layout source, GDS, LEF and CDL of every cell |
+| `make test` | runs the unit tests, rebuilds every cell from source, and runs `signoff run signoff/atsyn.toml` whole |
+
+`make test` prints the open list (`signoff/pending`) and each stage's wall time. CI runs `.ci/run`, which installs what the project uses and then calls `make test`.
+
+Sign-off is the command `signoff`, installed on the machine and tested there; the project needs it and only configures it (`signoff/atsyn.toml`). A library state is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. While items stand on `signoff/pending` the run ends with `SIGNOFF OPEN`, which is not a sign-off.
+
+## Requirements
+
+- Python 3.11 with the packages in `requirements.txt`
+- KLayout 0.30 (`klayout -b` runs the drawing macro)
+- ngspice 45 (the sizing benches)
+- the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`
+- `signoff`
+
+## Steps of the flow
+
+```
+cells/NAME.sp -> atsyn layout -> build/layout/NAME.json -> atsyn draw -> build/gds/NAME.gds -> atsyn lef -> build/lef/NAME.lef
+cells/NAME.sp -> atsyn cdl -> build/cdl/NAME.cdl
+kit DRC decks -> atsyn rules -> rules/sg13g2_rules.json
+kit GDS and LEF -> atsyn measure -> template/kit_measures.json
+```
+
+The committed views (`layout/`, `lef/`, `cdl/`) must equal the rebuilt ones; `make views` copies the rebuilt ones over them after a change that moves them. The rule table and the kit measures are generated too, and tests compare them with fresh runs.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `atsyn/` | the Python package: netlist reader, placer, router, drawing driver, rule table and kit measures, views |
+| `klayout/` | `draw_cell.rb`, the drawing macro |
+| `cells/` | one sized subcircuit per cell, also the LVS schematic |
+| `template/`, `rules/` | the row template, the kit's measured figures, the rule table |
+| `layout/`, `lef/`, `cdl/` | committed views |
+| `signoff/` | `atsyn.toml`, the locked `atsyn.limits.toml`, `cases.toml` for the planted layout cases, and `pending` |
+| `tests/` | unit tests, `cases/` (inputs that we write), `faults/` (planted-fault patches) |
+| `doc/` | design notes and the design review |
