@@ -6,6 +6,7 @@ import subprocess
 from pathlib import Path
 
 from atsyn import measure
+from atsyn import rules as rules_module
 from atsyn.errors import AtsynError
 
 MACRO = Path(__file__).resolve().parent.parent / "klayout" / "draw_cell.rb"
@@ -25,8 +26,7 @@ DRAWN = {
 TIME_LIMIT = 300
 
 
-def draw(layout, out, folder, rules="rules/sg13g2_rules.json", template="template/sg13g2_9t.json",
-         measures="template/kit_measures.json"):
+def draw(layout, out, folder, rules=rules_module.TABLE, template=measure.TEMPLATE, measures=measure.MEASURES):
     if not shutil.which("klayout"):
         raise AtsynError("klayout is not on PATH")
     layout, out, folder = Path(layout), Path(out), Path(folder)

@@ -87,7 +87,8 @@ def _contact_x(row, columns, region, x0, x1):
         return x1 - row.rule("Cnt.f") - half
     if region.right is None:
         return x0 + row.rule("Cnt.f") + half
-    return (x0 + x1) // 2
+    grid = row.rule("grid")
+    return (x0 + x1) // 2 // grid * grid
 
 
 def devices(row, placement):
@@ -98,14 +99,16 @@ def devices(row, placement):
     gate_y = row.track_y(row.gate_track)
     pad_half = row.rule("Cnt.a") // 2 + row.rule("Cnt.d")
     for column in columns:
-        half = max(finger.l for finger in (column.p, column.n) if finger) // 2
         for finger in (column.p, column.n):
             if finger:
                 low, high = device_span(row, finger)
-                activ.append(Rect(column.x - finger.l // 2, low, column.x + finger.l // 2, high))
-        bottom = device_span(row, column.n)[0] - row.rule("Gat.c") if column.n else gate_y - pad_half
-        top = device_span(row, column.p)[1] + row.rule("Gat.c") if column.p else gate_y + pad_half
-        poly.append(Rect(column.x - half, bottom, column.x + half, top))
+                half = finger.l // 2
+                activ.append(Rect(column.x - half, low, column.x + half, high))
+                # each device's poly has its own length, from its end cap to the contact pad
+                if finger.kind == "n":
+                    poly.append(Rect(column.x - half, low - row.rule("Gat.c"), column.x + half, gate_y))
+                else:
+                    poly.append(Rect(column.x - half, gate_y, column.x + half, high + row.rule("Gat.c")))
         poly.append(Rect.around(column.x, gate_y, pad_half, pad_half))
         gate_contacts.append((column.x, gate_y))
         terminals.append(Terminal(column.gate, "gate", column.x, [gate_y], gate_y, gate_y))

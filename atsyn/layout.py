@@ -24,6 +24,19 @@ def _rects(rects):
     return [rect.list() for rect in sorted(set(rects))]
 
 
+def _piece(rects, point):
+    """The rectangles of the one Metal1 piece under point; a pin is that piece, and the rest of its net is plain metal."""
+    import klayout.db as db
+    region = db.Region()
+    for rect in rects:
+        region.insert(db.Box(*rect))
+    probe = db.Region(db.Box(point[0] - 1, point[1] - 1, point[0] + 1, point[1] + 1))
+    piece = region.merged().interacting(probe)
+    if piece.is_empty():
+        raise AtsynError(f"no Metal1 under the pin label at {point}")
+    return [rect for rect in rects if not piece.interacting(db.Region(db.Box(*rect))).is_empty()]
+
+
 def source(cell, row, placement, devices, routing, netlist_path):
     nets = {}
     for net in sorted(routing.metal1):
@@ -40,11 +53,13 @@ def source(cell, row, placement, devices, routing, netlist_path):
     for port in cell.ports:
         if port in SUPPLIES:
             y = row.rail_top_y if port == "VDD" else row.rail_bottom_y
+            x = routing.width // 2 // row.metal2_pitch * row.metal2_pitch or routing.width // 2
             pins[port] = {"direction": "inout", "use": "power" if port == "VDD" else "ground",
-                          "label": [routing.width // 2, y], "shapes": nets[port]["Metal1"]}
+                          "label": [x, y], "shapes": _piece(nets[port]["Metal1"], (x, y))}
         else:
-            pins[port] = {"direction": cell.direction(port), "use": "signal", "label": list(routing.pins[port]),
-                          "shapes": nets[port]["Metal1"]}
+            label = list(routing.pins[port])
+            pins[port] = {"direction": cell.direction(port), "use": "signal", "label": label,
+                          "shapes": _piece(nets[port]["Metal1"], label)}
     return {
         "generated": f"by python3 -m atsyn layout from {netlist_path}; do not edit",
         "cell": cell.name,

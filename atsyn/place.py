@@ -65,6 +65,9 @@ def fold(cell, row):
             raise AtsynError(f"{device.name} is {device.w} nm wide; a contacted device needs at least {row.min_width} nm")
         if device.l < row.rule("Gat.a"):
             raise AtsynError(f"{device.name} has L = {device.l} nm, below Gat.a")
+        if device.l % (2 * row.rule("grid")):
+            raise AtsynError(f"{device.name} has L = {device.l} nm; a gate centred on the grid needs L in steps of "
+                             f"{2 * row.rule('grid')} nm")
         widest = row.max_width(device.kind)
         count = math.ceil(device.w / widest)
         grid = row.rule("grid")

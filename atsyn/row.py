@@ -7,9 +7,9 @@ from pathlib import Path
 from atsyn import measure, rules
 from atsyn.errors import AtsynError
 
-TEMPLATE = Path("template/sg13g2_9t.json")
-MEASURES = Path("template/kit_measures.json")
-RULES = Path("rules/sg13g2_rules.json")
+TEMPLATE = measure.TEMPLATE
+MEASURES = measure.MEASURES
+RULES = rules.TABLE
 
 
 @dataclasses.dataclass

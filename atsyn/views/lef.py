@@ -74,6 +74,14 @@ def abstract(gds, cell_netlist, site_width):
         if label not in pins:
             raise AtsynError(f"{gds}: label {label} names no port of {cell_netlist.name}")
 
+    # each pin shape belongs to exactly one port
+    for polygon in pin_metal.merged().each():
+        owners = sorted(port for port, region in pins.items() if region.interacting(db.Region(polygon)).count())
+        if len(owners) != 1:
+            where = polygon.bbox()
+            raise AtsynError(f"{gds}: the Metal1.pin shape at {where} carries "
+                             + (f"the labels of {', '.join(owners)}" if owners else "no label"))
+
     covered = db.Region()
     for region in pins.values():
         covered += region

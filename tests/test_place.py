@@ -1,0 +1,151 @@
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from atsyn import netlist, place
+from atsyn.errors import AtsynError
+
+ROOT = Path(__file__).resolve().parents[1]
+XOR2 = ROOT / "cells" / "atsyn_xor2_1.sp"
+NETLISTS = ROOT / "tests" / "cases" / "netlists"
+
+
+@pytest.fixture(scope="module")
+def xor2():
+    return netlist.read(XOR2)
+
+
+@pytest.fixture(scope="module")
+def xor2_placement(xor2, row):
+    return place.place(xor2, row)
+
+
+def fingers(placement):
+    return [finger for column in placement.columns for finger in (column.p, column.n) if finger]
+
+
+def neighbours(placement, kind):
+    placed = [index for index, column in enumerate(placement.columns) if column.side(kind)]
+    return list(zip(placed, placed[1:]))
+
+
+def shared(placement):
+    return {(region.kind, region.left, region.right): region for region in placement.diffusions
+            if region.left is not None and region.right is not None}
+
+
+def columns_of(placement):
+    return [(column.gate,
+             column.p and (column.p.device, column.p.index, column.p.left, column.p.right),
+             column.n and (column.n.device, column.n.index, column.n.left, column.n.right),
+             column.x) for column in placement.columns]
+
+
+# XOR2 columns
+
+def test_columns_pair_p_and_n_of_one_gate(xor2_placement):
+    for column in xor2_placement.columns:
+        for finger in (column.p, column.n):
+            if finger:
+                assert finger.gate == column.gate
+    assert all(column.p and column.n for column in xor2_placement.columns)
+
+
+def test_every_device_placed_once(xor2, xor2_placement):
+    placed = Counter(finger.device for finger in fingers(xor2_placement))
+    assert placed == Counter(device.name for device in xor2.devices)
+    assert set(placed.values()) == {1}
+
+
+def test_fingers_keep_their_device_terminals(xor2, xor2_placement):
+    devices = {device.name: device for device in xor2.devices}
+    for finger in fingers(xor2_placement):
+        device = devices[finger.device]
+        assert finger.kind == device.kind
+        assert finger.gate == device.gate
+        assert {finger.left, finger.right} == {device.source, device.drain}
+        assert (finger.w, finger.l) == (device.w, device.l)
+
+
+def test_shared_diffusion_joins_one_net(xor2_placement):
+    columns = xor2_placement.columns
+    regions = shared(xor2_placement)
+    assert regions
+    for (kind, left, right), region in regions.items():
+        assert (left, right) in neighbours(xor2_placement, kind)
+        assert columns[left].side(kind).right == region.net == columns[right].side(kind).left
+
+
+def test_breaks_where_nets_differ(xor2_placement):
+    columns = xor2_placement.columns
+    regions = shared(xor2_placement)
+    ends = {(region.kind, region.left, region.right) for region in xor2_placement.diffusions}
+    breaks = 0
+    for kind in ("p", "n"):
+        for left, right in neighbours(xor2_placement, kind):
+            facing = columns[left].side(kind).right, columns[right].side(kind).left
+            if facing[0] == facing[1]:
+                assert (kind, left, right) in regions
+            else:
+                breaks += 1
+                assert (kind, left, right) not in regions
+                assert (kind, left, None) in ends and (kind, None, right) in ends
+    assert breaks
+
+
+# compaction
+
+def test_gate_pitch_kept(xor2_placement, row):
+    xs = [column.x for column in xor2_placement.columns]
+    assert all(second - first >= place.gate_pitch(row) for first, second in zip(xs, xs[1:]))
+
+
+def test_width_is_whole_sites(xor2_placement, row):
+    assert xor2_placement.width > 0
+    assert xor2_placement.width % row.site == 0
+    assert 0 < xor2_placement.columns[0].x
+    assert xor2_placement.columns[-1].x < xor2_placement.width
+
+
+@pytest.mark.parametrize("shuffle", [
+    lambda devices: devices[::-1],
+    lambda devices: devices[1::2] + devices[::2],
+], ids=["reversed", "odd_lines_first"])
+def test_device_order_does_not_matter(xor2_placement, row, tmp_path, shuffle):
+    lines = XOR2.read_text().splitlines()
+    devices = [index for index, line in enumerate(lines) if line.lower().startswith(("x", "m"))]
+    assert len(devices) == 10
+    shuffled = list(lines)
+    for index, source in zip(devices, shuffle(devices)):
+        shuffled[index] = lines[source]
+    path = tmp_path / "atsyn_xor2_1.sp"
+    path.write_text("\n".join(shuffled) + "\n")
+    assert columns_of(place.place(netlist.read(path), row)) == columns_of(xor2_placement)
+
+
+# folding
+
+def test_wide_device_folds_into_equal_fingers(row):
+    cell = netlist.read(NETLISTS / "wide_pmos.sp")
+    placement = place.place(cell, row)
+    pmos = [finger for finger in fingers(placement) if finger.device == "MP0"]
+    assert len(pmos) > 1
+    assert sorted(finger.index for finger in pmos) == list(range(len(pmos)))
+    assert {finger.count for finger in pmos} == {len(pmos)}
+    assert len({finger.w for finger in pmos}) == 1
+    assert abs(sum(finger.w for finger in pmos) - 2500) <= 25
+    for finger in pmos:
+        assert finger.w <= row.max_width("p")
+        low, high = row.device_span("p", finger.w)
+        assert row.p_band[0] <= low and high <= row.p_band[1]
+
+    columns = placement.columns
+    for (kind, left, right), region in shared(placement).items():
+        assert columns[left].side(kind).right == region.net == columns[right].side(kind).left
+
+
+def test_narrow_device_fails(row):
+    cell = netlist.read(NETLISTS / "narrow_nmos.sp")
+    with pytest.raises(AtsynError, match=rf"MN0 is 200 nm wide; a contacted device needs at least {row.min_width} nm"):
+        place.place(cell, row)
