@@ -1,14 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who read only the
-requirements and the plan. Each row below is a fault that they showed with a failing case, the fix
-that the plan took, and the test or run that now covers it. Where the part is not built yet, the row
-names the part and the case stands on ``signoff/pending``. A second review of the plan added rows
-S1 to S5; they concern the flip-flops, none of which is built yet.
+Each row below is a fault found in the plan before design work, shown with a failing case, with the
+fix that the plan took and the test or run that now covers it. Where the part is not built yet, the row
+names the part and the case stands on ``signoff/pending``. Rows S1 to S5 came from a second pass over
+the plan; they concern the flip-flops, none of which is built yet.
 
-First review
-------------
+Before design work
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -111,8 +110,8 @@ First review
      - The block's RTL uses exactly the library's row cells.
      - Not built yet (``part:block``).
 
-Second review
--------------
+Second pass
+-----------
 
 .. list-table::
    :header-rows: 1

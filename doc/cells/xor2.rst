@@ -6,8 +6,8 @@ internal net ``nor``, and the output stage forms Y = NOT(nor + A·B). In the
 pull-down network the device gated by ``nor`` sits in parallel with the series
 pair gated by A and B. In the pull-up network the parallel pair gated by A and B
 feeds the device gated by ``nor``. This is the topology of the kit's
-sg13g2_xor2_1, and the schematic in ``cells/atsyn_xor2_1.sp`` is the LVS
-reference, written by hand.
+sg13g2_xor2_1. The schematic in ``cells/atsyn_xor2_1.sp`` is the LVS reference,
+and it is never derived from a layout.
 
 ====  =========  ====================
 Port  Direction  Function
@@ -59,8 +59,9 @@ The widths came from a stepwise search that started at the kit's widths and took
 least delay for the width it saved. The search stopped where any further step
 would have left some arc less than 1 ps below its Liberty figure. The 1 ps keeps
 the pass from hanging on the simulator's step control. The search script is not
-kept in the repository. Whether the cell fits 8 sites (3.84 µm) is a question
-for the layout and was not checked here.
+kept in the repository. The generated layout is 8 sites wide (3.84 µm, 14.515
+µm², as large as sg13g2_xor2_1), as ``signoff run signoff/atsyn.toml`` reports
+in its figure atsyn_xor2_1.area_um2.
 
 Bench
 -----
