@@ -27,13 +27,6 @@ class Rect:
         dy = max(other.y0 - self.y1, self.y0 - other.y1, 0)
         return math.hypot(dx, dy)
 
-    def joins(self, other):
-        """True when the two overlap or share an edge of some length (a corner alone does not join)."""
-        overlap_x = min(self.x1, other.x1) - max(self.x0, other.x0)
-        overlap_y = min(self.y1, other.y1) - max(self.y0, other.y0)
-        return overlap_x >= 0 and overlap_y >= 0 and (overlap_x > 0 or overlap_y > 0) and max(overlap_x, overlap_y) > 0 \
-            and not (overlap_x == 0 and overlap_y == 0)
-
     @property
     def area(self):
         return (self.x1 - self.x0) * (self.y1 - self.y0)

@@ -80,15 +80,25 @@ def fold(cell, row):
     return fingers
 
 
-def graphs(fingers):
-    """The P and N diffusion multigraphs: nets are nodes and fingers are edges."""
-    result = {}
-    for kind in ("p", "n"):
-        graph = networkx.MultiGraph()
-        for number, finger in enumerate(finger for finger in fingers if finger.kind == kind):
-            graph.add_edge(finger.left, finger.right, key=number, finger=finger)
-        result[kind] = graph
+def graph(fingers):
+    """A diffusion multigraph: nets are nodes and fingers are edges."""
+    result = networkx.MultiGraph()
+    for number, finger in enumerate(fingers):
+        result.add_edge(finger.left, finger.right, key=number, finger=finger)
     return result
+
+
+def breaks_ahead(fingers, end=None):
+    """Least number of breaks that the remaining fingers of one side force. Every connected part needs
+    max(1, odd nodes / 2) trails; the first trail is free when the side has not started (end is None)
+    or when it can continue from the current end."""
+    remaining = graph(fingers)
+    trails = 0
+    for part in networkx.connected_components(remaining):
+        odd = sum(1 for node in part if remaining.degree(node) % 2)
+        trails += max(1, odd // 2)
+    free = end is None or end in remaining
+    return max(0, trails - int(free))
 
 
 # trail search
@@ -182,21 +192,14 @@ def _greedy(p_edges, n_edges):
         def rank(item):
             cost, (gate, p, n), next_state = item
             paired = p is not None and n is not None
-            future = _dead_ends(p_edges, next_state[0], next_state[2]) + _dead_ends(n_edges, next_state[1], next_state[3])
+            future = sum(breaks_ahead([finger for index, finger in enumerate(edges) if not used >> index & 1], end)
+                         for edges, used, end in ((p_edges, next_state[0], next_state[2]), (n_edges, next_state[1], next_state[3])))
             nets = ({gate} | {net for side in (p, n) if side for net in side[1:3]}) - {"VDD", "VSS"}
             distance = min((recent[net] for net in nets if net in recent), default=len(moves) + 1)
             return cost, not paired, future, distance
         cost, move, state = min(_moves(p_edges, n_edges, state), key=rank)
         moves.append(move)
     return tuple(moves)
-
-
-def _dead_ends(edges, used, end):
-    """1 when the trail can't continue from its end, so the next device on this side breaks."""
-    remaining = [finger for index, finger in enumerate(edges) if not used >> index & 1]
-    if not remaining or end is None:
-        return 0
-    return int(not any(end in (finger.left, finger.right) for finger in remaining))
 
 
 def order(fingers):

@@ -33,16 +33,12 @@ class Element:
 @dataclasses.dataclass
 class Net:
     name: str
-    groups: list     # list of terminal group ids; a group is reached through one of its elements
-    is_pin: bool
+    groups: list     # terminal group ids; a group is reached through any one of its elements
 
 
 @dataclasses.dataclass
 class Routing:
     width: int
-    nets: dict          # net -> list of element ids
-    elements: list
-    fixed: dict         # net -> list of (layer, Rect)
     contacts: dict      # net -> list of (x, y)
     vias: dict          # net -> list of (x, y)
     pins: dict          # net -> (x, y) of the access point used
@@ -221,11 +217,10 @@ class Router:
         self.cell = cell
         self.nets = {}
         for group, (net, members) in enumerate(grid.groups):
-            self.nets.setdefault(net, Net(net, [], False)).groups.append(group)
+            self.nets.setdefault(net, Net(net, [])).groups.append(group)
         for net in sorted(self.nets):
             if net in cell.ports:
                 self.nets[net].groups.append(grid.pin_group(net))
-                self.nets[net].is_pin = True
         for port in cell.ports:
             if port not in SUPPLIES and port not in self.nets:
                 raise AtsynError(f"port {port} of {cell.name} has no terminal to route")
@@ -338,11 +333,11 @@ class Router:
             if cost > best[node]:
                 continue
             if node in targets:
-                path = []
+                reached, path = node, []
                 while node in came:
                     node, number = came[node]
                     path.append(number)
-                return (node if node in targets else None) or self._target_of(path, targets), path
+                return reached, path
             if node[0] == "group" and node not in sources:
                 continue
             for number in self.grid.adjacent.get(node, []):
@@ -358,13 +353,6 @@ class Router:
                         came[other] = (node, number)
                         heapq.heappush(heap, (total, next(counter), other))
         return None
-
-    def _target_of(self, path, targets):
-        for number in path:
-            for node in self.grid.elements[number].nodes:
-                if node in targets:
-                    return node
-        raise AssertionError("a path without its target")
 
     # negotiation
     def run(self, passes=PASSES):
@@ -507,7 +495,7 @@ def _box(rect):
 def finish(grid, router):
     """Shapes of every net, with small pieces grown to their area rule, checked for spacing."""
     row = grid.row
-    metal1, metal2, contacts, vias, cuts_m, pins = {}, {}, {}, {}, {}, {}
+    metal1, metal2, contacts, vias, pins = {}, {}, {}, {}, {}
     for net, shapes in grid.fixed.items():
         metal1[net] = [rect for layer, rect in shapes if layer == "Metal1"]
         contacts[net] = list(grid.fixed_contacts[net])
@@ -546,7 +534,7 @@ def finish(grid, router):
                            for number, (x, y) in enumerate(points)}, row.rule("V1.b"), row.rule("V1.a"), 0)
     if faults:
         raise AtsynError("the routed cell breaks rules that the router keeps:\n  " + "\n  ".join(faults[:20]))
-    return Routing(grid.width, router.routes, grid.elements, grid.fixed, contacts, vias, pins, metal1, metal2)
+    return Routing(grid.width, contacts, vias, pins, metal1, metal2)
 
 
 def _area(row, name):

@@ -38,8 +38,9 @@ column holds a P and an N device with the same gate, or one of them alone. The c
 column count plus its breaks, where a break is a side whose next device can't continue the trail. Up to
 8 devices a side the least cost is found exactly by dynamic programming, and among the orders that
 reach it the one with the shortest total span of the signal nets is kept (at most 20,000 complete
-orders are compared). Above 8 devices a side the order is greedy, with ties going to paired columns
-that continue both trails and touch the nets placed last. Devices wider than their band are folded
+orders are compared). Above 8 devices a side the order is greedy: the cheapest next column, with ties going
+to paired columns, then to the fewest breaks that the remaining devices force (from the odd nodes of
+each connected part of the side's multigraph), then to columns that touch the nets placed last. Devices wider than their band are folded
 into equal fingers first.
 
 Two neighbouring devices of a side share a diffusion exactly where their facing nets agree, and the

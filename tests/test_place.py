@@ -149,3 +149,18 @@ def test_narrow_device_fails(row):
     cell = netlist.read(NETLISTS / "narrow_nmos.sp")
     with pytest.raises(AtsynError, match=rf"MN0 is 200 nm wide; a contacted device needs at least {row.min_width} nm"):
         place.place(cell, row)
+
+
+def _fingers(pairs):
+    return [place.Finger(f"M{index}", 0, 1, "p", "G", left, right, 1000, 130) for index, (left, right) in enumerate(pairs)]
+
+
+def test_breaks_ahead_counts_odd_nodes():
+    # one trail covers VDD-a, VDD-b; a star with a third arm needs two
+    assert place.breaks_ahead(_fingers([("VDD", "a"), ("VDD", "b")])) == 0
+    assert place.breaks_ahead(_fingers([("VDD", "a"), ("VDD", "b"), ("VDD", "c")])) == 1
+    # two parts need two trails; an end that can't continue makes every trail a break
+    assert place.breaks_ahead(_fingers([("VDD", "a"), ("x", "y")])) == 1
+    assert place.breaks_ahead(_fingers([("VDD", "a"), ("x", "y")]), end="a") == 1
+    assert place.breaks_ahead(_fingers([("VDD", "a"), ("x", "y")]), end="z") == 2
+    assert place.breaks_ahead([]) == 0
