@@ -124,5 +124,5 @@ def run(args):
         except (OSError, json.JSONDecodeError) as error:
             raise AtsynError(f"can't read the pre-route {args.preroute}: {error}") from None
     data, router = build(args.netlist, out, preroutes=preroutes)
-    print(f"{data['cell']}: {data['width'] // 480} sites, {len(data['placement']['columns'])} columns, "
+    print(f"{data['cell']}: {data['width'] // router.grid.row.site} sites, {len(data['placement']['columns'])} columns, "
           f"routed in {router.passes_used} passes; wrote {out}")

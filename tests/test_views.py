@@ -62,8 +62,8 @@ def test_cdl_reads_back(xor2, tmp_path):
 
 # LEF
 
-def test_lef_of_drawn_xor2(xor2, xor2_gds, tmp_path):
-    text = lef.write(xor2_gds, xor2, tmp_path / "atsyn_xor2_1.lef").read_text()
+def test_lef_of_drawn_xor2(xor2, xor2_gds, tmp_path, row):
+    text = lef.write(xor2_gds, xor2, tmp_path / "atsyn_xor2_1.lef", row.site).read_text()
     assert "  SIZE 3.84 BY 3.78 ;" in text.splitlines()
     assert "  SITE CoreSite ;" in text.splitlines()
     pins = {port: (direction, use) for port, direction, use in PIN.findall(text)}
@@ -75,19 +75,19 @@ def test_lef_of_drawn_xor2(xor2, xor2_gds, tmp_path):
         assert "      LAYER Metal1 ;" in block and "RECT" in block
 
 
-def test_label_off_every_pin_fails(xor2, xor2_gds, tmp_path):
+def test_label_off_every_pin_fails(xor2, xor2_gds, tmp_path, row):
     gds = moved_label(xor2_gds, "A", (5000, 1890), tmp_path / "off_pin.gds")
     with pytest.raises(AtsynError, match="the label A sits on no Metal1.pin shape"):
-        lef.write(gds, xor2, tmp_path / "off_pin.lef")
+        lef.write(gds, xor2, tmp_path / "off_pin.lef", row.site)
     assert not (tmp_path / "off_pin.lef").exists()
 
 
-def test_label_on_another_pin_fails(xor2, xor2_layout, xor2_gds, tmp_path):
+def test_label_on_another_pin_fails(xor2, xor2_layout, xor2_gds, tmp_path, row):
     y_label = json.loads(xor2_layout.read_text())["pins"]["Y"]["label"]
     gds = moved_label(xor2_gds, "A", y_label, tmp_path / "on_y.gds")
     # A label on the wrong port's shape would give both ports one pin, a short in the abstract.
     with pytest.raises(AtsynError):
-        lef.write(gds, xor2, tmp_path / "on_y.lef")
+        lef.write(gds, xor2, tmp_path / "on_y.lef", row.site)
 
 
 # drawing
