@@ -169,12 +169,17 @@ def _exhaustive(p_edges, n_edges):
     return found["best"][1]
 
 
+def _nets(move):
+    """The gate net and the diffusion nets of one column."""
+    gate, p, n = move
+    return {gate} | {net for side in (p, n) if side for net in side[1:3]}
+
+
 def _span(moves):
     """Total column span of the signal nets, the placer's estimate of wire length."""
     seen = {}
-    for index, (gate, p, n) in enumerate(moves):
-        nets = {gate} | {net for side in (p, n) if side for net in side[1:3]}
-        for net in nets - {"VDD", "VSS"}:
+    for index, move in enumerate(moves):
+        for net in _nets(move) - {"VDD", "VSS"}:
             seen.setdefault(net, []).append(index)
     return sum(max(places) - min(places) for places in seen.values())
 
@@ -185,8 +190,8 @@ def _greedy(p_edges, n_edges):
     state, moves = (0, 0, None, None), []
     while not (state[0] == full_p and state[1] == full_n):
         recent = {}
-        for age, (gate, p, n) in enumerate(reversed(moves)):
-            for net in {gate} | {net for side in (p, n) if side for net in side[1:3]}:
+        for age, move in enumerate(reversed(moves)):
+            for net in _nets(move):
                 recent.setdefault(net, age)
 
         def rank(item):
@@ -194,7 +199,7 @@ def _greedy(p_edges, n_edges):
             paired = p is not None and n is not None
             future = sum(breaks_ahead([finger for index, finger in enumerate(edges) if not used >> index & 1], end)
                          for edges, used, end in ((p_edges, next_state[0], next_state[2]), (n_edges, next_state[1], next_state[3])))
-            nets = ({gate} | {net for side in (p, n) if side for net in side[1:3]}) - {"VDD", "VSS"}
+            nets = _nets((gate, p, n)) - {"VDD", "VSS"}
             distance = min((recent[net] for net in nets if net in recent), default=len(moves) + 1)
             return cost, not paired, future, distance
         cost, move, state = min(_moves(p_edges, n_edges, state), key=rank)

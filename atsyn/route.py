@@ -444,7 +444,6 @@ def check_layer(by_net, space, width, area):
 
 def _grow(by_net, net, space, width, least, grid_step, limit):
     """Lengthen the pieces of a net that are under the area rule, along their own direction."""
-    import klayout.db as db
     for _ in range(len(by_net[net]) + 1):
         region = _region(by_net[net])
         small = [polygon for polygon in region.each() if polygon.area() < least]
@@ -452,7 +451,7 @@ def _grow(by_net, net, space, width, least, grid_step, limit):
             return
         polygon = small[0]
         box = polygon.bbox()
-        inside = [rect for rect in by_net[net] if db.Box(rect.x0, rect.y0, rect.x1, rect.y1).inside(box)]
+        inside = [rect for rect in by_net[net] if _box(rect).inside(box)]
         candidates = []
         for rect in sorted(inside, key=lambda rect: -max(rect.x1 - rect.x0, rect.y1 - rect.y0)):
             sideways = [(1, 0, 0, 0), (0, 0, 1, 0)]
