@@ -1,6 +1,10 @@
 # atsyn: `make` builds the library into build/, `make test` runs the tests and sign-off.
 
-PYTHON ?= python3
+# The virtual environment holds the pinned packages of requirements.txt, and every Python step runs in it.
+BASE_PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+READY := $(VENV)/requirements.txt
 ATSYN := $(PYTHON) -m atsyn
 SIGNOFF ?= signoff
 
@@ -18,34 +22,43 @@ CDLS := $(CELLS:%=build/cdl/%.cdl)
 # planted layout cases of the design review: a Via1 beside each contact strap, and a gate net that hops tracks
 CASES := atsyn_case_chain16 atsyn_case_hop
 
-.PHONY: all library central views cases test unit signoff pending clean
+.PHONY: all machine library central views cases test unit signoff pending clean
 .DELETE_ON_ERROR:
 
 all: library
+
+# tools and kit, then the virtual environment
+machine:
+	@scripts/check-machine
+
+$(READY): requirements.txt | machine
+	@test -x $(PYTHON) || $(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --disable-pip-version-check --no-cache-dir -q -r requirements.txt
+	cp requirements.txt $@
 
 library: $(LAYOUTS) $(GDS) $(LEFS) $(CDLS)
 
 central: $(CENTRAL:%=build/gds/%.gds) $(CENTRAL:%=build/lef/%.lef) $(CENTRAL:%=build/cdl/%.cdl)
 
-build/layout/%.json: cells/%.sp $(SOURCES)
+build/layout/%.json: cells/%.sp $(SOURCES) | $(READY)
 	$(ATSYN) layout $< --out $@
 
-build/gds/%.gds: build/layout/%.json klayout/draw_cell.rb atsyn/draw.py
+build/gds/%.gds: build/layout/%.json klayout/draw_cell.rb atsyn/draw.py | $(READY)
 	$(ATSYN) draw $< --out $@ --folder build/draw/$*
 
-build/lef/%.lef: build/gds/%.gds cells/%.sp atsyn/views/lef.py
+build/lef/%.lef: build/gds/%.gds cells/%.sp atsyn/views/lef.py | $(READY)
 	$(ATSYN) lef $< --netlist cells/$*.sp --out $@
 
-build/cdl/%.cdl: cells/%.sp atsyn/views/cdl.py
+build/cdl/%.cdl: cells/%.sp atsyn/views/cdl.py | $(READY)
 	$(ATSYN) cdl $< --out $@
 
-build/cases/layout/%.json: tests/cases/%.sp $(SOURCES)
+build/cases/layout/%.json: tests/cases/%.sp $(SOURCES) | $(READY)
 	$(ATSYN) layout $< --out $@ $(if $(wildcard tests/cases/$*.route.json),--preroute tests/cases/$*.route.json)
 
-build/cases/gds/%.gds: build/cases/layout/%.json klayout/draw_cell.rb atsyn/draw.py
+build/cases/gds/%.gds: build/cases/layout/%.json klayout/draw_cell.rb atsyn/draw.py | $(READY)
 	$(ATSYN) draw $< --out $@ --folder build/cases/draw/$*
 
-build/cases/lef/%.lef: build/cases/gds/%.gds tests/cases/%.sp atsyn/views/lef.py
+build/cases/lef/%.lef: build/cases/gds/%.gds tests/cases/%.sp atsyn/views/lef.py | $(READY)
 	$(ATSYN) lef $< --netlist tests/cases/$*.sp --out $@
 
 cases: $(CASES:%=build/cases/gds/%.gds) $(CASES:%=build/cases/lef/%.lef)
@@ -57,14 +70,14 @@ views: library
 	cp $(LEFS) lef/
 	cp $(CDLS) cdl/
 
-unit:
+unit: | $(READY)
 	$(PYTHON) -m pytest -q tests
 
 pending:
 	@echo "signoff/pending, the figures, cells, rows and faults not met or built yet:"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' | sed 's/^/  /'
 
-signoff:
+signoff: | machine
 	$(SIGNOFF) run signoff/atsyn.toml
 
 # each stage prints its wall time

@@ -9,17 +9,24 @@ atsyn synthesises the layout of IHP SG13G2 standard cells from a sized SPICE sub
 | `make` | builds the library into `build/`: layout source, GDS, LEF and CDL of every cell |
 | `make test` | runs the unit tests, rebuilds every cell from source, and runs `signoff run signoff/atsyn.toml` whole |
 
-`make test` prints the open list (`signoff/pending`) and each stage's wall time. CI runs `.ci/run`, which installs what the project uses and then calls `make test`.
+These two commands do all the set-up. Both first check the machine (`scripts/check-machine`), then create the virtual environment `.venv` from `requirements.txt`, or refresh it when `requirements.txt` is newer, and run every Python step in it. A missing tool or a `PDK_ROOT` without the kit stops them with one line that names it.
+
+`make test` prints the open list (`signoff/pending`) and each stage's wall time. CI runs `.ci/run`, which installs the Debian packages that the project uses and then calls `make test`.
 
 Sign-off is the command `signoff`, installed on the machine and tested there; the project needs it and only configures it (`signoff/atsyn.toml`). A library state is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. While items stand on `signoff/pending` the run ends with `SIGNOFF OPEN`, which is not a sign-off.
 
 ## Requirements
 
-- Python 3.11 with the packages in `requirements.txt`
+These must already be on the machine:
+
+- Python 3.11 as `python3`, with its `venv` module
 - KLayout 0.30 (`klayout -b` runs the drawing macro)
-- ngspice 45 (the sizing benches)
-- the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`
+- ngspice 45
+- Magic and Netgen, which `signoff` runs for extraction and LVS
 - `signoff`
+- the IHP SG13G2 kit, in `$PDK_ROOT/ihp-sg13g2`
+
+The Python packages (`requirements.txt`, pinned) are installed into `.venv` from PyPI by `make`.
 
 ## Steps of the flow
 
