@@ -19,11 +19,16 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
 CDLS := $(CELLS:%=build/cdl/%.cdl)
 
-# planted layout cases of the design review: a Via1 beside each contact strap, and a gate net that hops tracks
-CASES := atsyn_case_chain16 atsyn_case_hop
+# planted layout cases from the design review; tests/cases/README gives each one's purpose and width goal
+CASES := atsyn_case_chain16 atsyn_case_hop atsyn_case_maj3 atsyn_case_pins2 atsyn_case_share
 
-.PHONY: all machine library central views cases test unit signoff pending clean
+# the small cell that each rebuild fault rebuilds
+FAULT_CELL := atsyn_xor2_1
+
+.PHONY: all machine library central views cases bench-layout rebuild-one test unit signoff pending clean
 .DELETE_ON_ERROR:
+# layout sources are kept, for the tests and the reports
+.SECONDARY:
 
 all: library
 
@@ -61,8 +66,29 @@ build/cases/gds/%.gds: build/cases/layout/%.json klayout/draw_cell.rb atsyn/draw
 build/cases/lef/%.lef: build/cases/gds/%.gds tests/cases/%.sp atsyn/views/lef.py | $(READY)
 	$(ATSYN) lef $< --netlist tests/cases/$*.sp --out $@
 
-cases: $(CASES:%=build/cases/gds/%.gds) $(CASES:%=build/cases/lef/%.lef)
+# A case that does not route is built no further; it must then stand in tests/cases/misses.txt.
+cases: | $(READY)
+	@for case in $(CASES); do \
+	  if $(MAKE) --no-print-directory build/cases/gds/$$case.gds build/cases/lef/$$case.lef; then :; \
+	  elif grep -q "^$$case layout:" tests/cases/misses.txt; then echo "listed miss: $$case has no layout"; \
+	  else echo "$$case has no layout and is not a listed miss" >&2; exit 1; fi; \
+	done
 	$(SIGNOFF) run signoff/cases.toml --only drc,lvs
+
+# each cell and case laid out on one core, with its time, tries and conflicts
+bench-layout: | $(READY)
+	@rm -rf build/bench
+	@for netlist in $(CELLS:%=cells/%.sp) $(CASES:%=tests/cases/%.sp); do \
+	  name=$$(basename $$netlist .sp); route=$${netlist%.sp}.route.json; \
+	  taskset -c 0 $(ATSYN) layout $$netlist --out build/bench/$$name.json \
+	    $$( [ -f $$route ] && echo --preroute $$route ) > /dev/null 2>&1 || true; \
+	  cat build/bench/$$name.txt 2>/dev/null || echo "$$name: no layout"; \
+	done
+
+# a rebuild fault remakes one small cell, not the library
+rebuild-one: | $(READY)
+	rm -f build/layout/$(FAULT_CELL).* build/gds/$(FAULT_CELL).gds build/lef/$(FAULT_CELL).lef
+	$(MAKE) --no-print-directory build/gds/$(FAULT_CELL).gds build/lef/$(FAULT_CELL).lef
 
 # copy rebuilt views over the committed ones, after a change that moves them
 views: library
@@ -85,10 +111,10 @@ stage = @start=$$(date +%s); echo "== $(1)"; $(MAKE) --no-print-directory $(2); 
 	echo "== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
 test:
-	$(call stage,unit tests,unit)
 	$(call stage,central cells,central)
 	$(call stage,library,library)
 	$(call stage,planted layout cases,cases)
+	$(call stage,unit tests,unit)
 	@$(MAKE) --no-print-directory pending
 	$(call stage,signoff,signoff)
 

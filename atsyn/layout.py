@@ -1,5 +1,6 @@
 """From a sized netlist to the layout source of the cell: placement and routes in integer nanometres."""
 
+import dataclasses
 import json
 import re
 from pathlib import Path
@@ -11,6 +12,8 @@ from atsyn.route import SUPPLIES
 
 # a cell may grow by this many sites when it does not route at its least width
 WIDER = 2
+# solver conflicts for one cell, shared by all its tries
+BUDGET = 200000
 
 
 def _finger(finger):
@@ -87,31 +90,76 @@ def dumps(data):
     return flat + "\n"
 
 
-def build(netlist_path, out_path, row=None, preroutes=None):
+def metal2_area(routing):
+    from atsyn.route.finish import region
+    return sum(region(rects).area() for rects in routing.metal2.values() if rects)
+
+
+def build(netlist_path, out_path, row=None, preroutes=None, budget=BUDGET):
+    """Place and route at the least width, then wider, within one conflict budget; write the layout source."""
     cell = netlist.read(netlist_path)
     row = row or row_module.load()
-    failures = []
+    tries, spent, routing = [], 0, None
     for extra in range(WIDER + 1):
         placement = place.place(cell, row, extra)
         devices = geometry.devices(row, placement)
-        try:
-            routing, router = route.route(row, cell, placement, devices, preroutes=preroutes)
+        routing, result, _ = route.route(row, cell, placement, devices, budget - spent, preroutes)
+        spent += result.conflicts
+        area = metal2_area(routing) if routing else 0
+        tries.append(Try(placement.width // row.site, result.status, result.conflicts, result.rounds, result.seconds,
+                         area, result.reason))
+        if routing or spent >= budget:
             break
-        except route.Unroutable as error:
-            failures.append(f"{placement.width // row.site} sites: {error}")
-    else:
-        raise AtsynError("no width routes:\n  " + "\n  ".join(failures))
+    report = Report(cell.name, budget, tries)
+    if routing is None:
+        raise route.Unroutable(f"{cell.name} has no routing:\n" + report.text())
     data = source(cell, row, placement, devices, routing, Path(netlist_path).as_posix())
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(dumps(data))
-    return data, router
+    out_path.with_suffix(".txt").write_text(report.text())
+    return data, report
+
+
+@dataclasses.dataclass
+class Try:
+    sites: int
+    status: str
+    conflicts: int
+    rounds: int
+    seconds: float
+    metal2_nm2: int
+    reason: str = ""
+
+
+@dataclasses.dataclass
+class Report:
+    cell: str
+    budget: int
+    tries: list
+
+    @property
+    def conflicts(self):
+        return sum(item.conflicts for item in self.tries)
+
+    @property
+    def seconds(self):
+        return sum(item.seconds for item in self.tries)
+
+    def text(self):
+        lines = [f"{self.cell}: {len(self.tries)} tries, {self.conflicts} of {self.budget} conflicts, {self.seconds:.1f} s"]
+        for item in self.tries:
+            why = f" ({item.reason})" if item.reason else ""
+            lines.append(f"  {item.sites} sites: {item.status}{why}, {item.conflicts} conflicts, {item.rounds} solves, "
+                         f"{item.seconds:.1f} s, Metal2 {item.metal2_nm2 / 1e6:.3f} um2")
+        return "\n".join(lines) + "\n"
 
 
 def add_arguments(parser):
     parser.add_argument("netlist", help="the cell's sized subcircuit, cells/NAME.sp")
     parser.add_argument("--out", help="layout JSON (default build/layout/NAME.json)")
     parser.add_argument("--preroute", help="JSON of nets routed in advance: {net: [[layer, x, y], ...]}")
+    parser.add_argument("--budget", type=int, default=BUDGET, help=f"solver conflicts for the cell (default {BUDGET})")
 
 
 def run(args):
@@ -123,6 +171,5 @@ def run(args):
             preroutes = json.loads(Path(args.preroute).read_text())
         except (OSError, json.JSONDecodeError) as error:
             raise AtsynError(f"can't read the pre-route {args.preroute}: {error}") from None
-    data, router = build(args.netlist, out, preroutes=preroutes)
-    print(f"{data['cell']}: {data['width'] // router.grid.row.site} sites, {len(data['placement']['columns'])} columns, "
-          f"routed in {router.passes_used} passes; wrote {out}")
+    data, report = build(args.netlist, out, preroutes=preroutes, budget=args.budget)
+    print(report.text() + f"wrote {out}", end="\n")

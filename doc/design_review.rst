@@ -4,7 +4,8 @@ Design review
 Each row below is a fault found in the plan before design work, shown with a failing case, with the
 fix that the plan took and the test or run that now covers it. Where the part is not built yet, the row
 names the part and the case stands on ``signoff/pending``. Rows S1 to S5 came from a second pass over
-the plan; they concern the flip-flops, none of which is built yet.
+the plan; they concern the flip-flops, none of which is built yet. Rows R1 to R7 came from the review of
+the router change.
 
 Before design work
 ------------------
@@ -38,8 +39,8 @@ Before design work
      - Pin access points at x = 0.24 + 0.48 k miss most kit pins, so a QA deck on that grid would fail
        on the kit's own cells.
      - medium
-     - Access points at x = 0.48 k and y = 0.42 j, read from the technology LEF; the router puts each
-       pin's Via1 landing on one of them.
+     - Superseded by R1 and R7: a pin holds the block flow's default Via1 landing on a track row, with
+       its Metal2 pad M2.b clear of every Metal2 in the cell.
      - The template is checked against the technology LEF in ``tests/test_measure.py``. The QA deck
        and its runs on kit cells are not built yet (``part:cell_qa``).
    * - 4
@@ -160,3 +161,66 @@ Second pass
      - The bench captures 0, then 1, then 0, and ``captured`` is 1 only if Q and QN were at the
        opposite levels just before each of the last two edges and right after them.
      - Not built yet; ``case:capture_from_opposite`` on ``signoff/pending``.
+
+Router change
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Metal2 of another net, or of the pin's own net, over a pin's only access point leaves the block
+       router no room for its Via1 and Metal2 pad. The first XOR2 lost 22 of 31 Y pins in a small block
+       to its own Y stub.
+     - high
+     - Each pin landing carries the block flow's Via1 Metal2 pad, which no Metal2 of the cell may come
+       within M2.b of, its own net's included. A pre-route that breaks this is refused, naming the pin.
+     - ``tests/test_layout_cases.py``: ``atsyn_case_pin_own`` and ``atsyn_case_pin_other`` are
+       refused naming pin A; ``tests/test_solve.py`` checks the XOR2's pins. The routed block is not
+       built yet (``part:block``).
+   * - R2
+     - Two landings 0.19 um apart on track 4 are legal when solved, but growing each to M1.d afterwards
+       leaves 0.05 um between them.
+     - high
+     - Nothing grows after the solve. Every element carries the shapes that are drawn, a pad or landing
+       needs a wire of its net beside it, and a piece under its area rule comes back as a cut.
+     - ``atsyn_case_pins2``, two one-contact pins side by side on track 4, clean in ``make cases``.
+   * - R3
+     - A 1.12 um P device hung from the home row would break NW.c; channel poly placed by band limits
+       could cross a pinned device's Activ.
+     - medium
+     - Devices wider than the span from their home row are pinned to the band edge. Channel poly is not
+       built yet.
+     - The XOR2's 1.12 um devices, clean in ``signoff run``. XOR2 X2 and channel poly are not built yet
+       (``cell:atsyn_xor2_2``, issue of router resources).
+   * - R4
+     - Generation at 60 s a cell and a rebuild of the whole library for each rebuild fault could push CI
+       past 60 minutes.
+     - high
+     - One conflict budget a cell, shared by its tries; each rebuild fault remakes one small cell
+       (``make rebuild-one``).
+     - The layout reports and ``make bench-layout``. The chain case takes 480 s on one core, over the
+       60 s goal (``tests/cases/misses.txt``). Stage times on 2 cores are not measured yet.
+   * - R5
+     - A contact on a row covered only by the wider of two devices sharing a diffusion sits 0.04 um from
+       the narrower gate's poly.
+     - high
+     - Diffusion contacts go only on rows that the narrower device covers. The cross-layer pairs Gat.d,
+       Cnt.e and Cnt.f matter once poly is routed, which is not built yet.
+     - ``atsyn_case_share``, 0.64 um and 1.0 um P devices on one diffusion, clean in ``make cases``.
+   * - R6
+     - Row 3 takes a poly contact only under N devices of at most 0.35 um.
+     - low
+     - Gate contacts stay on track 4 until more contact rows are built.
+     - None needed.
+   * - R7
+     - The block flow's Metal2 tracks lie at x = 0.42 k, so a pin meets them at seven offsets.
+     - medium
+     - The pin is the whole Metal1 piece of its net under the label.
+     - The routed block, not built yet (``part:block``).

@@ -58,31 +58,57 @@ broken diffusion                      1.02 um  L + 2 (Cnt.f + Cnt.a + Cnt.c) + A
 ====================================  =======  ==========================================
 
 The width is rounded up to whole 0.48 um sites, and the slack is spread evenly over the gaps. A cell
-that does not route at its least width is tried one and two sites wider before it fails.
+that does not route at its least width is tried one and two sites wider (see Routing).
 
 Routing
 -------
 
-``atsyn/route.py`` routes on a grid of Metal1 tracks 2 to 7 and columns at every gate, every diffusion
-contact and every Metal2 track (x = 0.48 k). Metal1 runs along tracks and up and down columns, Metal2
-only as vertical stubs between Via1 landings. Supply diffusions are strapped straight to their rails
-before routing. Every routing element (a wire piece, a via with its landings, a contact with its pad, a
-pin landing) carries its real rectangles, and two nets may not hold elements closer than the layer's
-spacing rule; this is what keeps a contact on the 0.51 um pitch and a via on the 0.48 um grid apart
-where the two grids drift together. Pads and landings come in both turns, and the router takes the
-one that leaves no notch in the net's own metal.
+``atsyn/route/`` decides the routing of one placement exactly, with OR-Tools CP-SAT. It is split by
+concern: ``resources.py`` lists the elements, ``model.py`` builds the CP-SAT model, ``solve.py`` runs it
+and turns faults in the drawn shapes into cuts, and ``finish.py`` collects and checks the shapes.
 
-Nets are routed one at a time by a least-cost search from the net's tree to its nearest unreached
-terminal, then all are ripped up and rerouted with negotiated congestion: a growing price for sharing
-and a history cost on contested elements, for at most 60 passes. A cell that still has a conflict
-after that fails with the nets in conflict named. Each signal port gets a pin landing on an access
-point (x = 0.48 k, y = 0.42 j) inside the cell.
+An element is a Metal1 wire piece between two neighbouring grid nodes, a Metal2 stub between two tracks,
+a Via1 with its landing and pad, a diffusion or gate contact with its pad, or a pin landing. Grid nodes
+lie on Metal1 tracks 2 to 7 at every gate, every diffusion contact and every Metal2 column (x = 0.48 k).
+Pads and landings come in both turns. Every element carries the rectangles that the macro will draw, so
+what the solver checks is what is drawn, and nothing grows after the solve. A one-pitch Metal2 stub with
+its two pads is 5 nm short of M2.d at each end, so every stub is drawn that much longer. Metal1 stays
+M1.b / 2 inside the cell's sides and Metal2 M2.b / 2, so that any neighbour can abut.
 
-Metal1 wires are 0.21 um wide, the width of a Via1 landing, so that a landing on a wire leaves no step.
-After routing, every Metal1 or Metal2 piece under its area rule (M1.d, M2.d) is lengthened along its
-own direction one grid step at a time, and the whole cell is checked once more for spacing, notch,
-width and area on Metal1 and Metal2 and for contact and via spacing. The kit's deck, run by
-``signoff``, is the judge.
+The model has a Boolean for each net and each element it may use. A net may use elements up to 0.96 um
+beyond its outermost terminals, which keeps a wide cell's model small, so a proof that a cell has no
+routing holds within these windows. Each net is one connected tree over its terminal groups and its pin
+landing: a flow leaves the net's first terminal and one unit reaches each other terminal, and every
+element that the net holds must carry flow, so no piece floats. Two nets may not hold elements whose
+shapes on one layer come closer than that layer's spacing rule (M1.b, M2.b), and no net may hold two
+contacts or vias closer than Cnt.b or V1.b. A contact pad or a via landing alone is under M1.d, so each
+needs a wire of its net at the same node. The objective is wire length, with vertical Metal1 at 1.5 times
+and Metal2 at twice its length, 600 nm for a via and 50 nm for a contact.
+
+Each signal port gets one pin landing, the block flow's default Via1 (Metal1 0.29 by 0.21 um in either
+turn) on a track row at x = 0.48 k. The landing carries that via's 0.29 by 0.20 um Metal2 pad as a shape
+that no Metal2 of the cell, of any net and of the pin's own too, may come within M2.b of. The pin is the
+whole Metal1 piece of its net under the label, so the block router can also reach it elsewhere.
+
+The solver runs with one worker, a fixed seed and a count of conflicts, never a time limit. Each round
+asks for any routing; the answer is a routing, a proof that there is none, or undecided when the cell's
+budget is spent. The routing's shapes are then checked within each net for notches under M1.b or M2.b and
+pieces under M1.d or M2.d. Each such fault comes back as a cut: not all of the elements that make it
+without one of the unused elements that touch it. A clean routing is shortened for at most 200 more
+conflicts. A cell has 200,000 conflicts, shared by all its tries: its least width first, then one and
+two sites wider. A layout that finds no routing fails and prints each try with its result. Undecided is
+never taken as routed.
+
+``build/layout/NAME.txt`` is the layout report: each try with its width in sites, its result, the
+conflicts and solves it took, its processor time and the Metal2 area. Pre-routes (``--preroute``) name
+elements that a net must hold, as a path of ``[layer, x, y]`` points. A pre-routed pin with Metal2 of any
+net within M2.b of its landing is refused.
+
+``make bench-layout`` lays out every cell and case on one core and prints the reports. Its run of this
+change gave:
+
+.. include:: bench_layout.txt
+   :literal:
 
 Drawing and views
 -----------------
@@ -97,9 +123,7 @@ are obstructions. The CDL is written from the subcircuit with a ``.PININFO`` lin
 Planted cases
 -------------
 
-``make cases`` builds two cells from ``tests/cases`` and runs signoff's DRC and LVS on them
-(``signoff/cases.toml``). ``atsyn_case_chain16`` is sixteen inverters in a chain, whose outputs must
-cross the channel on Metal2 beside their contact straps. ``atsyn_case_hop`` is an inverter whose
-input is pre-routed (``--preroute``) from its gate on track 4 through one Metal2 pitch to a pin on
-track 3, so that a lone landing and a one-pitch stub have to be grown to their area rules.
-``tests/cases/misses.txt`` lists where a case falls short of its intent.
+``make cases`` builds the cells of ``tests/cases`` and runs signoff's DRC and LVS on them
+(``signoff/cases.toml``). ``tests/cases/README`` gives each case's purpose and width goal, and
+``tests/cases/misses.txt`` lists where a case falls short. A case that does not route is built no
+further, must stand in that list, and its DRC and LVS rows stand on ``signoff/pending``.

@@ -4,10 +4,13 @@ import json
 from pathlib import Path
 
 import klayout.db as db
+import pytest
 
 from atsyn import layout
+from atsyn.errors import AtsynError
 
 CASES = Path(__file__).parent / "cases"
+ROOT = CASES.parents[1]
 
 
 def listed_misses(case):
@@ -20,8 +23,19 @@ def listed_misses(case):
     return misses
 
 
+def built_or_fresh(name, tmp_path, row):
+    """The layout that make cases built, when it is newer than its netlist and the generator; else a fresh one.
+    The chain takes minutes to route, so the test reuses the build's copy."""
+    built = ROOT / "build" / "cases" / "layout" / f"{name}.json"
+    sources = [CASES / f"{name}.sp", *(ROOT / "atsyn").rglob("*.py"), ROOT / "rules" / "sg13g2_rules.json"]
+    if built.is_file() and built.stat().st_mtime > max(source.stat().st_mtime for source in sources):
+        return json.loads(built.read_text())
+    data, _ = layout.build(CASES / f"{name}.sp", tmp_path / f"{name}.json", row)
+    return data
+
+
 def test_chain16_has_a_via_beside_each_output_strap(tmp_path, row):
-    data, _ = layout.build(CASES / "atsyn_case_chain16.sp", tmp_path / "chain16.json", row)
+    data = built_or_fresh("atsyn_case_chain16", tmp_path, row)
     outputs = [f"n{index}" for index in range(1, 16)] + ["Y"]
     half_pitch = (row.rule("Cnt.a") + 2 * row.rule("Cnt.f") + row.rule("Gat.a")) // 2
     home = row.track_y(row.n_home)
@@ -51,10 +65,10 @@ def test_hop_grows_its_small_pieces_to_the_area_rules(tmp_path, row):
     data, _ = layout.build(CASES / "atsyn_case_hop.sp", tmp_path / "hop.json", row, preroutes=preroutes)
     net = data["nets"]["A"]
 
-    # the hop and the one-contact pin
+    # the hop and the one-contact pin, whose landing keeps clear of the hop's Metal2
     assert sorted(map(tuple, net["Via1"])) == [(480, row.track_y(3)), (480, row.track_y(4))]
     assert len(net["Cont"]) == 1
-    assert data["pins"]["A"]["label"] == [480, row.track_y(3)]
+    assert tuple(data["pins"]["A"]["label"]) not in map(tuple, net["Via1"])
 
     # a landing alone and a one-pitch stub are both under their rules before growth
     landing = (row.rule("V1.a") + 2 * row.rule("V1.c1")) * (row.rule("V1.a") + 2 * row.rule("V1.c"))
@@ -64,3 +78,30 @@ def test_hop_grows_its_small_pieces_to_the_area_rules(tmp_path, row):
     assert min(_pieces(net["Metal1"])) >= row.rules.nm2("M1.d")
     assert min(_pieces(net["Metal2"])) >= row.rules.nm2("M2.d")
     assert len(_pieces(net["Metal2"])) == 1
+
+
+@pytest.mark.parametrize("case, other", [("atsyn_case_pin_own", "A"), ("atsyn_case_pin_other", "Y")])
+def test_metal2_over_a_pins_only_landing_is_refused(tmp_path, row, case, other):
+    preroutes = json.loads((CASES / f"{case}.route.json").read_text())
+    with pytest.raises(AtsynError, match=rf"pin A: the pre-route puts Metal2 of {other} within M2.b of its only landing"):
+        layout.build(CASES / f"{case}.sp", tmp_path / f"{case}.json", row, preroutes=preroutes)
+    assert not (tmp_path / f"{case}.json").exists()
+
+
+def test_two_one_contact_pins_side_by_side_on_track_4(tmp_path, row):
+    preroutes = json.loads((CASES / "atsyn_case_pins2.route.json").read_text())
+    data, _ = layout.build(CASES / "atsyn_case_pins2.sp", tmp_path / "pins2.json", row, preroutes=preroutes)
+    labels = [tuple(data["pins"][port]["label"]) for port in ("A", "B")]
+    assert [y for _, y in labels] == [row.track_y(4)] * 2
+    for port in ("A", "B"):
+        assert len(data["nets"][port]["Cont"]) == 1
+        assert min(_pieces(data["nets"][port]["Metal1"])) >= row.rules.nm2("M1.d")
+
+
+def test_unequal_devices_share_a_diffusion_contacted_on_the_narrower_ones_rows(tmp_path, row):
+    data, _ = layout.build(CASES / "atsyn_case_share.sp", tmp_path / "share.json", row)
+    shared = [region for region in data["placement"]["diffusions"]
+              if region["side"] == "p" and region["left"] is not None and region["right"] is not None]
+    assert len(shared) == 1 and shared[0]["contacted"]
+    widths = sorted(data["placement"]["columns"][index]["p"]["w"] for index in (shared[0]["left"], shared[0]["right"]))
+    assert widths == [640, 1000]

@@ -1,0 +1,110 @@
+"""Shapes of a solved routing, and the faults within one net that the model does not see until it is drawn."""
+
+import dataclasses
+import itertools
+
+from atsyn.errors import AtsynError
+from atsyn.geometry import Rect
+
+
+@dataclasses.dataclass
+class Routing:
+    width: int
+    contacts: dict      # net -> list of (x, y)
+    vias: dict          # net -> list of (x, y)
+    pins: dict          # net -> (x, y) of the landing kept for the block router
+    metal1: dict        # net -> list of Rect
+    metal2: dict
+
+
+def region(rects):
+    import klayout.db as db
+    found = db.Region()
+    for rect in rects:
+        found.insert(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
+    return found.merged()
+
+
+def _rect(box):
+    return Rect(box.left, box.bottom, box.right, box.top)
+
+
+def check_layer(by_net, space, width, area):
+    """Spacing, notch, width and area faults of one layer, as text; the nets' shapes must not touch."""
+    faults = []
+    regions = {net: region(rects) for net, rects in by_net.items() if rects}
+    for net, found in sorted(regions.items()):
+        for pair in found.space_check(space).each():
+            faults.append(f"{net}: space {pair.first.bbox()} {pair.second.bbox()}")
+        for pair in found.width_check(width).each():
+            faults.append(f"{net}: width {pair.first.bbox()}")
+        for polygon in found.each():
+            if polygon.area() < area:
+                faults.append(f"{net}: area {polygon.area() / 1e6:.4f} um2 at {polygon.bbox()}")
+    for (net_a, region_a), (net_b, region_b) in itertools.combinations(sorted(regions.items()), 2):
+        if not (region_a & region_b).is_empty():
+            faults.append(f"{net_a} and {net_b} touch at {(region_a & region_b).bbox()}")
+        for pair in region_a.separation_check(region_b, space).each():
+            faults.append(f"{net_a} and {net_b}: space {pair.first.bbox()} {pair.second.bbox()}")
+    return faults
+
+
+def own_faults(grid, routes, usable):
+    """Notches and pieces under the area rule within each net, each as (net, held, unused, text): the held
+    elements make the fault, and only one of the unused ones can mend it."""
+    row = grid.row
+    layers = {"Metal1": (row.rule("M1.b"), row.rules.nm2("M1.d")), "Metal2": (row.rule("M2.b"), row.rules.nm2("M2.d"))}
+    found = []
+    for net in sorted(routes):
+        chosen = set(routes[net])
+        spare = [number for number in usable.get(net, []) if number not in chosen]
+        for layer, (space, area) in layers.items():
+            shapes = [(rect, number) for number in routes[net] for rect in grid.elements[number].rects(layer)]
+            if not shapes:
+                continue
+            merged = region([rect for rect, _ in shapes])
+            boxes = [(_rect(polygon.bbox()), f"area {polygon.area() / 1e6:.4f} um2") for polygon in merged.each()
+                     if polygon.area() < area]
+            for pair in merged.space_check(space).each():
+                boxes.append((_rect(pair.bbox()), "notch"))
+            for box, text in boxes:
+                held = sorted({number for rect, number in shapes if rect.gap(box) == 0})
+                unused = sorted(number for number in spare
+                                if any(rect.gap(box) == 0 for rect in grid.elements[number].rects(layer)))
+                found.append((net, held, unused, f"{net} {layer} {text} at {box.list()}"))
+    return found
+
+
+def finish(grid, routes):
+    """Shapes of every net, checked once more for spacing, width and area."""
+    row = grid.row
+    metal1, metal2, contacts, vias, pins = {}, {}, {}, {}, {}
+    for net, shapes in grid.fixed.items():
+        metal1[net] = [rect for layer, rect in shapes if layer == "Metal1"]
+        contacts[net] = list(grid.fixed_contacts[net])
+        metal2[net], vias[net] = [], []
+    for net, numbers in sorted(routes.items()):
+        for store in (metal1, metal2, contacts, vias):
+            store.setdefault(net, [])
+        for number in numbers:
+            element = grid.elements[number]
+            metal1[net] += element.rects("Metal1")
+            metal2[net] += element.rects("Metal2")
+            if element.kind == "contact":
+                contacts[net].append(element.at)
+            elif element.kind == "via":
+                vias[net].append(element.at)
+            elif element.kind == "pin":
+                pins[net] = element.at
+
+    faults = check_layer(metal1, row.rule("M1.b"), row.rule("M1.a"), row.rules.nm2("M1.d"))
+    faults += check_layer(metal2, row.rule("M2.b"), row.rule("M2.a"), row.rules.nm2("M2.d"))
+    half = row.rule("Cnt.a") // 2
+    faults += check_layer({f"{net}#{number}": [Rect.around(x, y, half, half)] for net, points in contacts.items()
+                           for number, (x, y) in enumerate(sorted(set(points)))}, row.rule("Cnt.b"), row.rule("Cnt.a"), 0)
+    half = row.rule("V1.a") // 2
+    faults += check_layer({f"{net}#{number}": [Rect.around(x, y, half, half)] for net, points in vias.items()
+                           for number, (x, y) in enumerate(sorted(set(points)))}, row.rule("V1.b"), row.rule("V1.a"), 0)
+    if faults:
+        raise AtsynError("the routed cell breaks rules that the router keeps:\n  " + "\n  ".join(faults[:20]))
+    return Routing(grid.width, contacts, vias, pins, metal1, metal2)

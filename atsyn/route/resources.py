@@ -1,0 +1,261 @@
+"""Routing resources of one cell: wires, vias, contacts and pin landings, each with the shapes that it draws."""
+
+import dataclasses
+import math
+
+from atsyn.errors import AtsynError
+from atsyn.geometry import Rect
+
+SUPPLIES = ("VDD", "VSS")
+
+# costs, in nm of horizontal Metal1
+VIA_COST = 600
+CONTACT_COST = 50
+METAL2_FACTOR = 2
+VERTICAL_FACTOR = 1.5
+
+# The block router's Via1 pad over a pin landing. Nothing draws it, but no Metal2 of the cell may come near it.
+KEEP = "Metal2.keep"
+
+# spatial bins for the conflict search
+BIN = 1000
+
+
+@dataclasses.dataclass
+class Element:
+    kind: str        # m1, m2, via, contact, pin
+    nodes: tuple     # the two nodes that it joins
+    shapes: list     # (layer, Rect)
+    cost: int
+    group: int = -1  # terminal group of a contact or pin
+    at: tuple = ()   # (x, y) of a cut or landing
+    blocked_for: set = dataclasses.field(default_factory=set)
+
+    def rects(self, layer):
+        return [rect for name, rect in self.shapes if name == layer]
+
+
+@dataclasses.dataclass
+class Group:
+    net: str
+    kind: str        # diffusion, gate or pin
+    members: list    # element ids; a group is reached through any one of them
+
+
+class Grid:
+    """Every element that the router may use in one placement, and which pairs of them conflict."""
+
+    def __init__(self, row, width, devices, ports=()):
+        self.row = row
+        self.width = width
+        self.devices = devices
+        self.elements = []
+        self.adjacent = {}
+        self.groups = []
+        self.pin_groups = {}
+        rule = row.rule
+        self.spacing = {"Metal1": rule("M1.b"), "Metal2": rule("M2.b"), "Cont": rule("Cnt.b"), "Via1": rule("V1.b")}
+        self._sizes()
+        self._limits()
+        self._fixed_supplies()
+        self._build(ports)
+        self._conflicts()
+
+    # sizes
+    def _sizes(self):
+        rule = self.row.rule
+        grid = rule("grid")
+        self.contact_half = rule("Cnt.a") // 2
+        self.via_half = rule("V1.a") // 2
+        self.landing = (self.via_half + rule("V1.c1"), self.via_half + rule("V1.c"))
+        # Wires are as wide as a Via1 landing, so that a landing on a wire leaves no step for a notch.
+        self.wire_half = max(rule("M1.a") // 2, self.landing[1])
+        pad = (self.contact_half + rule("M1.c1"), max(self.contact_half + rule("M1.c"), self.wire_half))
+        self.contact_pads = (pad, pad[::-1])
+        self.metal2_half = max(rule("M2.a"), rule("V1.a") + 2 * rule("M2.c")) // 2
+        self.metal2_pad = (self.metal2_half, self.via_half + rule("M2.c1"))
+
+        # A one-pitch stub with its two pads is just under M2.d, so every stub is drawn that much longer.
+        stub = 2 * self.metal2_pad[1] + self.row.track_pitch
+        need = math.ceil(self.row.rules.nm2("M2.d") / (2 * self.metal2_half) / (2 * grid)) * 2 * grid
+        self.stub_extra = max(0, need - stub) // 2
+
+    def _limits(self):
+        row, rule = self.row, self.row.rule
+        self.limit = {
+            "Metal1": Rect(rule("M1.b") // 2, row.rail_bottom_y, self.width - rule("M1.b") // 2, row.rail_top_y),
+            "Metal2": Rect(rule("M2.b") // 2, rule("M2.b") // 2, self.width - rule("M2.b") // 2,
+                           row.height - rule("M2.b") // 2),
+        }
+        self.limit[KEEP] = self.limit["Metal2"]
+
+    def _inside(self, shapes):
+        for layer, rect in shapes:
+            box = self.limit.get(layer)
+            if box and (rect.x0 < box.x0 or rect.x1 > box.x1 or rect.y0 < box.y0 or rect.y1 > box.y1):
+                return False
+        return True
+
+    # supplies
+    def _fixed_supplies(self):
+        row = self.row
+        rule = row.rule
+        shapes = {net: [] for net in SUPPLIES}
+        contacts = {net: [] for net in SUPPLIES}
+        half = row.rail_half
+        shapes["VSS"].append(("Metal1", Rect(0, row.rail_bottom_y - half, self.width, row.rail_bottom_y + half)))
+        shapes["VDD"].append(("Metal1", Rect(0, row.rail_top_y - half, self.width, row.rail_top_y + half)))
+        for terminal in self.devices.terminals:
+            if terminal.net not in SUPPLIES or terminal.kind != "diffusion":
+                continue
+            home = row.track_y(row.n_home if terminal.side == "n" else row.p_home)
+            if not terminal.low <= home <= terminal.high:
+                raise AtsynError(f"the {terminal.net} diffusion at x = {terminal.x} nm can't be contacted on its home track")
+            cap = self.contact_half + rule("M1.c1")
+            if terminal.side == "n":
+                strap = Rect(terminal.x - self.wire_half, row.rail_bottom_y, terminal.x + self.wire_half, home + cap)
+            else:
+                strap = Rect(terminal.x - self.wire_half, home - cap, terminal.x + self.wire_half, row.rail_top_y)
+            shapes[terminal.net].append(("Metal1", strap))
+            shapes[terminal.net].append(("Cont", Rect.around(terminal.x, home, self.contact_half, self.contact_half)))
+            contacts[terminal.net].append((terminal.x, home))
+        self.fixed = shapes
+        self.fixed_contacts = contacts
+
+    # elements
+    def _wire(self, x0, y0, x1, y1):
+        half = self.wire_half
+        return Rect(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+    def _add(self, kind, nodes, shapes, cost, group=-1, at=()):
+        if not self._inside(shapes):
+            return None
+        number = len(self.elements)
+        self.elements.append(Element(kind, nodes, shapes, int(round(cost)), group, at))
+        for node in nodes:
+            self.adjacent.setdefault(node, []).append(number)
+        return number
+
+    def landings(self, x, y):
+        """Metal1 under a Via1 at (x, y), in both turns."""
+        long_x, short_y = self.landing
+        return [Rect.around(x, y, long_x, short_y), Rect.around(x, y, short_y, long_x)]
+
+    def _build(self, ports):
+        row = self.row
+        self.tracks = [row.track_y(track) for track in row.signal_tracks]
+        signal = [terminal for terminal in self.devices.terminals if terminal.net not in SUPPLIES]
+        self.metal2_x = [x for x in range(row.metal2_offset, self.width, row.metal2_pitch) if 0 < x < self.width]
+        self.xs = sorted({terminal.x for terminal in signal} | set(self.metal2_x))
+
+        # metal1 wires
+        for y in self.tracks:
+            for x0, x1 in zip(self.xs, self.xs[1:]):
+                self._add("m1", (("m1", x0, y), ("m1", x1, y)), [("Metal1", self._wire(x0, y, x1, y))], x1 - x0)
+        for x in self.xs:
+            for y0, y1 in zip(self.tracks, self.tracks[1:]):
+                self._add("m1", (("m1", x, y0), ("m1", x, y1)), [("Metal1", self._wire(x, y0, x, y1))],
+                          (y1 - y0) * VERTICAL_FACTOR)
+
+        # metal2 stubs and vias
+        extra = self.metal2_pad[1] + self.stub_extra
+        for x in self.metal2_x:
+            for y0, y1 in zip(self.tracks, self.tracks[1:]):
+                rect = Rect(x - self.metal2_half, y0 - extra, x + self.metal2_half, y1 + extra)
+                self._add("m2", (("m2", x, y0), ("m2", x, y1)), [("Metal2", rect)], (y1 - y0) * METAL2_FACTOR)
+            for y in self.tracks:
+                for landing in self.landings(x, y):
+                    shapes = [("Metal1", landing), ("Via1", Rect.around(x, y, self.via_half, self.via_half)),
+                              ("Metal2", Rect.around(x, y, *self.metal2_pad))]
+                    self._add("via", (("m1", x, y), ("m2", x, y)), shapes, VIA_COST, at=(x, y))
+
+        # terminals
+        for terminal in sorted(signal, key=lambda terminal: (terminal.net, terminal.kind, terminal.x)):
+            group = len(self.groups)
+            members = []
+            for y in terminal.rows:
+                for pad in self.contact_pads:
+                    shapes = [("Metal1", Rect.around(terminal.x, y, *pad)),
+                              ("Cont", Rect.around(terminal.x, y, self.contact_half, self.contact_half))]
+                    number = self._add("contact", (("m1", terminal.x, y), ("group", group)), shapes, CONTACT_COST,
+                                       group, (terminal.x, y))
+                    if number is not None:
+                        members.append(number)
+            if not members:
+                raise AtsynError(f"the {terminal.kind} of {terminal.net} at x = {terminal.x} nm holds no contact on a track")
+            self.groups.append(Group(terminal.net, terminal.kind, members))
+
+        # pin landings: the block router's Via1 in either turn, its Metal2 pad kept clear
+        nets = {group.net for group in self.groups}
+        for port in ports:
+            if port in SUPPLIES:
+                continue
+            if port not in nets:
+                raise AtsynError(f"port {port} has no terminal to route")
+            group = len(self.groups)
+            members = []
+            for x in self.metal2_x:
+                for y in self.tracks:
+                    for landing in self.landings(x, y):
+                        turned = landing.y1 - landing.y0 > landing.x1 - landing.x0
+                        pad = (self.metal2_half, self.landing[0]) if turned else (self.landing[0], self.metal2_half)
+                        shapes = [("Metal1", landing), (KEEP, Rect.around(x, y, *pad))]
+                        number = self._add("pin", (("m1", x, y), ("group", group)), shapes, 0, group, (x, y))
+                        if number is not None:
+                            members.append(number)
+            if not members:
+                raise AtsynError(f"pin {port} has no landing inside the cell")
+            self.groups.append(Group(port, "pin", members))
+            self.pin_groups[port] = group
+
+        # nets kept off by the supply straps
+        for element in self.elements:
+            for layer, rect in element.shapes:
+                for net, shapes in self.fixed.items():
+                    if any(fixed_layer == layer and rect.gap(fixed) < self.spacing[layer] for fixed_layer, fixed in shapes):
+                        element.blocked_for.add(net)
+
+    # conflicts
+    def _conflicts(self):
+        """Pairs that two nets may not hold together (between), and pairs that no net may hold together (any)."""
+        rules = {("Metal1", "Metal1"): (self.spacing["Metal1"], "between"),
+                 ("Metal2", "Metal2"): (self.spacing["Metal2"], "between"),
+                 ("Metal2", KEEP): (self.spacing["Metal2"], "any"),
+                 ("Cont", "Cont"): (self.spacing["Cont"], "cut"),
+                 ("Via1", "Via1"): (self.spacing["Via1"], "cut")}
+        reach = max(space for space, _ in rules.values())
+        bins = {}
+        for number, element in enumerate(self.elements):
+            for layer, rect in element.shapes:
+                for key in _bins(rect, reach):
+                    bins.setdefault(key, []).append((number, layer, rect))
+        between, anyone = set(), set()
+        for items in bins.values():
+            for index, (first, layer_a, rect_a) in enumerate(items):
+                for second, layer_b, rect_b in items[index + 1:]:
+                    if first == second:
+                        continue
+                    rule = rules.get((layer_a, layer_b)) or rules.get((layer_b, layer_a))
+                    if not rule:
+                        continue
+                    space, kind = rule
+                    gap = rect_a.gap(rect_b)
+                    if gap >= space:
+                        continue
+                    pair = (min(first, second), max(first, second))
+                    if kind == "between":
+                        between.add(pair)
+                    elif kind == "any":
+                        anyone.add(pair)
+                    elif rect_a != rect_b:
+                        anyone.add(pair)
+                    else:
+                        between.add(pair)
+        self.between = sorted(between - anyone)
+        self.any = sorted(anyone)
+
+
+def _bins(rect, reach):
+    for bx in range((rect.x0 - reach) // BIN, (rect.x1 + reach) // BIN + 1):
+        for by in range((rect.y0 - reach) // BIN, (rect.y1 + reach) // BIN + 1):
+            yield bx, by

@@ -1,0 +1,160 @@
+"""Exact routing: CP-SAT on the model, with the faults found in the drawn shapes added back as cuts."""
+
+import dataclasses
+import time
+
+from atsyn.errors import AtsynError
+from atsyn.route.finish import own_faults
+from atsyn.route.model import Model, cp_model
+from atsyn.route.resources import KEEP
+
+SEED = 1
+# a fault found in the drawn shapes becomes a cut; past this many rounds the try is undecided
+ROUNDS = 200
+# conflicts spent shortening each routing found
+POLISH = 200
+
+
+@dataclasses.dataclass
+class Result:
+    status: str          # routed, unroutable or undecided
+    routes: dict
+    conflicts: int
+    rounds: int
+    seconds: float
+    reason: str = ""
+
+
+class Router:
+    def __init__(self, grid, cell, preroutes=None):
+        self.grid = grid
+        self.cell = cell
+        self.fixed = {}
+        for net, path in sorted((preroutes or {}).items()):
+            self.fixed[net] = self._preroute(net, path)
+        self._check_pins_of_preroutes()
+        self.model = Model(grid, self.fixed)
+
+    # pre-routes
+    def _preroute(self, net, path):
+        """Elements that a net must hold, given as a path of [layer, x, y] points; layer is m1, m2, contact or pin.
+        The solver adds what the net needs beyond them."""
+        grid = self.grid
+        if net not in {group.net for group in grid.groups}:
+            raise AtsynError(f"pre-route for {net}, which {self.cell.name} does not route")
+
+        def find(kind, nodes):
+            for number in grid.adjacent.get(nodes[0], []):
+                element = grid.elements[number]
+                if element.kind == kind and set(nodes) <= set(element.nodes):
+                    if kind in ("contact", "pin") and grid.groups[element.group].net != net:
+                        continue
+                    return number
+            raise AtsynError(f"pre-route of {net}: no {kind} at {nodes}")
+
+        for point in path:
+            if len(point) != 3 or point[0] not in ("m1", "m2", "contact", "pin"):
+                raise AtsynError(f"pre-route of {net}: can't read the point {point}")
+        numbers, previous = [], None
+        for layer, x, y in path:
+            if layer in ("contact", "pin"):
+                numbers.append(find(layer, [("m1", x, y)]))
+                layer = "m1"
+            if previous is not None:
+                numbers += self._between(net, previous, (layer, x, y), find)
+            previous = (layer, x, y)
+        return sorted(set(numbers))
+
+    def _between(self, net, before, after, find):
+        (layer_a, x_a, y_a), (layer_b, x_b, y_b) = before, after
+        if layer_a != layer_b:
+            if (x_a, y_a) != (x_b, y_b):
+                raise AtsynError(f"pre-route of {net}: a layer change must stay in place, not {before} to {after}")
+            return [find("via", [("m1", x_a, y_a), ("m2", x_a, y_a)])]
+        if x_a != x_b and y_a != y_b:
+            raise AtsynError(f"pre-route of {net}: {before} to {after} is not straight")
+        axis = self.grid.xs if y_a == y_b else self.grid.tracks
+        low, high = sorted((x_a, x_b) if y_a == y_b else (y_a, y_b))
+        stops = [value for value in axis if low <= value <= high]
+        numbers = []
+        for first, second in zip(stops, stops[1:]):
+            nodes = [(layer_a, first, y_a), (layer_a, second, y_a)] if y_a == y_b else \
+                [(layer_a, x_a, first), (layer_a, x_a, second)]
+            numbers.append(find(layer_a, nodes))
+        return numbers
+
+    def _check_pins_of_preroutes(self):
+        """A pre-routed pin whose landing has Metal2 of any net, its own too, within M2.b is refused."""
+        space = self.grid.spacing["Metal2"]
+        for net, numbers in sorted(self.fixed.items()):
+            for number in numbers:
+                element = self.grid.elements[number]
+                if element.kind != "pin":
+                    continue
+                for other, others in sorted(self.fixed.items()):
+                    for close in others:
+                        if any(keep.gap(metal) < space for keep in element.rects(KEEP)
+                               for metal in self.grid.elements[close].rects("Metal2")):
+                            raise AtsynError(f"pin {net}: the pre-route puts Metal2 of {other} within M2.b of its "
+                                             f"only landing at {list(element.at)}")
+
+    # solving
+    def _solve(self, limit, first):
+        module = cp_model()
+        solver = module.CpSolver()
+        solver.parameters.num_workers = 1
+        solver.parameters.random_seed = SEED
+        solver.parameters.max_number_of_conflicts = max(1, limit)
+        solver.parameters.stop_after_first_solution = first
+        status = solver.solve(self.model.model)
+        if status == module.MODEL_INVALID:
+            raise AtsynError(f"the routing model of {self.cell.name} is invalid: {self.model.model.validate()}")
+        return solver, status
+
+    def run(self, budget):
+        """Route within a budget of solver conflicts; the result says routed, unroutable or undecided.
+
+        Each round asks for any routing, which also decides whether one exists, and the faults that its drawn
+        shapes show come back as cuts. The first clean routing is then shortened for at most POLISH conflicts."""
+        module = cp_model()
+        start = time.process_time()
+        used, rounds = 0, 0
+
+        def result(status, routes=None, reason=""):
+            return Result(status, routes or {}, used, rounds, time.process_time() - start, reason)
+
+        while True:
+            if used >= budget:
+                return result("undecided", reason="conflict budget spent")
+            if rounds >= ROUNDS:
+                return result("undecided", reason=f"{ROUNDS} rounds of cuts")
+            rounds += 1
+            solver, status = self._solve(budget - used, True)
+            used += solver.num_conflicts
+            if status == module.INFEASIBLE:
+                return result("unroutable", reason="proven by the solver")
+            if status not in (module.OPTIMAL, module.FEASIBLE):
+                return result("undecided", reason="conflict budget spent")
+            routes = self.model.routes(solver)
+            faults = own_faults(self.grid, routes, self._usable())
+            for net, held, unused, text in faults:
+                self.model.cut(net, held, unused)
+            self.model.hint(solver)
+            if not faults:
+                break
+
+        if used < budget:
+            solver, status = self._solve(min(POLISH, budget - used), False)
+            used += solver.num_conflicts
+            if status in (module.OPTIMAL, module.FEASIBLE):
+                shorter = self.model.routes(solver)
+                if not own_faults(self.grid, shorter, self._usable()):
+                    routes = shorter
+        return result("routed", routes)
+
+    def _usable(self):
+        found = {}
+        for number, nets in self.model.usable.items():
+            for net in nets:
+                found.setdefault(net, []).append(number)
+        return found
