@@ -18,6 +18,7 @@ LAYOUTS := $(CELLS:%=build/layout/%.json)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
 CDLS := $(CELLS:%=build/cdl/%.cdl)
+QA := $(CELLS:%=build/qa/%.ok)
 
 # planted layout cases from the design review; tests/cases/README gives each one's purpose and width goal
 CASES := atsyn_case_chain16 atsyn_case_hop atsyn_case_maj3 atsyn_case_pins2 atsyn_case_share
@@ -41,9 +42,9 @@ $(READY): requirements.txt | machine
 	$(PYTHON) -m pip install --disable-pip-version-check --no-cache-dir -q -r requirements.txt
 	cp requirements.txt $@
 
-library: $(LAYOUTS) $(GDS) $(LEFS) $(CDLS)
+library: $(LAYOUTS) $(GDS) $(LEFS) $(CDLS) $(QA)
 
-central: $(CENTRAL:%=build/gds/%.gds) $(CENTRAL:%=build/lef/%.lef) $(CENTRAL:%=build/cdl/%.cdl)
+central: $(CENTRAL:%=build/gds/%.gds) $(CENTRAL:%=build/lef/%.lef) $(CENTRAL:%=build/cdl/%.cdl) $(CENTRAL:%=build/qa/%.ok)
 
 build/layout/%.json: cells/%.sp $(SOURCES) | $(READY)
 	$(ATSYN) layout $< --out $@
@@ -53,6 +54,11 @@ build/gds/%.gds: build/layout/%.json klayout/draw_cell.rb atsyn/draw.py | $(READ
 
 build/lef/%.lef: build/gds/%.gds cells/%.sp atsyn/views/lef.py | $(READY)
 	$(ATSYN) lef $< --netlist cells/$*.sp --out $@
+
+# the template QA deck; a cell with any miss fails the build
+build/qa/%.ok: build/gds/%.gds klayout/cell_qa.drc atsyn/qa.py template/kit_measures.json template/sg13g2_9t.json | $(READY)
+	$(ATSYN) qa $< --folder build/qa/$*
+	touch $@
 
 build/cdl/%.cdl: cells/%.sp atsyn/views/cdl.py | $(READY)
 	$(ATSYN) cdl $< --out $@

@@ -14,6 +14,7 @@ COMMANDS = {
     "draw": ("atsyn.draw", "draw a cell's GDS from its layout JSON"),
     "lef": ("atsyn.views.lef", "write a cell's LEF from its GDS"),
     "cdl": ("atsyn.views.cdl", "write a cell's CDL from its netlist"),
+    "qa": ("atsyn.qa", "check a drawn cell against the kit's template figures"),
 }
 
 

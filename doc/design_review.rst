@@ -41,8 +41,9 @@ Before design work
      - medium
      - Superseded by R1 and R7: a pin holds the block flow's default Via1 landing on a track row, with
        its Metal2 pad M2.b clear of every Metal2 in the cell.
-     - The template is checked against the technology LEF in ``tests/test_measure.py``. The QA deck
-       and its runs on kit cells are not built yet (``part:cell_qa``).
+     - ``klayout/cell_qa.drc`` runs on every library cell in ``make``. ``tests/test_cell_qa.py``: it
+       passes on sg13g2_inv_1, sg13g2_nand2_1, sg13g2_xor2_1 and sg13g2_dfrbpq_1 and fails on the
+       planted cases in ``tests/cases/qa``.
    * - 4
      - Contacts on the 0.51 um contacted pitch and Via1 sites on the 0.48 um grid drift together, so
        two grid nodes can hold shorting shapes.

@@ -120,6 +120,18 @@ table, and puts every port's Metal1 on Metal1.pin with its label on Metal1.text.
 the GDS back: the pins are the Metal1.pin shapes under each label, and all other Metal1 and all Metal2
 are obstructions. The CDL is written from the subcircuit with a ``.PININFO`` line.
 
+Template QA
+-----------
+
+``atsyn qa`` runs ``klayout/cell_qa.drc`` under ``klayout -b`` on each drawn library cell, and ``make``
+fails on any miss. The deck reads the kit measures, the row template and the rule table, and checks the
+prBoundary at the origin, the 3.78 um height and a width of whole sites, the rails, the substrate and
+well ties with their contacts, and the NWell and pSD edges against the kit's figures. Each signal pin
+must hold the block flow's default Via1 landing on a track row, wholly inside the pin, with that via's
+Metal2 pad M2.b clear of every Metal2 in the cell. The deck writes ``build/qa/NAME/qa.json``, with every
+miss and the landing that it found on each pin. ``tests/test_cell_qa.py`` runs it on four kit cells,
+where it must pass, and on the planted cases in ``tests/cases/qa``, where each must fail on its own rule.
+
 Planted cases
 -------------
 

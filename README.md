@@ -32,6 +32,7 @@ The Python packages (`requirements.txt`, pinned) are installed into `.venv` from
 
 ```
 cells/NAME.sp -> atsyn layout -> build/layout/NAME.json -> atsyn draw -> build/gds/NAME.gds -> atsyn lef -> build/lef/NAME.lef
+build/gds/NAME.gds -> atsyn qa -> build/qa/NAME.ok (klayout/cell_qa.drc, the kit's template figures and pin access)
 cells/NAME.sp -> atsyn cdl -> build/cdl/NAME.cdl
 kit DRC decks -> atsyn rules -> rules/sg13g2_rules.json
 kit GDS and LEF -> atsyn measure -> template/kit_measures.json
@@ -44,7 +45,7 @@ The committed views (`layout/`, `lef/`, `cdl/`) must equal the rebuilt ones; `ma
 | Folder | Contents |
 |---|---|
 | `atsyn/` | the Python package: netlist reader, placer, router, drawing driver, rule table and kit measures, views |
-| `klayout/` | `draw_cell.rb`, the drawing macro |
+| `klayout/` | `draw_cell.rb`, the drawing macro, and `cell_qa.drc`, the template QA deck |
 | `cells/` | one sized subcircuit per cell, also the LVS schematic |
 | `template/`, `rules/` | the row template, the kit's measured figures, the rule table |
 | `layout/`, `lef/`, `cdl/` | committed views |
