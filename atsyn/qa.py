@@ -8,21 +8,10 @@ from pathlib import Path
 
 from atsyn import measure, netlist
 from atsyn import rules as rules_module
+from atsyn.draw import DRAWN
 from atsyn.errors import AtsynError
 
 DECK = Path(__file__).resolve().parent.parent / "klayout" / "cell_qa.drc"
-LAYERS = {
-    "Activ": "Activ.drawing",
-    "Cont": "Cont.drawing",
-    "Metal1": "Metal1.drawing",
-    "Metal1.pin": "Metal1.pin",
-    "Metal1.text": "Metal1.text",
-    "Via1": "Via1.drawing",
-    "Metal2": "Metal2.drawing",
-    "pSD": "pSD.drawing",
-    "NWell": "NWell.drawing",
-    "prBoundary": "prBoundary.boundary",
-}
 CHECKS = (
     "prboundary",
     "rails",
@@ -84,7 +73,7 @@ def check(gds, cell, folder, rules=rules_module.TABLE, template=measure.TEMPLATE
 
     folder.mkdir(parents=True, exist_ok=True)
     layers = folder / "layers.json"
-    layers.write_text(json.dumps({name: list(pair) for name, pair in measure.kit_layers(LAYERS).items()}, indent=1))
+    layers.write_text(json.dumps({name: list(pair) for name, pair in measure.kit_layers(DRAWN).items()}, indent=1))
     report = folder / "qa.json"
     if report.exists():
         report.unlink()

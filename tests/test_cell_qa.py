@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from atsyn import cli, kit, measure, qa
+from atsyn import cli, draw, kit, measure, qa
 from atsyn.errors import AtsynError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,7 +26,7 @@ def one_cell_gds(source, name, folder, case=None):
     layout.dbu = source.dbu
     cell = layout.create_cell(name)
     cell.copy_tree(source.cell(name))
-    layers = measure.kit_layers(qa.LAYERS)
+    layers = measure.kit_layers(draw.DRAWN)
     for layer, boxes in (case or {}).get("cut", {}).items():
         shapes = cell.shapes(layout.layer(*layers[layer]))
         assert not any(shape.is_text() for shape in shapes.each()), f"{layer} holds labels"
@@ -158,7 +158,7 @@ def test_garbage_gds_fails(results):
 
 def test_deck_alone_stops_without_its_measures(tmp_path):
     layers = tmp_path / "layers.json"
-    layers.write_text(json.dumps({name: list(pair) for name, pair in measure.kit_layers(qa.LAYERS).items()}))
+    layers.write_text(json.dumps({name: list(pair) for name, pair in measure.kit_layers(draw.DRAWN).items()}))
     report = tmp_path / "qa.json"
     command = ["klayout", "-b", "-r", str(qa.DECK), "-rd", f"gds={kit.stdcell_gds()}", "-rd", "cell=sg13g2_inv_1",
                "-rd", "supplies=VDD,VSS", "-rd", f"rules={ROOT / 'rules' / 'sg13g2_rules.json'}",
