@@ -9,10 +9,10 @@ ATSYN := $(PYTHON) -m atsyn
 SIGNOFF ?= signoff
 
 # central cells first
-CENTRAL := atsyn_xor2_1
+CENTRAL := atsyn_xor2_1 atsyn_maj3_1
 CELLS := $(CENTRAL)
 
-SOURCES := $(wildcard atsyn/*.py atsyn/views/*.py) rules/sg13g2_rules.json template/sg13g2_9t.json template/kit_measures.json
+SOURCES := $(wildcard atsyn/*.py atsyn/route/*.py atsyn/views/*.py) rules/sg13g2_rules.json template/sg13g2_9t.json template/kit_measures.json
 
 LAYOUTS := $(CELLS:%=build/layout/%.json)
 GDS := $(CELLS:%=build/gds/%.gds)

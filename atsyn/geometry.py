@@ -52,7 +52,6 @@ class Devices:
     activ: list
     poly: list
     terminals: list
-    gate_contacts: list  # (x, y) of each gate's poly contact
 
 
 def device_span(row, finger):
@@ -86,11 +85,11 @@ def _contact_x(row, columns, region, x0, x1):
 
 def devices(row, placement):
     columns = placement.columns
-    activ, poly, terminals, gate_contacts = [], [], [], []
+    activ, poly, terminals = [], [], []
 
     # gates
     gate_y = row.track_y(row.gate_track)
-    pad_half = row.rule("Cnt.a") // 2 + row.rule("Cnt.d")
+    lines = []
     for column in columns:
         for finger in (column.p, column.n):
             if finger:
@@ -102,9 +101,7 @@ def devices(row, placement):
                     poly.append(Rect(column.x - half, low - row.rule("Gat.c"), column.x + half, gate_y))
                 else:
                     poly.append(Rect(column.x - half, gate_y, column.x + half, high + row.rule("Gat.c")))
-        poly.append(Rect.around(column.x, gate_y, pad_half, pad_half))
-        gate_contacts.append((column.x, gate_y))
-        terminals.append(Terminal(column.gate, "gate", column.x, [gate_y], gate_y, gate_y))
+        lines.append([rect for rect in poly if rect.x0 < column.x < rect.x1])
 
     # diffusions
     reach = row.contact_reach
@@ -128,4 +125,27 @@ def devices(row, placement):
         low, high = narrow[0] + reach, narrow[1] - reach
         rows = [row.track_y(track) for track in row.signal_tracks if low <= row.track_y(track) <= high]
         terminals.append(Terminal(region.net, "diffusion", x, rows, low, high, region.kind))
-    return Devices(activ, poly, terminals, gate_contacts)
+
+    # gate contacts, on every row where the pad stays on its own poly line and clear of all Activ and of
+    # every diffusion contact that the router may place
+    half = row.rule("Cnt.a") // 2
+    pad_half = half + row.rule("Cnt.d")
+    cuts = [Rect.around(terminal.x, y, half, half) for terminal in terminals for y in terminal.rows]
+    cuts += [Rect.around(terminal.x, row.track_y(row.n_home if terminal.side == "n" else row.p_home), half, half)
+             for terminal in terminals if terminal.net in ("VDD", "VSS") and terminal.kind == "diffusion"]
+    for column, line in zip(columns, lines):
+        rows = []
+        for track in row.signal_tracks:
+            y = row.track_y(track)
+            cut, pad = Rect.around(column.x, y, half, half), Rect.around(column.x, y, pad_half, pad_half)
+            if not any(rect.y0 <= y <= rect.y1 for rect in line):
+                continue
+            if any(cut.gap(rect) < row.rule("Cnt.e") or pad.gap(rect) < row.rule("Gat.d") for rect in activ):
+                continue
+            if any(pad.gap(rect) < row.rule("Cnt.f") for rect in cuts):
+                continue
+            rows.append(y)
+        if gate_y not in rows:
+            raise AtsynError(f"the gate of {column.gate} at x = {column.x} nm can't be contacted on track {row.gate_track}")
+        terminals.append(Terminal(column.gate, "gate", column.x, rows, min(rows), max(rows)))
+    return Devices(activ, poly, terminals)

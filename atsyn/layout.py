@@ -12,6 +12,9 @@ from atsyn.route import SUPPLIES
 
 # a cell may grow by this many sites when it does not route at its least width
 WIDER = 2
+# Every width is tried with the plain resources before any with the rich ones (gate contacts off track 4,
+# horizontal Metal2), which cost the solver several times as much and add obstructions for the block router.
+LADDER = [(rich, extra) for rich in (False, True) for extra in range(WIDER + 1)]
 # solver conflicts for one cell, shared by all its tries
 BUDGET = 200000
 
@@ -49,9 +52,6 @@ def source(cell, row, placement, devices, routing, netlist_path):
             "Cont": sorted([list(point) for point in set(routing.contacts.get(net, []))]),
             "Via1": sorted([list(point) for point in set(routing.vias.get(net, []))]),
         }
-    gate_nets = {}
-    for column, point in zip(placement.columns, devices.gate_contacts):
-        gate_nets.setdefault(column.gate, []).append(point)
     pins = {}
     for port in cell.ports:
         if port in SUPPLIES:
@@ -78,7 +78,7 @@ def source(cell, row, placement, devices, routing, netlist_path):
             "diffusions": [{"side": region.kind, "net": region.net, "left": region.left, "right": region.right,
                             "contacted": region.contacted} for region in placement.diffusions],
         },
-        "devices": {"Activ": _rects(devices.activ), "GatPoly": _rects(devices.poly)},
+        "devices": {"Activ": _rects(devices.activ), "GatPoly": _rects(devices.poly + routing.poly)},
         "nets": nets,
     }
 
@@ -100,14 +100,14 @@ def build(netlist_path, out_path, row=None, preroutes=None, budget=BUDGET):
     cell = netlist.read(netlist_path)
     row = row or row_module.load()
     tries, spent, routing = [], 0, None
-    for extra in range(WIDER + 1):
+    for rich, extra in LADDER:
         placement = place.place(cell, row, extra)
         devices = geometry.devices(row, placement)
-        routing, result, _ = route.route(row, cell, placement, devices, budget - spent, preroutes)
+        routing, result, _ = route.route(row, cell, placement, devices, budget - spent, preroutes, rich)
         spent += result.conflicts
         area = metal2_area(routing) if routing else 0
-        tries.append(Try(placement.width // row.site, result.status, result.conflicts, result.rounds, result.seconds,
-                         area, result.reason))
+        tries.append(Try(placement.width // row.site, "rich" if rich else "plain", result.status, result.conflicts,
+                         result.rounds, result.seconds, area, result.reason))
         if routing or spent >= budget:
             break
     report = Report(cell.name, budget, tries)
@@ -124,6 +124,7 @@ def build(netlist_path, out_path, row=None, preroutes=None, budget=BUDGET):
 @dataclasses.dataclass
 class Try:
     sites: int
+    resources: str
     status: str
     conflicts: int
     rounds: int
@@ -150,7 +151,7 @@ class Report:
         lines = [f"{self.cell}: {len(self.tries)} tries, {self.conflicts} of {self.budget} conflicts, {self.seconds:.1f} s"]
         for item in self.tries:
             why = f" ({item.reason})" if item.reason else ""
-            lines.append(f"  {item.sites} sites: {item.status}{why}, {item.conflicts} conflicts, {item.rounds} solves, "
+            lines.append(f"  {item.sites} sites, {item.resources}: {item.status}{why}, {item.conflicts} conflicts, {item.rounds} solves, "
                          f"{item.seconds:.1f} s, Metal2 {item.metal2_nm2 / 1e6:.3f} um2")
         return "\n".join(lines) + "\n"
 

@@ -196,8 +196,8 @@ Router change
      - A 1.12 um P device hung from the home row would break NW.c; channel poly placed by band limits
        could cross a pinned device's Activ.
      - medium
-     - Devices wider than the span from their home row are pinned to the band edge. Channel poly is not
-       built yet.
+     - Devices wider than the span from their home row are pinned to the band edge. Gate contacts keep
+       Cnt.e from the Activ actually placed. Channel poly is not built yet.
      - The XOR2's 1.12 um devices, clean in ``signoff run``. XOR2 X2 and channel poly are not built yet
        (``cell:atsyn_xor2_2``, issue of router resources).
    * - R4
@@ -218,8 +218,9 @@ Router change
    * - R6
      - Row 3 takes a poly contact only under N devices of at most 0.35 um.
      - low
-     - Gate contacts stay on track 4 until more contact rows are built.
-     - None needed.
+     - A gate takes a contact on every track where the pad keeps Cnt.e and Gat.d from the Activ
+       actually placed and Cnt.f from every possible diffusion contact.
+     - ``tests/test_geometry.py``: P devices of 0.77 um offer track 5, and 0.775 um do not.
    * - R7
      - The block flow's Metal2 tracks lie at x = 0.42 k, so a pin meets them at seven offsets.
      - medium

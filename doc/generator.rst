@@ -67,9 +67,21 @@ Routing
 concern: ``resources.py`` lists the elements, ``model.py`` builds the CP-SAT model, ``solve.py`` runs it
 and turns faults in the drawn shapes into cuts, and ``finish.py`` collects and checks the shapes.
 
-An element is a Metal1 wire piece between two neighbouring grid nodes, a Metal2 stub between two tracks,
-a Via1 with its landing and pad, a diffusion or gate contact with its pad, or a pin landing. Grid nodes
-lie on Metal1 tracks 2 to 7 at every gate, every diffusion contact and every Metal2 column (x = 0.48 k).
+An element is a Metal1 wire piece between two neighbouring grid nodes, a Metal2 piece between two
+neighbouring Metal2 nodes, a Via1 with its landing and pad, a diffusion or gate contact with its pads, or
+a pin landing. Grid nodes lie on Metal1 tracks 2 to 7 at every gate, every diffusion contact and every
+Metal2 column (x = 0.48 k). Metal2 runs vertically between tracks and horizontally along a track, at most
+two Metal2 pitches in one piece. A gate may be contacted on every track where its poly pad stays on its
+own poly line, keeps Cnt.e and Gat.d from all Activ, and keeps Cnt.f from every place where a diffusion
+contact may go. Track 4 always qualifies. Track 5 does above P devices up to 0.77 um wide, and track 3
+below N devices up to 0.35 um. The poly pad is drawn only where the router puts the contact, and no gate
+takes pads on two neighbouring tracks, whose gap would be a Gat.b notch.
+
+Gate contacts off track 4 and horizontal Metal2 are the rich resources. They cost the solver several
+times as much and horizontal Metal2 is an obstruction to the block router, so a cell is tried at its
+least width and one and two sites wider with the plain resources first, and only then at the same three
+widths with the rich ones. The chain case is the price: it routes at 28 sites with plain resources after
+two proofs, where the rich ones would route it narrower but take many minutes per solve.
 Pads and landings come in both turns. Every element carries the rectangles that the macro will draw, so
 what the solver checks is what is drawn, and nothing grows after the solve. A one-pitch Metal2 stub with
 its two pads is 5 nm short of M2.d at each end, so every stub is drawn that much longer. Metal1 stays
@@ -95,17 +107,16 @@ asks for any routing; the answer is a routing, a proof that there is none, or un
 budget is spent. The routing's shapes are then checked within each net for notches under M1.b or M2.b and
 pieces under M1.d or M2.d. Each such fault comes back as a cut: not all of the elements that make it
 without one of the unused elements that touch it. A clean routing is shortened for at most 200 more
-conflicts. A cell has 200,000 conflicts, shared by all its tries: its least width first, then one and
-two sites wider. A layout that finds no routing fails and prints each try with its result. Undecided is
-never taken as routed.
+conflicts. A cell has 200,000 conflicts, shared by all its tries. A layout that finds no routing fails
+and prints each try with its result. Undecided is never taken as routed.
 
-``build/layout/NAME.txt`` is the layout report: each try with its width in sites, its result, the
-conflicts and solves it took, its processor time and the Metal2 area. Pre-routes (``--preroute``) name
+``build/layout/NAME.txt`` is the layout report: each try with its width in sites, its resources, its
+result, the conflicts and solves it took, its processor time and the Metal2 area. Pre-routes (``--preroute``) name
 elements that a net must hold, as a path of ``[layer, x, y]`` points. A pre-routed pin with Metal2 of any
 net within M2.b of its landing is refused.
 
-``make bench-layout`` lays out every cell and case on one core and prints the reports. Its run of this
-change gave:
+``make bench-layout`` lays out every cell and case on one core and prints the reports. The last
+reports were these:
 
 .. include:: bench_layout.txt
    :literal:

@@ -29,6 +29,7 @@ class Cross(Grid):
         self._sizes()
         self.limit = {}
         self.fixed, self.fixed_contacts = {}, {}
+        self.metal2_runs = []
         points = [PITCH, 2 * PITCH, 3 * PITCH]
         middle = [PITCH * step // 2 for step in range(2, 7)]
         for y in points:
@@ -71,7 +72,7 @@ def test_a_crossing_without_metal2_is_proven_unroutable(row):
 
 
 def test_a_spent_budget_is_undecided_and_the_layout_fails_naming_it(row, tmp_path):
-    with pytest.raises(AtsynError, match=r"8 sites: undecided \(conflict budget spent\)"):
+    with pytest.raises(AtsynError, match=r"8 sites, plain: undecided \(conflict budget spent\)"):
         layout.build(XOR2, tmp_path / "xor2.json", row=row, budget=1)
     assert not (tmp_path / "xor2.json").exists()
 
@@ -96,7 +97,7 @@ def test_without_ortools_layout_names_the_package(tmp_path):
 def test_the_layout_report_names_each_try(xor2_layout):
     report = xor2_layout.with_suffix(".txt").read_text().splitlines()
     assert report[0].startswith("atsyn_xor2_1: 1 tries, ")
-    assert report[1].startswith("  8 sites: routed, ") and "Metal2 " in report[1]
+    assert report[1].startswith("  8 sites, plain: routed, ") and "Metal2 " in report[1]
 
 
 def test_pin_landings_keep_clear_of_all_metal2(row, xor2_layout):

@@ -15,6 +15,7 @@ class Routing:
     pins: dict          # net -> (x, y) of the landing kept for the block router
     metal1: dict        # net -> list of Rect
     metal2: dict
+    poly: list          # poly pads of the gate contacts used
 
 
 def region(rects):
@@ -78,7 +79,7 @@ def own_faults(grid, routes, usable):
 def finish(grid, routes):
     """Shapes of every net, checked once more for spacing, width and area."""
     row = grid.row
-    metal1, metal2, contacts, vias, pins = {}, {}, {}, {}, {}
+    metal1, metal2, contacts, vias, pins, poly = {}, {}, {}, {}, {}, []
     for net, shapes in grid.fixed.items():
         metal1[net] = [rect for layer, rect in shapes if layer == "Metal1"]
         contacts[net] = list(grid.fixed_contacts[net])
@@ -90,6 +91,7 @@ def finish(grid, routes):
             element = grid.elements[number]
             metal1[net] += element.rects("Metal1")
             metal2[net] += element.rects("Metal2")
+            poly += element.rects("GatPoly")
             if element.kind == "contact":
                 contacts[net].append(element.at)
             elif element.kind == "via":
@@ -107,4 +109,4 @@ def finish(grid, routes):
                            for number, (x, y) in enumerate(sorted(set(points)))}, row.rule("V1.b"), row.rule("V1.a"), 0)
     if faults:
         raise AtsynError("the routed cell breaks rules that the router keeps:\n  " + "\n  ".join(faults[:20]))
-    return Routing(grid.width, contacts, vias, pins, metal1, metal2)
+    return Routing(grid.width, contacts, vias, pins, metal1, metal2, poly)

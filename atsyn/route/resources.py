@@ -17,6 +17,9 @@ VERTICAL_FACTOR = 1.5
 # The block router's Via1 pad over a pin landing. Nothing draws it, but no Metal2 of the cell may come near it.
 KEEP = "Metal2.keep"
 
+# longest horizontal Metal2 piece, in Metal2 pitches
+RUN = 2
+
 # spatial bins for the conflict search
 BIN = 1000
 
@@ -45,8 +48,9 @@ class Group:
 class Grid:
     """Every element that the router may use in one placement, and which pairs of them conflict."""
 
-    def __init__(self, row, width, devices, ports=()):
+    def __init__(self, row, width, devices, ports=(), rich=True):
         self.row = row
+        self.rich = rich
         self.width = width
         self.devices = devices
         self.elements = []
@@ -72,6 +76,7 @@ class Grid:
         self.wire_half = max(rule("M1.a") // 2, self.landing[1])
         pad = (self.contact_half + rule("M1.c1"), max(self.contact_half + rule("M1.c"), self.wire_half))
         self.contact_pads = (pad, pad[::-1])
+        self.poly_pad = self.contact_half + rule("Cnt.d")
         self.metal2_half = max(rule("M2.a"), rule("V1.a") + 2 * rule("M2.c")) // 2
         self.metal2_pad = (self.metal2_half, self.via_half + rule("M2.c1"))
 
@@ -169,14 +174,30 @@ class Grid:
                               ("Metal2", Rect.around(x, y, *self.metal2_pad))]
                     self._add("via", (("m1", x, y), ("m2", x, y)), shapes, VIA_COST, at=(x, y))
 
+        # horizontal metal2, at most RUN pitches in one piece
+        self.metal2_runs = []
+        for y in self.tracks if self.rich else ():
+            pieces = []
+            for x0, x1 in zip(self.metal2_x, self.metal2_x[1:]):
+                rect = Rect(x0 - self.metal2_half, y - self.metal2_half, x1 + self.metal2_half, y + self.metal2_half)
+                pieces.append(self._add("m2", (("m2", x0, y), ("m2", x1, y)), [("Metal2", rect)],
+                                        (x1 - x0) * METAL2_FACTOR))
+            for index in range(len(pieces) - RUN):
+                run = pieces[index:index + RUN + 1]
+                if None not in run:
+                    self.metal2_runs.append(run)
+
         # terminals
         for terminal in sorted(signal, key=lambda terminal: (terminal.net, terminal.kind, terminal.x)):
             group = len(self.groups)
             members = []
-            for y in terminal.rows:
+            rows = terminal.rows if self.rich or terminal.kind != "gate" else [row.track_y(row.gate_track)]
+            for y in rows:
                 for pad in self.contact_pads:
                     shapes = [("Metal1", Rect.around(terminal.x, y, *pad)),
                               ("Cont", Rect.around(terminal.x, y, self.contact_half, self.contact_half))]
+                    if terminal.kind == "gate":
+                        shapes.append(("GatPoly", Rect.around(terminal.x, y, self.poly_pad, self.poly_pad)))
                     number = self._add("contact", (("m1", terminal.x, y), ("group", group)), shapes, CONTACT_COST,
                                        group, (terminal.x, y))
                     if number is not None:
@@ -222,7 +243,8 @@ class Grid:
                  ("Metal2", "Metal2"): (self.spacing["Metal2"], "between"),
                  ("Metal2", KEEP): (self.spacing["Metal2"], "any"),
                  ("Cont", "Cont"): (self.spacing["Cont"], "cut"),
-                 ("Via1", "Via1"): (self.spacing["Via1"], "cut")}
+                 ("Via1", "Via1"): (self.spacing["Via1"], "cut"),
+                 ("GatPoly", "GatPoly"): (self.row.rule("Gat.b"), "cut")}
         reach = max(space for space, _ in rules.values())
         bins = {}
         for number, element in enumerate(self.elements):

@@ -1,0 +1,62 @@
+from atsyn import geometry, netlist, place
+from atsyn.geometry import Rect
+
+NAND2 = """* nand2 with P devices {width} wide
+.subckt nand2 A B Y VDD VSS
+XMP0 Y A VDD VDD sg13_lv_pmos w={width} l=0.13u
+XMP1 Y B VDD VDD sg13_lv_pmos w={width} l=0.13u
+XMN0 Y A mid VSS sg13_lv_nmos w=0.64u l=0.13u
+XMN1 mid B VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+.ends nand2
+"""
+
+
+def gate_rows(row, tmp_path, width):
+    path = tmp_path / "nand2.sp"
+    path.write_text(NAND2.format(width=width))
+    placement = place.place(netlist.read(path), row)
+    return [terminal.rows for terminal in geometry.devices(row, placement).terminals if terminal.kind == "gate"]
+
+
+def widest_below_row_5(row):
+    """The widest P device whose Activ keeps Cnt.e from a contact and Gat.d from a pad on track 5."""
+    y = row.track_y(5)
+    bottom = max(y + row.rule("Cnt.a") // 2 + row.rule("Cnt.e"), y + row.rule("Cnt.a") // 2 + row.rule("Cnt.d") + row.rule("Gat.d"))
+    return row.track_y(row.p_home) + row.contact_reach - bottom
+
+
+def test_gates_beside_narrow_p_devices_take_a_second_contact_row(row, tmp_path):
+    widest = widest_below_row_5(row)
+    assert widest == 770
+    track_4, track_5 = row.track_y(4), row.track_y(5)
+    assert gate_rows(row, tmp_path, f"{widest / 1000}u") == [[track_4, track_5]] * 2
+    assert gate_rows(row, tmp_path, f"{(widest + 5) / 1000}u") == [[track_4]] * 2
+
+
+def test_no_gate_row_near_a_diffusion_contact(row, tmp_path):
+    path = tmp_path / "nand2.sp"
+    path.write_text(NAND2.format(width="0.74u"))
+    devices = geometry.devices(row, place.place(netlist.read(path), row))
+    half, pad = row.rule("Cnt.a") // 2, row.rule("Cnt.a") // 2 + row.rule("Cnt.d")
+    cuts = [Rect.around(terminal.x, y, half, half) for terminal in devices.terminals
+            if terminal.kind == "diffusion" for y in terminal.rows]
+    for terminal in devices.terminals:
+        if terminal.kind == "gate":
+            for y in terminal.rows:
+                assert all(Rect.around(terminal.x, y, pad, pad).gap(cut) >= row.rule("Cnt.f") for cut in cuts)
+
+
+def test_a_gate_takes_no_two_contacts_on_neighbouring_rows(row, tmp_path):
+    from atsyn.route import Grid
+
+    path = tmp_path / "nand2.sp"
+    path.write_text(NAND2.format(width="0.74u"))
+    cell = netlist.read(path)
+    placement = place.place(cell, row)
+    grid = Grid(row, placement.width, geometry.devices(row, placement), cell.ports)
+    gates = {number: element.at for number, element in enumerate(grid.elements)
+             if element.kind == "contact" and grid.groups[element.group].kind == "gate"}
+    pairs = {(first, second) for first, second in grid.any if first in gates and second in gates}
+    neighbours = [(first, second) for first in gates for second in gates if first < second
+                  and gates[first][0] == gates[second][0] and abs(gates[first][1] - gates[second][1]) == row.track_pitch]
+    assert neighbours and set(neighbours) <= pairs
