@@ -206,8 +206,9 @@ Router change
      - high
      - One conflict budget a cell, shared by its tries; each rebuild fault remakes one small cell
        (``make rebuild-one``).
-     - The layout reports and ``make bench-layout``. The chain case takes 480 s on one core, over the
-       60 s goal (``tests/cases/misses.txt``). Stage times on 2 cores are not measured yet.
+     - The layout reports and ``make bench-layout``. The chain case takes about 500 s on one core, the
+       majority case 84 s and atsyn_maj3_1 62 s, over the 60 s goal (the last reports in the generator
+       notes, Routing). Stage times on 2 cores are not measured yet.
    * - R5
      - A contact on a row covered only by the wider of two devices sharing a diffusion sits 0.04 um from
        the narrower gate's poly.
@@ -225,4 +226,7 @@ Router change
      - The block flow's Metal2 tracks lie at x = 0.42 k, so a pin meets them at seven offsets.
      - medium
      - The pin is the whole Metal1 piece of its net under the label.
-     - The routed block, not built yet (``part:block``).
+     - The routed block, not built yet (``part:block``). A one-off probe script on the landed XOR2 and
+       MAJ3 layouts, not kept, looked for a default Via1 landing inside each pin with its Metal2 pad
+       clear of the cell's Metal2 at each of the seven offsets: XOR2 A had all seven, MAJ3 C four,
+       and the other five pins one or two, so the block must show whether off-track access serves.
