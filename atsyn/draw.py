@@ -26,27 +26,34 @@ DRAWN = {
 TIME_LIMIT = 300
 
 
-def draw(layout, out, folder, rules=rules_module.TABLE, template=measure.TEMPLATE, measures=measure.MEASURES):
+def run_macro(script, values, folder, log, what):
+    """A KLayout Ruby script under klayout -b in its own run folder, given the kit's layer table; the log is kept."""
     if not shutil.which("klayout"):
         raise AtsynError("klayout is not on PATH")
-    layout, out, folder = Path(layout), Path(out), Path(folder)
-    if not layout.is_file():
-        raise AtsynError(f"no layout source {layout}")
     folder.mkdir(parents=True, exist_ok=True)
-    out.parent.mkdir(parents=True, exist_ok=True)
     layers = folder / "layers.json"
     layers.write_text(json.dumps({name: list(pair) for name, pair in measure.kit_layers(DRAWN).items()}, indent=1))
-    if out.exists():
-        out.unlink()
-    command = ["klayout", "-b", "-r", str(MACRO)]
-    for key, value in (("layout", layout), ("rules", rules), ("template", template), ("measures", measures),
-                       ("layers", layers), ("out", out)):
-        command += ["-rd", f"{key}={Path(value).resolve()}"]
+    command = ["klayout", "-b", "-r", str(script)]
+    for key, value in {**values, "layers": layers.resolve()}.items():
+        command += ["-rd", f"{key}={value}"]
     try:
         done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIME_LIMIT)
     except subprocess.TimeoutExpired:
-        raise AtsynError(f"drawing {layout} took over {TIME_LIMIT} s; see {folder}") from None
-    (folder / "draw.log").write_text(done.stdout + done.stderr)
+        raise AtsynError(f"{what} took over {TIME_LIMIT} s; see {folder}") from None
+    (folder / log).write_text(done.stdout + done.stderr)
+    return done
+
+
+def draw(layout, out, folder, rules=rules_module.TABLE, template=measure.TEMPLATE, measures=measure.MEASURES):
+    layout, out, folder = Path(layout), Path(out), Path(folder)
+    if not layout.is_file():
+        raise AtsynError(f"no layout source {layout}")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    if out.exists():
+        out.unlink()
+    paths = {"layout": layout, "rules": rules, "template": template, "measures": measures, "out": out}
+    done = run_macro(MACRO, {key: Path(value).resolve() for key, value in paths.items()}, folder, "draw.log",
+                     f"drawing {layout}")
     if done.returncode != 0 or not out.is_file():
         raise AtsynError(f"drawing {layout} failed (exit {done.returncode}); see {folder / 'draw.log'}:\n{done.stderr[-2000:]}")
     return out

@@ -131,8 +131,6 @@ def devices(row, placement):
     half = row.rule("Cnt.a") // 2
     pad_half = half + row.rule("Cnt.d")
     cuts = [Rect.around(terminal.x, y, half, half) for terminal in terminals for y in terminal.rows]
-    cuts += [Rect.around(terminal.x, row.track_y(row.n_home if terminal.side == "n" else row.p_home), half, half)
-             for terminal in terminals if terminal.net in ("VDD", "VSS") and terminal.kind == "diffusion"]
     for column, line in zip(columns, lines):
         rows = []
         for track in row.signal_tracks:

@@ -103,7 +103,7 @@ def build(netlist_path, out_path, row=None, preroutes=None, budget=BUDGET):
     for rich, extra in LADDER:
         placement = place.place(cell, row, extra)
         devices = geometry.devices(row, placement)
-        routing, result, _ = route.route(row, cell, placement, devices, budget - spent, preroutes, rich)
+        routing, result = route.route(row, cell, placement, devices, budget - spent, preroutes, rich)
         spent += result.conflicts
         area = metal2_area(routing) if routing else 0
         tries.append(Try(placement.width // row.site, "rich" if rich else "plain", result.status, result.conflicts,

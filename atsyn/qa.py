@@ -2,13 +2,12 @@
 
 import json
 import shutil
-import subprocess
 from decimal import Decimal
 from pathlib import Path
 
 from atsyn import measure, netlist
 from atsyn import rules as rules_module
-from atsyn.draw import DRAWN
+from atsyn.draw import run_macro
 from atsyn.errors import AtsynError
 
 DECK = Path(__file__).resolve().parent.parent / "klayout" / "cell_qa.drc"
@@ -23,7 +22,6 @@ CHECKS = (
     "pin_label",
     "pin_access",
 )
-TIME_LIMIT = 300
 
 
 def _microns(nanometres):
@@ -71,22 +69,13 @@ def check(gds, cell, folder, rules=rules_module.TABLE, template=measure.TEMPLATE
     measure.load_template(template)
     measure.load_measures(measures)
 
-    folder.mkdir(parents=True, exist_ok=True)
-    layers = folder / "layers.json"
-    layers.write_text(json.dumps({name: list(pair) for name, pair in measure.kit_layers(DRAWN).items()}, indent=1))
     report = folder / "qa.json"
     if report.exists():
         report.unlink()
-    command = ["klayout", "-b", "-r", str(DECK), "-rd", f"cell={cell}",
-               "-rd", f"supplies={','.join(sorted(netlist.SUPPLIES.values()))}"]
-    for key, value in (("gds", gds), ("rules", rules), ("template", template), ("measures", measures),
-                       ("layers", layers), ("report", report)):
-        command += ["-rd", f"{key}={Path(value).resolve()}"]
-    try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIME_LIMIT)
-    except subprocess.TimeoutExpired:
-        raise AtsynError(f"checking {cell} took over {TIME_LIMIT} s; see {folder}") from None
-    (folder / "qa.log").write_text(done.stdout + done.stderr)
+    paths = {"gds": gds, "rules": rules, "template": template, "measures": measures, "report": report}
+    values = {"cell": cell, "supplies": ",".join(sorted(netlist.SUPPLIES.values())),
+              **{key: Path(value).resolve() for key, value in paths.items()}}
+    done = run_macro(DECK, values, folder, "qa.log", f"checking {cell}")
     if done.returncode != 0 or not report.is_file():
         errors = [line[len("ERROR: "):] for line in done.stderr.splitlines() if line.startswith("ERROR: ")]
         reason = errors[0] if errors else done.stderr[-2000:].strip() or "no report written"

@@ -23,7 +23,7 @@ class Cross(Grid):
 
     def __init__(self, row, metal2):
         self.row = row
-        self.elements, self.adjacent, self.groups, self.pin_groups = [], {}, [], {}
+        self.elements, self.adjacent, self.groups = [], {}, []
         self.spacing = {"Metal1": row.rule("M1.b"), "Metal2": row.rule("M2.b"), "Cont": row.rule("Cnt.b"),
                         "Via1": row.rule("V1.b")}
         self._sizes()

@@ -19,4 +19,4 @@ def route(row, cell, placement, devices, budget, preroutes=None, rich=True):
     router = Router(grid, cell, preroutes)
     result = router.run(budget)
     routing = finish(grid, result.routes) if result.status == "routed" else None
-    return routing, result, grid
+    return routing, result

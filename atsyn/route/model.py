@@ -1,7 +1,6 @@
 """The routing problem of one placement as a CP-SAT model: which net holds which element."""
 
 from atsyn.errors import AtsynError
-from atsyn.route.resources import SUPPLIES
 
 # how far beyond its terminals a net may run, in nm
 WINDOW = 960
@@ -160,6 +159,3 @@ class Model:
                 found.setdefault(net, set()).add(number)
         return {net: sorted(numbers) for net, numbers in found.items()}
 
-
-def signal_nets(grid):
-    return sorted({group.net for group in grid.groups} - set(SUPPLIES))

@@ -56,7 +56,6 @@ class Grid:
         self.elements = []
         self.adjacent = {}
         self.groups = []
-        self.pin_groups = {}
         rule = row.rule
         self.spacing = {"Metal1": rule("M1.b"), "Metal2": rule("M2.b"), "Cont": rule("Cnt.b"), "Via1": rule("V1.b")}
         self._sizes()
@@ -227,7 +226,6 @@ class Grid:
             if not members:
                 raise AtsynError(f"pin {port} has no landing inside the cell")
             self.groups.append(Group(port, "pin", members))
-            self.pin_groups[port] = group
 
         # nets kept off by the supply straps
         for element in self.elements:
