@@ -21,7 +21,11 @@ CDLS := $(CELLS:%=build/cdl/%.cdl)
 QA := $(CELLS:%=build/qa/%.ok)
 
 # planted layout cases from the design review; tests/cases/README gives each one's purpose and width goal
-CASES := atsyn_case_chain16 atsyn_case_hop atsyn_case_maj3 atsyn_case_pins2 atsyn_case_share
+CASES := atsyn_case_chain16 atsyn_case_dfrn atsyn_case_dfsstc atsyn_case_dlatch atsyn_case_fa atsyn_case_hop \
+	atsyn_case_maj3 atsyn_case_pins2 atsyn_case_share atsyn_case_split atsyn_case_xnor2
+CASE_VIEWS := $(CASES:%=build/cases/gds/%.gds) $(CASES:%=build/cases/lef/%.lef)
+# one layout a core
+JOBS ?= $(shell nproc)
 
 # the small cell that each rebuild fault rebuilds
 FAULT_CELL := atsyn_xor2_1
@@ -74,8 +78,9 @@ build/cases/lef/%.lef: build/cases/gds/%.gds tests/cases/%.sp atsyn/views/lef.py
 
 # A case that does not route is built no further; it must then stand in tests/cases/misses.txt.
 cases: | $(READY)
+	-@$(MAKE) --no-print-directory -k -j$(JOBS) $(CASE_VIEWS)
 	@for case in $(CASES); do \
-	  if $(MAKE) --no-print-directory build/cases/gds/$$case.gds build/cases/lef/$$case.lef; then :; \
+	  if [ -f build/cases/gds/$$case.gds ] && [ -f build/cases/lef/$$case.lef ]; then :; \
 	  elif grep -q "^$$case layout:" tests/cases/misses.txt; then echo "listed miss: $$case has no layout"; \
 	  else echo "$$case has no layout and is not a listed miss" >&2; exit 1; fi; \
 	done

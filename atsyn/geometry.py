@@ -45,6 +45,7 @@ class Terminal:
     low: int = 0     # contact centres may sit anywhere in low..high (diffusions)
     high: int = 0
     side: str = ""
+    cuts: dict = None  # split gate halves: track y -> (contact y, poly stem from the device)
 
 
 @dataclasses.dataclass
@@ -87,7 +88,7 @@ def devices(row, placement):
     columns = placement.columns
     activ, poly, terminals = [], [], []
 
-    # gates
+    # gates; a split column's poly is cut in the channel and each half ends just past its device
     gate_y = row.track_y(row.gate_track)
     lines = []
     for column in columns:
@@ -96,8 +97,10 @@ def devices(row, placement):
                 low, high = device_span(row, finger)
                 half = finger.l // 2
                 activ.append(Rect(column.x - half, low, column.x + half, high))
+                if column.split:
+                    poly.append(Rect(column.x - half, low - row.rule("Gat.c"), column.x + half, high + row.rule("Gat.c")))
                 # each device's poly has its own length, from its end cap to the contact pad
-                if finger.kind == "n":
+                elif finger.kind == "n":
                     poly.append(Rect(column.x - half, low - row.rule("Gat.c"), column.x + half, gate_y))
                 else:
                     poly.append(Rect(column.x - half, gate_y, column.x + half, high + row.rule("Gat.c")))
@@ -132,18 +135,72 @@ def devices(row, placement):
     pad_half = half + row.rule("Cnt.d")
     cuts = [Rect.around(terminal.x, y, half, half) for terminal in terminals for y in terminal.rows]
     for column, line in zip(columns, lines):
+        if column.split:
+            for finger in (column.n, column.p):
+                terminals.append(_split_half(row, column, finger, activ, cuts))
+            continue
         rows = []
         for track in row.signal_tracks:
             y = row.track_y(track)
             cut, pad = Rect.around(column.x, y, half, half), Rect.around(column.x, y, pad_half, pad_half)
             if not any(rect.y0 <= y <= rect.y1 for rect in line):
                 continue
-            if any(cut.gap(rect) < row.rule("Cnt.e") or pad.gap(rect) < row.rule("Gat.d") for rect in activ):
-                continue
-            if any(pad.gap(rect) < row.rule("Cnt.f") for rect in cuts):
+            if not _clear(row, cut, pad, activ, cuts):
                 continue
             rows.append(y)
         if gate_y not in rows:
             raise AtsynError(f"the gate of {column.gate} at x = {column.x} nm can't be contacted on track {row.gate_track}")
         terminals.append(Terminal(column.gate, "gate", column.x, rows, min(rows), max(rows)))
     return Devices(activ, poly, terminals)
+
+
+def _clear(row, cut, pad, activ, cuts, stem=None):
+    """A poly contact keeps Cnt.e and Gat.d from all Activ and Cnt.f from every diffusion contact."""
+    if any(cut.gap(rect) < row.rule("Cnt.e") or pad.gap(rect) < row.rule("Gat.d") for rect in activ):
+        return False
+    if stem and any(stem.gap(rect) < row.rule("Gat.d") for rect in activ):
+        return False
+    return not any(pad.gap(rect) < row.rule("Cnt.f") for rect in cuts)
+
+
+def split_window(row, kind, p_span, n_span):
+    """Contact centres open to one half of a split gate: clear of both devices, with room for the other half."""
+    half = row.rule("Cnt.a") // 2
+    pad_half = half + row.rule("Cnt.d")
+    clear = max(pad_half + row.rule("Gat.d"), half + row.rule("Cnt.e"))
+    apart = 2 * pad_half + row.rule("Gat.b")
+    low, high = n_span[1] + clear, p_span[0] - clear
+    return (low, high - apart) if kind == "n" else (low + apart, high)
+
+
+def _split_half(row, column, finger, activ, cuts):
+    """One half of a split gate, contacted within a pitch of each track. A contact off its track is joined to the
+    track by a Metal1 stub, so the router still meets it on the track."""
+    grid = row.rule("grid")
+    half = row.rule("Cnt.a") // 2
+    pad_half = half + row.rule("Cnt.d")
+    n_span, p_span = device_span(row, column.n), device_span(row, column.p)
+    low, high = split_window(row, finger.kind, p_span, n_span)
+    low, high = -(-low // grid) * grid, high // grid * grid
+    found = {}
+    for track in row.signal_tracks:
+        track_y = row.track_y(track)
+        # the clear contact height nearest the track, within a pitch of it
+        heights = sorted(range(low, high + 1, 2 * grid), key=lambda y: (abs(y - track_y), y))
+        for y in heights:
+            if abs(y - track_y) > row.track_pitch:
+                break
+            if finger.kind == "n":
+                stem = Rect(column.x - finger.l // 2, n_span[1] + row.rule("Gat.c"), column.x + finger.l // 2,
+                            max(y, n_span[1] + row.rule("Gat.c")))
+            else:
+                stem = Rect(column.x - finger.l // 2, min(y, p_span[0] - row.rule("Gat.c")), column.x + finger.l // 2,
+                            p_span[0] - row.rule("Gat.c"))
+            cut, pad = Rect.around(column.x, y, half, half), Rect.around(column.x, y, pad_half, pad_half)
+            if _clear(row, cut, pad, activ, cuts, stem):
+                found[track_y] = (y, stem)
+                break
+    if not found:
+        raise AtsynError(f"the split gate {finger.gate} of {finger.device} at x = {column.x} nm has no contact clear of the devices")
+    rows = sorted(found)
+    return Terminal(finger.gate, "gate", column.x, rows, min(rows), max(rows), finger.kind, found)

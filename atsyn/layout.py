@@ -3,6 +3,7 @@
 import dataclasses
 import json
 import re
+import time
 from pathlib import Path
 
 from atsyn import geometry, netlist, place, route
@@ -10,20 +11,19 @@ from atsyn import row as row_module
 from atsyn.errors import AtsynError
 from atsyn.route import SUPPLIES
 
-# a cell may grow by this many sites when it does not route at its least width
+# a cell may grow by this many sites when no candidate routes at the least width
 WIDER = 2
-# Every width is tried with the plain resources before any with the rich ones (gate contacts off track 4,
-# horizontal Metal2), which cost the solver several times as much and add obstructions for the block router.
-LADDER = [(rich, extra) for rich in (False, True) for extra in range(WIDER + 1)]
+# candidate placements tried at each width, in rank order
+CANDIDATES = 12
 # solver conflicts for one cell, shared by all its tries
-BUDGET = 200000
+BUDGET = 3000
 
 
 def _finger(finger):
     if finger is None:
         return None
-    return {"device": finger.device, "finger": finger.index, "fingers": finger.count, "w": finger.w, "l": finger.l,
-            "left": finger.left, "right": finger.right}
+    return {"device": finger.device, "finger": finger.index, "fingers": finger.count, "gate": finger.gate,
+            "w": finger.w, "l": finger.l, "left": finger.left, "right": finger.right}
 
 
 def _rects(rects):
@@ -73,7 +73,8 @@ def source(cell, row, placement, devices, routing, netlist_path):
         "ports": list(cell.ports),
         "pins": pins,
         "placement": {
-            "columns": [{"x": column.x, "gate": column.gate, "p": _finger(column.p), "n": _finger(column.n)}
+            "candidate": placement.rank,
+            "columns": [{"x": column.x, "gate": column.gate, "split": column.split, "p": _finger(column.p), "n": _finger(column.n)}
                         for column in placement.columns],
             "diffusions": [{"side": region.kind, "net": region.net, "left": region.left, "right": region.right,
                             "contacted": region.contacted} for region in placement.diffusions],
@@ -96,23 +97,69 @@ def metal2_area(routing):
 
 
 def build(netlist_path, out_path, row=None, preroutes=None, budget=BUDGET):
-    """Place and route at the least width, then wider, within one conflict budget; write the layout source."""
+    """Route the ranked candidate placements at the least width, then wider, within one conflict budget.
+
+    At each width every candidate gets the negotiated try first, plain resources before rich ones (gate contacts
+    off track 4, horizontal Metal2, which obstruct the block router). The solver then takes the tries that
+    negotiation left, fewest troubled nets first, because one proof that a try has no routing costs more than
+    negotiating all of them."""
+    start = time.process_time()
     cell = netlist.read(netlist_path)
     row = row or row_module.load()
-    tries, spent, routing = [], 0, None
-    for rich, extra in LADDER:
-        placement = place.place(cell, row, extra)
-        devices = geometry.devices(row, placement)
-        routing, result = route.route(row, cell, placement, devices, budget - spent, preroutes, rich)
-        spent += result.conflicts
+    ranked = place.candidates(cell, row)
+    tries, spent, found = [], 0, None
+
+    def settle(sites, resources, candidate, result, placement, devices, grid):
+        """The try's line in the report; the finished routing when it routed."""
+        routing = route.finish(grid, result.routes) if result.status == "routed" else None
         area = metal2_area(routing) if routing else 0
-        tries.append(Try(placement.width // row.site, "rich" if rich else "plain", result.status, result.conflicts,
-                         result.rounds, result.seconds, area, result.reason))
-        if routing or spent >= budget:
+        tries.append(Try(sites, resources, candidate.rank, candidate.density, result.status, result.conflicts,
+                         result.rounds, result.seconds, area, result.found_by, result.iterations, result.reason))
+        return (placement, devices, routing) if routing else None
+
+    for extra in range(WIDER + 1):
+        width = ranked[0].width + extra * row.site
+        sites = width // row.site
+        chosen = [candidate for candidate in ranked if candidate.width <= width][:CANDIDATES]
+        waiting = []
+        for rich in (False, True):
+            resources = "rich" if rich else "plain"
+            for candidate in chosen:
+                placement = place.widen(row, candidate, width)
+                try:
+                    devices = geometry.devices(row, placement)
+                except AtsynError as error:
+                    if not rich:
+                        tries.append(Try(sites, "any", candidate.rank, candidate.density, "refused", 0, 0, 0.0, 0,
+                                         reason=str(error)))
+                    continue
+                grid = route.Grid(row, width, devices, cell.ports, rich)
+                router = route.Router(grid, cell, preroutes)
+                result = router.negotiate()
+                spent += result.conflicts
+                found = settle(sites, resources, candidate, result, placement, devices, grid)
+                if found:
+                    break
+                waiting.append((resources, candidate, placement, devices, grid, router))
+            if found:
+                break
+        # the solver takes first the tries that negotiation came closest to routing, and a width short of the
+        # last may spend half of the budget left, so that one hard search does not starve the wider ones
+        waiting.sort(key=lambda item: (len(item[5].outcome.troubled), item[0] == "rich", item[1].rank))
+        stop = budget if extra == WIDER else spent + (budget - spent) // 2
+        for resources, candidate, placement, devices, grid, router in waiting if not found else ():
+            result = router.run(stop - spent)
+            spent += result.conflicts
+            found = settle(sites, resources, candidate, result, placement, devices, grid)
+            if found or spent >= stop:
+                break
+        if found or spent >= budget:
             break
-    report = Report(cell.name, budget, tries)
-    if routing is None:
+
+    report = Report(cell.name, budget, tries, len(ranked), ranked[0].notes, time.process_time() - start)
+    if found is None:
         raise route.Unroutable(f"{cell.name} has no routing:\n" + report.text())
+    placement, devices, routing = found
     data = source(cell, row, placement, devices, routing, Path(netlist_path).as_posix())
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
@@ -125,11 +172,15 @@ def build(netlist_path, out_path, row=None, preroutes=None, budget=BUDGET):
 class Try:
     sites: int
     resources: str
+    candidate: int
+    density: int
     status: str
     conflicts: int
     rounds: int
     seconds: float
     metal2_nm2: int
+    found_by: str = ""
+    passes: int = 0
     reason: str = ""
 
 
@@ -138,6 +189,9 @@ class Report:
     cell: str
     budget: int
     tries: list
+    candidates: int = 0
+    notes: list = dataclasses.field(default_factory=list)
+    total: float = 0.0   # processor time of the whole layout step, placement and model building included
 
     @property
     def conflicts(self):
@@ -148,11 +202,16 @@ class Report:
         return sum(item.seconds for item in self.tries)
 
     def text(self):
-        lines = [f"{self.cell}: {len(self.tries)} tries, {self.conflicts} of {self.budget} conflicts, {self.seconds:.1f} s"]
+        lines = [f"{self.cell}: {len(self.tries)} tries of {self.candidates} candidates, {self.conflicts} of {self.budget} "
+                 f"conflicts, {self.total:.1f} s in all, {self.seconds:.1f} s routing"]
+        lines += [f"  note: {note}" for note in self.notes]
         for item in self.tries:
             why = f" ({item.reason})" if item.reason else ""
-            lines.append(f"  {item.sites} sites, {item.resources}: {item.status}{why}, {item.conflicts} conflicts, {item.rounds} solves, "
-                         f"{item.seconds:.1f} s, Metal2 {item.metal2_nm2 / 1e6:.3f} um2")
+            how = f" by {item.found_by}" if item.found_by else ""
+            lines.append(f"  {item.sites} sites, candidate {item.candidate} (density {item.density}), {item.resources}: "
+                         f"{item.status}{how}{why}, {item.passes} passes, {item.conflicts} conflicts, {item.rounds} solves, "
+                         f"{item.seconds:.1f} s, "
+                         f"Metal2 {item.metal2_nm2 / 1e6:.3f} um2")
         return "\n".join(lines) + "\n"
 
 

@@ -1,6 +1,7 @@
-"""Device placement: P and N devices on shared-diffusion Euler trails with a common gate order."""
+"""Device placement: P and N devices on shared-diffusion Euler trails, ranked as candidate placements."""
 
 import dataclasses
+import heapq
 import math
 from functools import lru_cache
 
@@ -8,9 +9,18 @@ import networkx
 
 from atsyn.errors import AtsynError
 
+SUPPLIES = ("VDD", "VSS")
 EXHAUSTIVE_LIMIT = 8
-# complete orders compared for wire length, a bound by count
+# Past this many fingers a side, a finger whose gate has an unused partner on the other side is not placed alone,
+# which keeps the search of a mirror stage to seconds.
+LOOSE_LIMIT = 6
+# complete orders compared in the exhaustive search, a bound by count
 SEARCH_LIMIT = 20000
+# orders kept for each stage, and partial stage sequences kept in the beam
+VARIANTS = 16
+BEAM = 48
+# candidate placements returned, best first
+CANDIDATES = 24
 
 
 @dataclasses.dataclass(frozen=True)
@@ -28,13 +38,21 @@ class Finger:
 
 @dataclasses.dataclass
 class Column:
-    gate: str
     p: Finger = None
     n: Finger = None
     x: int = 0
 
     def side(self, kind):
         return self.p if kind == "p" else self.n
+
+    @property
+    def split(self):
+        return bool(self.p and self.n and self.p.gate != self.n.gate)
+
+    @property
+    def gate(self):
+        """The column's one gate net; None for a split column."""
+        return None if self.split else (self.p or self.n).gate
 
 
 @dataclasses.dataclass
@@ -53,6 +71,10 @@ class Placement:
     columns: list
     diffusions: list
     width: int = 0
+    density: int = 0     # most signal nets that cross one cut between terminals
+    span: int = 0
+    rank: int = 0        # place in the candidate list, from 1
+    notes: list = dataclasses.field(default_factory=list)
 
 
 # folding
@@ -101,6 +123,37 @@ def breaks_ahead(fingers, end=None):
     return max(0, trails - int(free))
 
 
+# split columns
+
+def split_room(row, p, n):
+    """Why a P and an N finger with different gates can't share a column, or None when they can: each poly half
+    needs a contact clear of both devices' Activ, and the two pads need Gat.b between them."""
+    from atsyn.geometry import split_window
+    p_span, n_span = row.device_span("p", p.w), row.device_span("n", n.w)
+    low, high = split_window(row, "n", p_span, n_span)
+    if low > high:
+        room = p_span[0] - n_span[1]
+        return (f"{p.device} ({p.w} nm) and {n.device} ({n.w} nm) leave {room} nm between their Activ, "
+                f"{room + low - high} nm needed for two poly contacts")
+    return None
+
+
+def _splits(row, fingers):
+    """Finger pairs that may share a split column, and why each pair of unpaired gates can't."""
+    allowed, refused = set(), []
+    gates = {kind: {finger.gate for finger in fingers if finger.kind == kind} for kind in ("p", "n")}
+    for p in (finger for finger in fingers if finger.kind == "p"):
+        for n in (finger for finger in fingers if finger.kind == "n"):
+            if p.gate == n.gate:
+                continue
+            reason = split_room(row, p, n)
+            if reason is None:
+                allowed.add((p, n))
+            elif p.gate not in gates["n"] and n.gate not in gates["p"]:
+                refused.append(f"no split column for {p.device} and {n.device}: {reason}")
+    return allowed, refused
+
+
 # trail search
 
 def _orientations(finger):
@@ -109,82 +162,114 @@ def _orientations(finger):
         yield finger.right, finger.left
 
 
-def _side_options(edges, used, end, gate):
-    """(index, left net, right net, breaks) for each unused edge with this gate, and None for an empty side."""
+def _side_options(edges, used, end):
+    """(index, left net, right net, breaks, gate) for each unused edge in either orientation."""
     options = []
     for index, finger in enumerate(edges):
-        if used >> index & 1 or finger.gate != gate:
+        if used >> index & 1:
             continue
         for left, right in _orientations(finger):
             continuing = end is not None and left == end
-            options.append((index, left, right, bool(used) and not continuing))
+            options.append((index, left, right, bool(used) and not continuing, finger.gate))
     return options
 
 
-def _moves(p_edges, n_edges, state):
+def _moves(p_edges, n_edges, state, splits):
+    """Next columns: a P and an N finger of one gate, one finger alone, or a split pair. A split is offered only
+    for fingers whose gates have no unused partner on the other side, and it costs half a column more."""
     used_p, used_n, end_p, end_n = state
-    gates = sorted({finger.gate for index, finger in enumerate(p_edges) if not used_p >> index & 1}
-                   | {finger.gate for index, finger in enumerate(n_edges) if not used_n >> index & 1})
-    for gate in gates:
-        p_options = _side_options(p_edges, used_p, end_p, gate) + [None]
-        n_options = _side_options(n_edges, used_n, end_n, gate) + [None]
-        for p in p_options:
-            for n in n_options:
-                if p is None and n is None:
-                    continue
-                cost = 1 + int(bool(p and p[3]) or bool(n and n[3]))
-                next_state = (used_p | (1 << p[0]) if p else used_p, used_n | (1 << n[0]) if n else used_n,
-                              p[2] if p else end_p, n[2] if n else end_n)
-                yield cost, (gate, p, n), next_state
+    p_options = _side_options(p_edges, used_p, end_p)
+    n_options = _side_options(n_edges, used_n, end_n)
+    p_by_gate, n_by_gate = {}, {}
+    for option in p_options:
+        p_by_gate.setdefault(option[4], []).append(option)
+    for option in n_options:
+        n_by_gate.setdefault(option[4], []).append(option)
+    lone_n = [option for option in n_options if option[4] not in p_by_gate]
+    loose = max(len(p_edges), len(n_edges)) <= LOOSE_LIMIT
+    pairs = [(None, n) for n in (n_options if loose else lone_n)]
+    for p in p_options:
+        if loose or p[4] not in n_by_gate:
+            pairs.append((p, None))
+        pairs += [(p, n) for n in n_by_gate.get(p[4], [])]
+        if p[4] not in n_by_gate:
+            pairs += [(p, n) for n in lone_n if (p_edges[p[0]], n_edges[n[0]]) in splits]
+    for p, n in pairs:
+        split = bool(p and n and p[4] != n[4])
+        cost = 2 * (1 + int(bool(p and p[3]) or bool(n and n[3]))) + int(split)
+        next_state = (used_p | (1 << p[0]) if p else used_p, used_n | (1 << n[0]) if n else used_n,
+                      p[2] if p else end_p, n[2] if n else end_n)
+        yield cost, (p, n), next_state
 
 
-def _exhaustive(p_edges, n_edges):
-    """Fewest columns and breaks by dynamic programming; among the orders that reach it, the shortest wiring."""
+def _exhaustive(p_edges, n_edges, splits, keep):
+    """Least cost by dynamic programming; of the orders that reach it, the keep best by density and wire span."""
     full_p, full_n = (1 << len(p_edges)) - 1, (1 << len(n_edges)) - 1
 
     @lru_cache(maxsize=None)
     def least(state):
         if state[0] == full_p and state[1] == full_n:
             return 0
-        return min(cost + least(next_state) for cost, move, next_state in _moves(p_edges, n_edges, state))
+        return min(cost + least(next_state) for cost, move, next_state in _moves(p_edges, n_edges, state, splits))
 
     start = (0, 0, None, None)
     target = least(start)
-    found = {"best": None, "leaves": 0}
+    best, leaves = [], [0]
 
     def walk(state, spent, moves):
-        if found["leaves"] >= SEARCH_LIMIT:
+        if leaves[0] >= SEARCH_LIMIT:
             return
         if state[0] == full_p and state[1] == full_n:
-            found["leaves"] += 1
-            key = _span(moves)
-            if found["best"] is None or key < found["best"][0]:
-                found["best"] = (key, moves)
+            leaves[0] += 1
+            key = (_density(moves), _span(moves), leaves[0])
+            heapq.heappush(best, (tuple(-value for value in key), moves))
+            if len(best) > keep:
+                heapq.heappop(best)
             return
-        for cost, move, next_state in _moves(p_edges, n_edges, state):
+        for cost, move, next_state in _moves(p_edges, n_edges, state, splits):
             if spent + cost + least(next_state) == target:
                 walk(next_state, spent + cost, moves + (move,))
 
     walk(start, 0, ())
-    return found["best"][1]
+    return [moves for key, moves in sorted(best, reverse=True)]
 
 
 def _nets(move):
-    """The gate net and the diffusion nets of one column."""
-    gate, p, n = move
-    return {gate} | {net for side in (p, n) if side for net in side[1:3]}
+    """The gate nets and diffusion nets of one column."""
+    return {net for side in move if side for net in (side[1], side[2], side[4])}
+
+
+def _positions(moves):
+    """Where each signal net is reached: gates at odd positions, diffusions at the even ones between them."""
+    seen = {}
+    for index, move in enumerate(moves):
+        for side in move:
+            if not side:
+                continue
+            for net, place in ((side[1], 2 * index), (side[2], 2 * index + 2), (side[4], 2 * index + 1)):
+                if net not in SUPPLIES:
+                    seen.setdefault(net, set()).add(place)
+    return seen
+
+
+def _density(moves, open_nets=()):
+    """Most nets that cross one cut; open nets have terminals still to come on the right."""
+    seen = _positions(moves)
+    end = 2 * len(moves) + 1
+    crossing = [0] * (end + 1)
+    for net, places in seen.items():
+        high = end if net in open_nets else max(places)
+        for cut in range(min(places), high):
+            crossing[cut] += 1
+    return max(crossing, default=0)
 
 
 def _span(moves):
     """Total column span of the signal nets, the placer's estimate of wire length."""
-    seen = {}
-    for index, move in enumerate(moves):
-        for net in _nets(move) - {"VDD", "VSS"}:
-            seen.setdefault(net, []).append(index)
-    return sum(max(places) - min(places) for places in seen.values())
+    return sum(max(places) - min(places) for places in _positions(moves).values()) // 2
 
 
-def _greedy(p_edges, n_edges):
+def _greedy(p_edges, n_edges, splits):
     """Cheapest next column; ties go to paired columns that continue both trails and touch the nets just placed."""
     full_p, full_n = (1 << len(p_edges)) - 1, (1 << len(n_edges)) - 1
     state, moves = (0, 0, None, None), []
@@ -195,27 +280,33 @@ def _greedy(p_edges, n_edges):
                 recent.setdefault(net, age)
 
         def rank(item):
-            cost, (gate, p, n), next_state = item
+            cost, (p, n), next_state = item
             paired = p is not None and n is not None
             future = sum(breaks_ahead([finger for index, finger in enumerate(edges) if not used >> index & 1], end)
                          for edges, used, end in ((p_edges, next_state[0], next_state[2]), (n_edges, next_state[1], next_state[3])))
-            nets = _nets((gate, p, n)) - {"VDD", "VSS"}
+            nets = _nets((p, n)) - set(SUPPLIES)
             distance = min((recent[net] for net in nets if net in recent), default=len(moves) + 1)
             return cost, not paired, future, distance
-        cost, move, state = min(_moves(p_edges, n_edges, state), key=rank)
+        cost, move, state = min(_moves(p_edges, n_edges, state, splits), key=rank)
         moves.append(move)
     return tuple(moves)
 
 
-def order(fingers):
-    """Columns in order, each a gate with its P and N finger oriented left to right."""
+def _orders(fingers, splits, keep):
+    """Column orders of one group of fingers, as moves."""
     p_edges = [finger for finger in fingers if finger.kind == "p"]
     n_edges = [finger for finger in fingers if finger.kind == "n"]
-    exhaustive = max(len(p_edges), len(n_edges)) <= EXHAUSTIVE_LIMIT
-    moves = _exhaustive(p_edges, n_edges) if exhaustive else _greedy(p_edges, n_edges)
+    if max(len(p_edges), len(n_edges)) <= EXHAUSTIVE_LIMIT:
+        found = _exhaustive(p_edges, n_edges, splits, keep)
+    else:
+        found = [_greedy(p_edges, n_edges, splits)]
+    return [_columns(p_edges, n_edges, moves) for moves in found]
+
+
+def _columns(p_edges, n_edges, moves):
     columns = []
-    for gate, p, n in moves:
-        column = Column(gate)
+    for p, n in moves:
+        column = Column()
         if p:
             column.p = dataclasses.replace(p_edges[p[0]], left=p[1], right=p[2])
         if n:
@@ -224,15 +315,81 @@ def order(fingers):
     return columns
 
 
+def _as_moves(columns):
+    """Columns back to moves, for the density and span measures."""
+    return tuple(tuple((0, finger.left, finger.right, False, finger.gate) if finger else None for finger in (column.p, column.n))
+                 for column in columns)
+
+
+def _flipped(columns):
+    return [Column(*(dataclasses.replace(finger, left=finger.right, right=finger.left) if finger else None
+                     for finger in (column.p, column.n))) for column in reversed(columns)]
+
+
+def _breaks(columns):
+    count = 0
+    for kind in ("p", "n"):
+        placed = [column.side(kind) for column in columns if column.side(kind)]
+        count += sum(1 for before, after in zip(placed, placed[1:]) if before.right != after.left)
+    return count
+
+
+# stages
+
+def stages(fingers):
+    """Channel-connected groups of fingers: joined through diffusion nets other than the supplies."""
+    joined = networkx.Graph()
+    for number, finger in enumerate(fingers):
+        joined.add_node(number)
+        for net in {finger.left, finger.right} - set(SUPPLIES):
+            joined.add_edge(number, ("net", net))
+    groups = []
+    for part in networkx.connected_components(joined):
+        numbers = sorted(node for node in part if not isinstance(node, tuple))
+        groups.append([fingers[number] for number in numbers])
+    return sorted(groups, key=lambda group: (group[0].device, group[0].index))
+
+
+def _sequences(groups, splits):
+    """Stage orders and flips by two beam searches, one that puts fewest breaks first and one least density."""
+    variants = []
+    for group in groups:
+        found = []
+        for columns in _orders(group, splits, VARIANTS):
+            found += [columns, _flipped(columns)]
+        variants.append(found)
+    nets_of = [{net for columns in found for column in columns for net in _nets(_as_moves([column])[0])} for found in variants]
+
+    found = []
+    for density_first in (False, True):
+        beam = [((), [])]
+        for _ in groups:
+            grown = []
+            for chosen, columns in beam:
+                left = [index for index in range(len(groups)) if index not in chosen]
+                for index in left:
+                    open_nets = set().union(*(nets_of[other] for other in left if other != index))
+                    for variant in variants[index]:
+                        joined = columns + variant
+                        moves = _as_moves(joined)
+                        breaks, density = _breaks(joined), _density(moves, open_nets)
+                        key = (density, breaks) if density_first else (breaks, density)
+                        grown.append((key + (_span(moves),), chosen + (index,), joined))
+            grown.sort(key=lambda item: (item[0], item[1]))
+            beam = [(chosen, joined) for key, chosen, joined in grown[:BEAM]]
+        found += [columns for chosen, columns in beam]
+    return found
+
+
 # trail to columns
 
 def diffusions(cell, columns):
     """Diffusion regions of each side; two neighbouring devices share one exactly where their facing nets agree."""
     terminals = {}
     for column in columns:
-        terminals[column.gate] = terminals.get(column.gate, 0) + 2
         for finger in (column.p, column.n):
             if finger:
+                terminals[finger.gate] = terminals.get(finger.gate, 0) + 1
                 terminals[finger.left] = terminals.get(finger.left, 0) + 1
                 terminals[finger.right] = terminals.get(finger.right, 0) + 1
     external = set(cell.ports)
@@ -257,8 +414,6 @@ def diffusions(cell, columns):
         if previous is not None:
             regions.append(Diffusion(kind, columns[previous].side(kind).right, previous, None, True))
     return regions
-
-
 # compaction
 
 def _pitch(row, before, after, region):
@@ -321,9 +476,62 @@ def compact(row, columns, regions, extra_sites=0):
     return width
 
 
-def place(cell, row, extra_sites=0):
+# candidates
+
+def _key(columns):
+    return tuple((column.p and (column.p.device, column.p.index, column.p.left),
+                  column.n and (column.n.device, column.n.index, column.n.left)) for column in columns)
+
+
+def candidates(cell, row, count=CANDIDATES):
+    """Placements ranked by width, then channel density, breaks and wire span; a mirror image counts once."""
     fingers = fold(cell, row)
-    columns = order(fingers)
-    regions = diffusions(cell, columns)
-    width = compact(row, columns, regions, extra_sites)
-    return Placement(cell.name, columns, regions, width)
+    splits, refused = _splits(row, fingers)
+    p_edges = [finger for finger in fingers if finger.kind == "p"]
+    n_edges = [finger for finger in fingers if finger.kind == "n"]
+    orders = []
+    if max(len(p_edges), len(n_edges)) <= EXHAUSTIVE_LIMIT:
+        orders += _orders(fingers, splits, count)
+    else:
+        orders += _sequences(stages(fingers), splits)
+        orders.append(_columns(p_edges, n_edges, _greedy(p_edges, n_edges, splits)))
+
+    found, seen = [], set()
+    for columns in orders:
+        key = _key(columns)
+        if key in seen:
+            continue
+        seen.update({key, _key(_flipped(columns))})
+        # stage orders share their column objects, and compaction writes x into them
+        columns = [dataclasses.replace(column) for column in columns]
+        regions = diffusions(cell, columns)
+        width = compact(row, columns, regions)
+        moves = _as_moves(columns)
+        found.append(Placement(cell.name, columns, regions, width, _density(moves), _span(moves)))
+    found = ranked(found)[:count]
+    for placement in found:
+        placement.notes = list(refused)
+    return found
+
+
+def ranked(placements):
+    """Narrowest first, then least channel density, fewest breaks and shortest wire span; numbered from 1."""
+    order = sorted(placements, key=lambda placement: (placement.width, placement.density, _breaks(placement.columns),
+                                                      placement.span))
+    for rank, placement in enumerate(order, 1):
+        placement.rank = rank
+    return order
+
+
+def widen(row, placement, width):
+    """The same columns spread over a wider cell."""
+    columns = [dataclasses.replace(column) for column in placement.columns]
+    extra = (width - placement.width) // row.site
+    compact(row, columns, placement.diffusions, extra)
+    return dataclasses.replace(placement, columns=columns, width=width)
+
+
+def place(cell, row, extra_sites=0):
+    """The first candidate, widened by extra_sites."""
+    best = candidates(cell, row, 1)[0]
+    return widen(row, best, best.width + extra_sites * row.site) if extra_sites else best

@@ -5,7 +5,8 @@ Each row below is a fault found in the plan before design work, shown with a fai
 fix that the plan took and the test or run that now covers it. Where the part is not built yet, the row
 names the part and the case stands on ``signoff/pending``. Rows S1 to S5 came from a second pass over
 the plan; they concern the flip-flops, none of which is built yet. Rows R1 to R7 came from the review of
-the router change.
+the router change, and R8 and R9 are faults of our own code found while adding candidate placements and
+negotiation.
 
 Before design work
 ------------------
@@ -196,25 +197,27 @@ Router change
      - A 1.12 um P device hung from the home row would break NW.c; channel poly placed by band limits
        could cross a pinned device's Activ.
      - medium
-     - Devices wider than the span from their home row are pinned to the band edge. Gate contacts keep
-       Cnt.e from the Activ actually placed. Channel poly is not built yet.
-     - The XOR2's 1.12 um devices, clean in ``signoff run``. XOR2 X2 and channel poly are not built yet
-       (``cell:atsyn_xor2_2``, issue of router resources).
+     - Devices wider than the span from their home row are pinned to the band edge. Gate contacts,
+       split gate halves and channel poly keep Cnt.e and Gat.d from the Activ actually placed.
+     - The XOR2's 1.12 um devices, clean in ``signoff run``. ``tests/test_geometry.py``: each channel
+       poly strip of a folded 2.5 um P device keeps Gat.d from all Activ, and split halves keep both
+       from the two devices. XOR2 X2 is not built yet (``cell:atsyn_xor2_2``).
    * - R4
      - Generation at 60 s a cell and a rebuild of the whole library for each rebuild fault could push CI
        past 60 minutes.
      - high
      - One conflict budget a cell, shared by its tries; each rebuild fault remakes one small cell
        (``make rebuild-one``).
-     - The layout reports and ``make bench-layout``. The chain case takes about 500 s on one core, the
-       majority case 84 s and atsyn_maj3_1 62 s, over the 60 s goal (the last reports in the generator
-       notes, Routing). Stage times on 2 cores are not measured yet.
+     - The layout reports (the generator notes, Routing). Negotiation now routes atsyn_xor2_1 and
+       atsyn_maj3_1 in 2.1 s and 18.2 s, but the majority case takes 88 s, the chain case 134 s and
+       the D latch case 502 s, and the cases that do not route spend 11 to 15 minutes each before the
+       budget ends (``figure:layout_time``). Stage times on 2 cores are not measured yet.
    * - R5
      - A contact on a row covered only by the wider of two devices sharing a diffusion sits 0.04 um from
        the narrower gate's poly.
      - high
-     - Diffusion contacts go only on rows that the narrower device covers. The cross-layer pairs Gat.d,
-       Cnt.e and Cnt.f matter once poly is routed, which is not built yet.
+     - Diffusion contacts go only on rows that the narrower device covers. Channel poly keeps Gat.d from
+       all Activ and Cnt.f from every place where a diffusion contact may go.
      - ``atsyn_case_share``, 0.64 um and 1.0 um P devices on one diffusion, clean in ``make cases``.
    * - R6
      - Row 3 takes a poly contact only under N devices of at most 0.35 um.
@@ -230,3 +233,19 @@ Router change
        MAJ3 layouts, not kept, looked for a default Via1 landing inside each pin with its Metal2 pad
        clear of the cell's Metal2 at each of the seven offsets: XOR2 A had all seven, MAJ3 C four,
        and the other five pins one or two, so the block must show whether off-track access serves.
+   * - R8
+     - The flow model bounds each element's flow but lets a closed loop of flow stand apart from a
+       net's tree, so a routing could hold a floating piece of metal. Found by reading the model while
+       writing the negotiated router.
+     - medium
+     - After each solve a piece that does not reach the net's first terminal comes back as a cut, and
+       the drawing step refuses a net in more than one piece.
+     - ``tests/test_negotiate.py``: a Metal1 piece added apart from a net's path is found as floating
+       and the drawing step refuses it.
+   * - R9
+     - Stage orders shared their column objects between candidates, and compaction writes x into them,
+       so a later candidate moved the gates of an earlier one and its diffusions had no room.
+     - high
+     - Each candidate compacts its own copy of the columns.
+     - ``tests/test_place.py``: the full adder's candidates share no column and every one builds its
+       device shapes.

@@ -33,15 +33,33 @@ Placement
 ---------
 
 ``atsyn/place.py`` builds the P and N diffusion multigraphs (nets are nodes, devices are edges) and
-looks for one column order in which both sides run as Euler trails with the same gate sequence. A
-column holds a P and an N device with the same gate, or one of them alone. The cost of an order is its
-column count plus its breaks, where a break is a side whose next device can't continue the trail. Up to
-8 devices a side the least cost is found exactly by dynamic programming, and among the orders that
-reach it the one with the shortest total span of the signal nets is kept (at most 20,000 complete
-orders are compared). Above 8 devices a side the order is greedy: the cheapest next column, with ties going
-to paired columns, then to the fewest breaks that the remaining devices force (from the odd nodes of
-each connected part of the side's multigraph), then to columns that touch the nets placed last. Devices wider than their band are folded
-into equal fingers first.
+looks for column orders in which both sides run as Euler trails. Devices wider than their band are
+folded into equal fingers first. A column holds a P and an N device with the same gate, one of them
+alone, or a P and an N device with different gates in a split column. The cost of an order is its
+column count plus its breaks, where a break is a side whose next device can't continue the trail, and a
+split column costs half a column more than a paired one.
+
+In a split column the poly is cut in the channel and each half ends just past its device. Each half is
+contacted where its pad keeps Gat.d and its cut Cnt.e from the Activ actually placed there, and the two
+poly pads must be Gat.b apart, so P bottom minus N top must be at least 0.92 um (a 0.42 um N device
+under a 0.64 um P device leaves 1.34 um). A half's contact may sit off its track, and a Metal1 stub joins
+it to the track. The placer offers a split only to devices whose gates have no unused partner on the
+other side. When two such devices leave too little room, the layout report gives the reason as a note,
+for example ``MP0 (845 nm) and MN0 (640 nm) leave 915 nm between their Activ, 920 nm needed``.
+
+Up to 8 devices a side the least cost is found exactly by dynamic programming. A larger cell is first
+cut into stages, the groups of devices joined through diffusion nets other than the supplies (the mirror
+full adder has four: carry, sum and two inverters). Each stage is searched exactly, and the 16 best of
+its cheapest orders are kept together with their mirror images. Past 6 devices a side, a device whose
+gate still has a partner on the other side is not placed alone, which keeps a mirror stage to a second of
+search. Two beam searches, 48 wide, then put the stages in sequence, one with the fewest breaks first and
+one with the least channel density first, and the greedy order of the whole cell is added.
+
+The placer returns at most 24 candidates ranked by width, then by channel density, then by breaks and
+wire span, and a mirror image counts once. Channel density is the most signal nets that must cross one
+cut between neighbouring terminals. An internal diffusion that is not contacted needs no wire and is not
+counted. There are six Metal1 tracks, so for example the mirror full adder's best orders cross five nets
+at one cut, and the SSTC flip-flop's seven.
 
 Two neighbouring devices of a side share a diffusion exactly where their facing nets agree, and the
 placer keeps no second check of it, because that check is LVS's. A shared diffusion is contacted unless
@@ -57,8 +75,9 @@ shared, not contacted                 0.48 um  the poly contact pads, Cnt.a + 2 
 broken diffusion                      1.02 um  L + 2 (Cnt.f + Cnt.a + Cnt.c) + Act.b
 ====================================  =======  ==========================================
 
-The width is rounded up to whole 0.48 um sites, and the slack is spread evenly over the gaps. A cell
-that does not route at its least width is tried one and two sites wider (see Routing).
+The width is rounded up to whole 0.48 um sites, and the slack is spread evenly over the gaps. The layout
+step routes at most 12 candidates at the least width of any candidate, and only then the candidates that
+fit one and then two sites wider (see Routing).
 
 Routing
 -------
@@ -68,20 +87,20 @@ concern: ``resources.py`` lists the elements, ``model.py`` builds the CP-SAT mod
 and turns faults in the drawn shapes into cuts, and ``finish.py`` collects and checks the shapes.
 
 An element is a Metal1 wire piece between two neighbouring grid nodes, a Metal2 piece between two
-neighbouring Metal2 nodes, a Via1 with its landing and pad, a diffusion or gate contact with its pads, or
-a pin landing. Grid nodes lie on Metal1 tracks 2 to 7 at every gate, every diffusion contact and every
+neighbouring Metal2 nodes, a Via1 with its landing and pad, a diffusion or gate contact with its pads, a
+pin landing, or a poly strip across the channel between two neighbouring gates of one net. Grid nodes lie on Metal1 tracks 2 to 7 at every gate, every diffusion contact and every
 Metal2 column (x = 0.48 k). Metal2 runs vertically between tracks and horizontally along a track, at most
 two Metal2 pitches in one piece. A gate may be contacted on every track where its poly pad stays on its
 own poly line, keeps Cnt.e and Gat.d from all Activ, and keeps Cnt.f from every place where a diffusion
 contact may go. Track 4 always qualifies. Track 5 does above P devices up to 0.77 um wide, and track 3
 below N devices up to 0.35 um. The poly pad is drawn only where the router puts the contact, and no gate
-takes pads on two neighbouring tracks, whose gap would be a Gat.b notch.
+takes pads on two neighbouring tracks, whose gap would be a Gat.b notch. Channel poly lies on the tracks
+where it keeps Gat.d from all Activ and Cnt.f from every diffusion contact (tracks 4 and 5 for most
+devices). It joins the two gates directly, so a net may reach one gate through the other without Metal1.
 
-Gate contacts off track 4 and horizontal Metal2 are the rich resources. They cost the solver several
-times as much and horizontal Metal2 is an obstruction to the block router, so a cell is tried at its
-least width and one and two sites wider with the plain resources first, and only then at the same three
-widths with the rich ones. The chain case is the price: it routes at 28 sites with plain resources after
-two proofs, where the rich ones would route it narrower but take many minutes per solve.
+Gate contacts off track 4 and horizontal Metal2 are the rich resources. Horizontal Metal2 is an
+obstruction to the block router, so at each width every candidate is tried with the plain resources
+before any with the rich ones.
 Pads and landings come in both turns. Every element carries the rectangles that the macro will draw, so
 what the solver checks is what is drawn, and nothing grows after the solve. A one-pitch Metal2 stub with
 its two pads is 5 nm short of M2.d at each end, so every stub is drawn that much longer. Metal1 stays
@@ -91,7 +110,9 @@ The model has a Boolean for each net and each element it may use. A net may use 
 beyond its outermost terminals, which keeps a wide cell's model small, so a proof that a cell has no
 routing holds within these windows. Each net is one connected tree over its terminal groups and its pin
 landing: a flow leaves the net's first terminal and one unit reaches each other terminal, and every
-element that the net holds must carry flow, so no piece floats. Two nets may not hold elements whose
+element that the net holds must carry flow. A dead-end stub carries one unit each way, and so can a loop
+of elements apart from the tree, so after each solve a piece that does not reach the net's first terminal
+comes back as a cut: not all of the piece, or one more element beside it. Two nets may not hold elements whose
 shapes on one layer come closer than that layer's spacing rule (M1.b, M2.b), and no net may hold two
 contacts or vias closer than Cnt.b or V1.b. A contact pad or a via landing alone is under M1.d, so each
 needs a wire of its net at the same node. The objective is wire length, with vertical Metal1 at 1.5 times
@@ -102,21 +123,42 @@ turn) on a track row at x = 0.48 k. The landing carries that via's 0.29 by 0.20 
 that no Metal2 of the cell, of any net and of the pin's own too, may come within M2.b of. The pin is the
 whole Metal1 piece of its net under the label, so the block router can also reach it elsewhere.
 
+Before the solver searches, ``negotiate.py`` tries a negotiated-congestion routing (PathFinder) over the
+same elements. Each net is grown from its first terminal group by Dijkstra to the nearest group not yet
+reached. Nets may at first hold the same element or elements that clash under the spacing pairs, and every
+pass makes the clashing elements dearer and routes all nets again, in a fixed order and for at most 100
+passes, or until 30 passes go by without fewer clashes than the best so far. A missing wire under a pad, a whole Metal2 run and an own fault that no added wire mends make the
+elements involved dearer for that net. When no clash or fault is left, every Boolean of the model is fixed
+to the negotiated value and the solver only confirms it, which costs no conflicts. When a few nets are left
+crowded, the solver reroutes them and every net within 1 um of them, with the others held, for at most
+2,000 conflicts a round. Otherwise the negotiated routing goes in as a hint to the search below. A failed
+negotiation proves nothing, so only the search may call a cell unroutable.
+
 The solver runs with one worker, a fixed seed and a count of conflicts, never a time limit. Each round
 asks for any routing; the answer is a routing, a proof that there is none, or undecided when the cell's
 budget is spent. The routing's shapes are then checked within each net for notches under M1.b or M2.b and
 pieces under M1.d or M2.d. Each such fault comes back as a cut: not all of the elements that make it
 without one of the unused elements that touch it. A clean routing is shortened for at most 200 more
-conflicts. A cell has 200,000 conflicts, shared by all its tries. A layout that finds no routing fails
-and prints each try with its result. Undecided is never taken as routed.
+conflicts. A cell has 3,000 conflicts, shared by all its tries. A layout that finds no routing fails and
+prints each try with its result. Undecided is never taken as routed. Conflicts come several times slower
+in a large model than in a small one, so the same budget ends a cell that does not route after 11 to 15
+minutes of processor time (the full adder and the flip-flop cases).
 
-``build/layout/NAME.txt`` is the layout report: each try with its width in sites, its resources, its
-result, the conflicts and solves it took, its processor time and the Metal2 area. Pre-routes (``--preroute``) name
+At each width the layout step negotiates every candidate first and runs the solver only on the tries
+that negotiation left, those with the fewest nets still in trouble first, because one proof that a try
+has no routing costs more than negotiating all of them. A width short of the last may spend half of the
+conflicts left, so that one hard search does not starve the wider widths.
+
+``build/layout/NAME.txt`` is the layout report: the processor time of the whole step, any placer notes,
+and each try with its width in sites, its candidate and channel density, its resources, its result and
+what found it, the negotiation passes, the conflicts and solves it took, its processor time and the Metal2
+area. Pre-routes (``--preroute``) name
 elements that a net must hold, as a path of ``[layer, x, y]`` points. A pre-routed pin with Metal2 of any
 net within M2.b of its landing is refused.
 
-``make bench-layout`` lays out every cell and case on one core and prints the reports. The last
-reports were these:
+``make bench-layout`` lays out every cell and case on one core and prints the reports. The reports
+below are those of ``make`` and ``make cases`` at the commit that adds candidate placements and
+negotiation, eight layouts side by side on the 8-core development machine, one process a core:
 
 .. include:: bench_layout.txt
    :literal:

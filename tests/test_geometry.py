@@ -1,5 +1,9 @@
+from pathlib import Path
+
 from atsyn import geometry, netlist, place
 from atsyn.geometry import Rect
+
+NETLISTS = Path(__file__).resolve().parent / "cases" / "netlists"
 
 NAND2 = """* nand2 with P devices {width} wide
 .subckt nand2 A B Y VDD VSS
@@ -60,3 +64,65 @@ def test_a_gate_takes_no_two_contacts_on_neighbouring_rows(row, tmp_path):
     neighbours = [(first, second) for first in gates for second in gates if first < second
                   and gates[first][0] == gates[second][0] and abs(gates[first][1] - gates[second][1]) == row.track_pitch]
     assert neighbours and set(neighbours) <= pairs
+
+
+# split columns and channel poly
+
+def split_grid(row, name="split_edge.sp"):
+    from atsyn.route import Grid
+
+    cell = netlist.read(NETLISTS / name)
+    placement = place.place(cell, row)
+    devices = geometry.devices(row, placement)
+    return placement, devices, Grid(row, placement.width, devices, cell.ports)
+
+
+def test_split_gate_halves_are_contacted_clear_of_both_devices(row):
+    placement, devices, grid = split_grid(row)
+    assert placement.columns[0].split
+    halves = {terminal.net: terminal for terminal in devices.terminals if terminal.kind == "gate"}
+    assert set(halves) == {"A", "B"}
+    n_top, p_bottom = row.device_span("n", 640)[1], row.device_span("p", 840)[0]
+    pad = row.rule("Cnt.a") // 2 + row.rule("Cnt.d")
+    for terminal in halves.values():
+        assert terminal.cuts
+        for track_y, (y, stem) in terminal.cuts.items():
+            assert abs(y - track_y) <= row.track_pitch
+            assert y - pad - n_top >= row.rule("Gat.d") and p_bottom - (y + pad) >= row.rule("Gat.d")
+    # at the room limit each half has one contact height, B's below A's by two pads and Gat.b
+    (low,), (high,) = ({y for y, stem in halves[net].cuts.values()} for net in ("B", "A"))
+    assert high - low == 2 * pad + row.rule("Gat.b")
+
+
+def test_split_halves_closer_than_gat_b_conflict(row):
+    placement, devices, grid = split_grid(row, "../atsyn_case_split.sp")
+    halves = {net: [number for number, element in enumerate(grid.elements) if element.kind == "contact"
+                    and grid.groups[element.group].net == net and grid.groups[element.group].kind == "gate"]
+              for net in ("A", "B")}
+    conflicts = set(grid.between) | set(grid.any)
+    kept, apart = 0, 0
+    for first in halves["A"]:
+        for second in halves["B"]:
+            gap = min(a.gap(b) for a in grid.elements[first].rects("GatPoly") for b in grid.elements[second].rects("GatPoly"))
+            pair = (min(first, second), max(first, second))
+            if gap < row.rule("Gat.b"):
+                kept += 1
+                assert pair in conflicts
+            else:
+                apart += 1
+    assert kept and apart
+
+
+def test_channel_poly_joins_neighbouring_fingers_of_one_gate(row):
+    from atsyn.route import Grid
+
+    cell = netlist.read(NETLISTS / "wide_pmos.sp")
+    placement = place.place(cell, row)
+    devices = geometry.devices(row, placement)
+    grid = Grid(row, placement.width, devices, cell.ports)
+    strips = [element for element in grid.elements if element.kind == "poly"]
+    assert strips
+    for element in strips:
+        assert {grid.groups[node[1]].net for node in element.nodes} == {"A"}
+        for rect in element.rects("GatPoly"):
+            assert all(rect.gap(activ) >= row.rule("Gat.d") for activ in devices.activ)

@@ -116,3 +116,19 @@ def test_horizontal_metal2_spans_at_most_two_pitches(tmp_path, row):
             if x1 - x0 > y1 - y0:
                 lying.insert(db.Box(x0, y0, x1, y1))
         assert all(polygon.bbox().width() <= longest for polygon in lying.merged().each()), net
+
+
+def test_split_column_is_recorded_and_its_poly_cut_in_the_channel(tmp_path, row):
+    data, _ = layout.build(CASES / "atsyn_case_split.sp", tmp_path / "split.json", row)
+    (column,) = data["placement"]["columns"]
+    assert column["split"] and column["gate"] is None
+    assert (column["p"]["gate"], column["n"]["gate"]) == ("A", "B")
+    poly = db.Region()
+    for x0, y0, x1, y1 in data["devices"]["GatPoly"]:
+        poly.insert(db.Box(x0, y0, x1, y1))
+    halves = sorted((polygon.bbox() for polygon in poly.merged().each()), key=lambda box: box.bottom)
+    assert len(halves) == 2
+    assert halves[1].bottom - halves[0].top >= row.rule("Gat.b")
+    # the lower half holds B's gate contact, the upper one A's
+    for box, net in zip(halves, ("B", "A")):
+        assert [box.contains(db.Point(*point)) for point in data["nets"][net]["Cont"]] == [True]

@@ -1,3 +1,4 @@
+import dataclasses
 from collections import Counter
 from pathlib import Path
 
@@ -164,3 +165,76 @@ def test_breaks_ahead_counts_odd_nodes():
     assert place.breaks_ahead(_fingers([("VDD", "a"), ("x", "y")]), end="a") == 1
     assert place.breaks_ahead(_fingers([("VDD", "a"), ("x", "y")]), end="z") == 2
     assert place.breaks_ahead([]) == 0
+
+
+# candidates
+
+def test_denser_candidate_ranks_second(xor2, row):
+    found = place.candidates(xor2, row)
+    least = min(found, key=lambda placement: (placement.width, placement.density))
+    denser = next(placement for placement in found if placement.width == least.width and placement.density > least.density)
+    for given in ([least, denser], [denser, least]):
+        assert place.ranked(given) == [least, denser]
+        assert [placement.rank for placement in given] == ([1, 2] if given[0] is least else [2, 1])
+
+
+def test_density_counts_nets_across_each_cut():
+    def side(gate, left, right):
+        return (0, left, right, False, gate)
+    # gates a b a, with net x on both outer ends: a and x cross the middle cuts together
+    moves = ((side("a", "x", "VSS"), None), (side("b", "VSS", "z"), None), (side("a", "z", "x"), None))
+    assert place._density(moves) == 2
+    assert place._density(moves[:2]) == 0
+    # a net still to come on the right crosses every cut after its first terminal
+    assert place._density(moves[:2], open_nets={"a", "x"}) == 2
+
+
+def test_mirror_full_adder_splits_into_four_stages(row):
+    cell = netlist.read(ROOT / "tests" / "cases" / "atsyn_case_fa.sp")
+    sizes = sorted(len(group) for group in place.stages(place.fold(cell, row)))
+    assert sizes == [2, 2, 10, 14]
+
+
+def test_candidates_are_capped_and_keep_every_device(row):
+    cell = netlist.read(ROOT / "tests" / "cases" / "atsyn_case_fa.sp")
+    found = place.candidates(cell, row, 5)
+    assert 1 <= len(found) <= 5
+    for placement in found:
+        assert Counter(finger.device for finger in fingers(placement)) == Counter(device.name for device in cell.devices)
+
+
+# split columns
+
+def test_split_column_offered_at_the_room_limit(row):
+    placement = place.place(netlist.read(NETLISTS / "split_edge.sp"), row)
+    assert len(placement.columns) == 1 and placement.columns[0].split
+    assert (placement.columns[0].p.gate, placement.columns[0].n.gate) == ("A", "B")
+    assert placement.notes == []
+
+
+def test_split_column_refused_one_grid_step_short(row):
+    placement = place.place(netlist.read(NETLISTS / "split_tight.sp"), row)
+    assert len(placement.columns) == 2 and not any(column.split for column in placement.columns)
+    assert placement.notes == ["no split column for MP0 and MN0: MP0 (845 nm) and MN0 (640 nm) leave 915 nm between "
+                               "their Activ, 920 nm needed for two poly contacts"]
+
+
+def test_split_room_needs_two_contacts_and_gat_b(row):
+    p = place.Finger("MP0", 0, 1, "p", "A", "VDD", "Y", 840, 130)
+    n = place.Finger("MN0", 0, 1, "n", "B", "VSS", "Y", 640, 130)
+    need = 2 * (row.rule("Cnt.a") // 2 + row.rule("Cnt.d") + row.rule("Gat.d")) + row.rule("Cnt.a") + 2 * row.rule("Cnt.d") \
+        + row.rule("Gat.b")
+    assert need == 920
+    assert place.split_room(row, p, n) is None
+    assert "915 nm between" in place.split_room(row, dataclasses.replace(p, w=845), n)
+
+
+def test_candidates_share_no_columns_and_all_build(row):
+    from atsyn import geometry
+
+    cell = netlist.read(ROOT / "tests" / "cases" / "atsyn_case_fa.sp")
+    found = place.candidates(cell, row)
+    columns = [id(column) for placement in found for column in placement.columns]
+    assert len(columns) == len(set(columns))
+    for placement in found:
+        geometry.devices(row, placement)

@@ -10,6 +10,7 @@ from atsyn import layout
 from atsyn.errors import AtsynError
 from atsyn.geometry import Rect
 from atsyn.route.resources import Grid, Group
+from atsyn.route import solve
 from atsyn.route.solve import Router
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -71,9 +72,11 @@ def test_a_crossing_without_metal2_is_proven_unroutable(row):
     assert (result.status, result.reason) == ("unroutable", "proven by the solver")
 
 
-def test_a_spent_budget_is_undecided_and_the_layout_fails_naming_it(row, tmp_path):
-    with pytest.raises(AtsynError, match=r"8 sites, plain: undecided \(conflict budget spent\)"):
-        layout.build(XOR2, tmp_path / "xor2.json", row=row, budget=1)
+def test_a_spent_budget_is_undecided_and_the_layout_fails_naming_it(row, tmp_path, monkeypatch):
+    # one pass of negotiation leaves XOR2 crowded, so the solver is reached with nothing left to spend
+    monkeypatch.setattr(solve, "ITERATIONS", 1)
+    with pytest.raises(AtsynError, match=r"8 sites, candidate \d+ \(density \d\), \w+: undecided \(conflict budget spent\)"):
+        layout.build(XOR2, tmp_path / "xor2.json", row=row, budget=0)
     assert not (tmp_path / "xor2.json").exists()
 
 
@@ -96,8 +99,8 @@ def test_without_ortools_layout_names_the_package(tmp_path):
 
 def test_the_layout_report_names_each_try(xor2_layout):
     report = xor2_layout.with_suffix(".txt").read_text().splitlines()
-    assert report[0].startswith("atsyn_xor2_1: 1 tries, ")
-    assert report[1].startswith("  8 sites, plain: routed, ") and "Metal2 " in report[1]
+    assert report[0].startswith("atsyn_xor2_1: 1 tries of ")
+    assert report[1].startswith("  8 sites, candidate 1 (density 3), plain: routed by ") and "Metal2 " in report[1]
 
 
 def test_pin_landings_keep_clear_of_all_metal2(row, xor2_layout):

@@ -76,6 +76,37 @@ def own_faults(grid, routes, usable):
     return found
 
 
+def pieces(grid, numbers):
+    """Held elements of one net as connected pieces, each a set of element numbers with its set of nodes."""
+    import networkx
+
+    joined = networkx.Graph()
+    for number in numbers:
+        first, second = grid.elements[number].nodes
+        joined.add_edge(first, second, number=number)
+    found = []
+    for nodes in networkx.connected_components(joined):
+        held = {data["number"] for _, _, data in joined.subgraph(nodes).edges(data=True)}
+        found.append((held, nodes))
+    return found
+
+
+def floating(grid, routes, usable, roots):
+    """Pieces of a net that do not reach its root group, each as (net, held, unused, text). The model's flow
+    bounds each element's flow but lets a closed loop of flow stand apart from the root, so a piece may float.
+    Each one comes back as a cut: not all of the piece, or one more element beside it."""
+    found = []
+    for net in sorted(routes):
+        chosen = set(routes[net])
+        for held, nodes in pieces(grid, routes[net]):
+            if ("group", roots[net]) in nodes:
+                continue
+            unused = sorted(number for number in usable.get(net, []) if number not in chosen
+                            and set(grid.elements[number].nodes) & nodes)
+            found.append((net, sorted(held), unused, f"{net}: a piece of {len(held)} elements does not reach its root"))
+    return found
+
+
 def finish(grid, routes):
     """Shapes of every net, checked once more for spacing, width and area."""
     row = grid.row
@@ -85,6 +116,9 @@ def finish(grid, routes):
         contacts[net] = list(grid.fixed_contacts[net])
         metal2[net], vias[net] = [], []
     for net, numbers in sorted(routes.items()):
+        count = len(pieces(grid, numbers))
+        if count != 1:
+            raise AtsynError(f"the routing of {net} is in {count} pieces")
         for store in (metal1, metal2, contacts, vias):
             store.setdefault(net, [])
         for number in numbers:

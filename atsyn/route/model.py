@@ -78,7 +78,8 @@ class Model:
                 flows = []
                 first, second = element.nodes
                 for tail, head in ((first, second), (second, first)):
-                    if tail[0] == "group" and tail[1] != root or head == ("group", root):
+                    # flow leaves a terminal group only along channel poly, which joins two gates
+                    if tail[0] == "group" and tail[1] != root and element.kind != "poly" or head == ("group", root):
                         continue
                     flow = model.new_int_var(0, count, f"f:{net}:{number}:{tail}")
                     flows.append(flow)
@@ -88,8 +89,10 @@ class Model:
                 if not flows:
                     model.add(var == 0)
                     continue
-                model.add(sum(flows) <= count * var)
-                # every element held carries flow, so no piece of a net floats
+                for flow in flows:
+                    model.add(flow <= count * var)
+                # Every element held carries flow. A dead-end stub carries one unit each way, and so can a piece
+                # that floats; the router cuts those off after each solve.
                 model.add(sum(flows) >= var)
             for node, terms in balance.items():
                 if node == ("group", root):

@@ -13,6 +13,7 @@ VIA_COST = 600
 CONTACT_COST = 50
 METAL2_FACTOR = 2
 VERTICAL_FACTOR = 1.5
+POLY_FACTOR = 1
 
 # The block router's Via1 pad over a pin landing. Nothing draws it, but no Metal2 of the cell may come near it.
 KEEP = "Metal2.keep"
@@ -26,7 +27,7 @@ BIN = 1000
 
 @dataclasses.dataclass
 class Element:
-    kind: str        # m1, m2, via, contact, pin
+    kind: str        # m1, m2, via, contact, pin, poly
     nodes: tuple     # the two nodes that it joins
     shapes: list     # (layer, Rect)
     cost: int
@@ -190,20 +191,29 @@ class Grid:
         for terminal in sorted(signal, key=lambda terminal: (terminal.net, terminal.kind, terminal.x)):
             group = len(self.groups)
             members = []
-            rows = terminal.rows if self.rich or terminal.kind != "gate" else [row.track_y(row.gate_track)]
+            plain = terminal.kind == "gate" and not self.rich and not terminal.cuts
+            rows = [row.track_y(row.gate_track)] if plain else terminal.rows
             for y in rows:
+                # a split gate's contact may sit off its track, joined to it by Metal1
+                cut_y, stem = terminal.cuts[y] if terminal.cuts else (y, None)
                 for pad in self.contact_pads:
-                    shapes = [("Metal1", Rect.around(terminal.x, y, *pad)),
-                              ("Cont", Rect.around(terminal.x, y, self.contact_half, self.contact_half))]
+                    shapes = [("Metal1", Rect.around(terminal.x, cut_y, *pad)),
+                              ("Cont", Rect.around(terminal.x, cut_y, self.contact_half, self.contact_half))]
+                    if cut_y != y:
+                        shapes.append(("Metal1", self._wire(terminal.x, cut_y, terminal.x, y)))
                     if terminal.kind == "gate":
-                        shapes.append(("GatPoly", Rect.around(terminal.x, y, self.poly_pad, self.poly_pad)))
+                        shapes.append(("GatPoly", Rect.around(terminal.x, cut_y, self.poly_pad, self.poly_pad)))
+                    if stem:
+                        shapes.append(("GatPoly", stem))
                     number = self._add("contact", (("m1", terminal.x, y), ("group", group)), shapes, CONTACT_COST,
-                                       group, (terminal.x, y))
+                                       group, (terminal.x, cut_y))
                     if number is not None:
                         members.append(number)
             if not members:
                 raise AtsynError(f"the {terminal.kind} of {terminal.net} at x = {terminal.x} nm holds no contact on a track")
             self.groups.append(Group(terminal.net, terminal.kind, members))
+
+        self._channel_poly(signal)
 
         # pin landings: the block router's Via1 in either turn, its Metal2 pad kept clear
         nets = {group.net for group in self.groups}
@@ -234,6 +244,38 @@ class Grid:
                     if any(fixed_layer == layer and rect.gap(fixed) < self.spacing[layer] for fixed_layer, fixed in shapes):
                         element.blocked_for.add(net)
 
+    def _channel_poly(self, signal):
+        """Poly across the channel between two neighbouring gates of one net, on each track where it keeps Gat.d
+        from all Activ and Cnt.f from every diffusion contact. It joins the two gate groups directly."""
+        rule = self.row.rule
+        half = rule("Gat.a") // 2
+        gates = {}
+        for group, item in enumerate(self.groups):
+            if item.kind == "gate":
+                gates.setdefault(self.elements[item.members[0]].at[0], []).append(group)
+        cuts = [Rect.around(terminal.x, y, self.contact_half, self.contact_half)
+                for terminal in signal if terminal.kind == "diffusion" for y in terminal.rows]
+        cuts += [Rect.around(x, y, self.contact_half, self.contact_half) for points in self.fixed_contacts.values()
+                 for x, y in points]
+        columns = sorted(gates)
+        for x0, x1 in zip(columns, columns[1:]):
+            if len(gates[x0]) != 1 or len(gates[x1]) != 1:
+                continue
+            first, second = gates[x0][0], gates[x1][0]
+            if self.groups[first].net != self.groups[second].net:
+                continue
+            for y in self.tracks:
+                strip = Rect(x0, y - half, x1, y + half)
+                lines = [any(line.x0 <= x <= line.x1 and line.y0 <= y <= line.y1 for line in self.devices.poly) for x in (x0, x1)]
+                if not all(lines):
+                    continue
+                if any(strip.gap(rect) < rule("Gat.d") for rect in self.devices.activ):
+                    continue
+                if any(strip.gap(rect) < rule("Cnt.f") for rect in cuts):
+                    continue
+                self._add("poly", (("group", first), ("group", second)), [("GatPoly", strip)], (x1 - x0) * POLY_FACTOR,
+                          first, (x0, y))
+
     # conflicts
     def _conflicts(self):
         """Pairs that two nets may not hold together (between), and pairs that no net may hold together (any)."""
@@ -242,7 +284,7 @@ class Grid:
                  ("Metal2", KEEP): (self.spacing["Metal2"], "any"),
                  ("Cont", "Cont"): (self.spacing["Cont"], "cut"),
                  ("Via1", "Via1"): (self.spacing["Via1"], "cut"),
-                 ("GatPoly", "GatPoly"): (self.row.rule("Gat.b"), "cut")}
+                 ("GatPoly", "GatPoly"): (self.row.rule("Gat.b"), "poly")}
         reach = max(space for space, _ in rules.values())
         bins = {}
         for number, element in enumerate(self.elements):
@@ -267,6 +309,9 @@ class Grid:
                         between.add(pair)
                     elif kind == "any":
                         anyone.add(pair)
+                    elif kind == "poly":
+                        # poly of one net may overlap and merge, but never leave a gap under Gat.b
+                        (between if gap == 0 else anyone).add(pair)
                     elif rect_a != rect_b:
                         anyone.add(pair)
                     else:

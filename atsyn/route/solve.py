@@ -4,8 +4,9 @@ import dataclasses
 import time
 
 from atsyn.errors import AtsynError
-from atsyn.route.finish import own_faults
+from atsyn.route.finish import floating, own_faults
 from atsyn.route.model import Model, cp_model
+from atsyn.route.negotiate import ITERATIONS, Negotiator
 from atsyn.route.resources import KEEP
 
 SEED = 1
@@ -13,6 +14,14 @@ SEED = 1
 ROUNDS = 200
 # conflicts spent shortening each routing found
 POLISH = 200
+# When negotiation leaves a few nets crowded, the solver reroutes them and every net within this many nm of
+# them, the rest held as negotiated, before it searches the whole cell.
+REACH = 1000
+# conflicts and rounds of cuts for that local solve
+LOCAL = 2000
+LOCAL_ROUNDS = 20
+# conflicts for the model's check of a negotiated routing
+CHECK = 1000
 
 
 @dataclasses.dataclass
@@ -23,6 +32,8 @@ class Result:
     rounds: int
     seconds: float
     reason: str = ""
+    found_by: str = ""           # negotiation, local solve or solver
+    iterations: int = 0          # negotiation passes spent
 
 
 class Router:
@@ -34,6 +45,7 @@ class Router:
             self.fixed[net] = self._preroute(net, path)
         self._check_pins_of_preroutes()
         self.model = Model(grid, self.fixed)
+        self.outcome = None
 
     # pre-routes
     def _preroute(self, net, path):
@@ -111,17 +123,102 @@ class Router:
             raise AtsynError(f"the routing model of {self.cell.name} is invalid: {self.model.model.validate()}")
         return solver, status
 
+    def solve_holding(self, outcome, nets, limit):
+        """A solve with the negotiated Booleans of nets fixed by assumptions and the rest hinted."""
+        model = self.model.model
+        held = {(net, number) for net, numbers in outcome.routes.items() for number in numbers}
+        model.clear_hints()
+        model.clear_assumptions()
+        model.add_assumptions([var if key in held else var.Not() for key, var in sorted(self.model.x.items())
+                               if key[0] in nets])
+        for key, var in sorted(self.model.x.items()):
+            if key[0] not in nets:
+                model.add_hint(var, key in held)
+        flows = {var.name: var for var in self.model.flows}
+        for (net, number, tail), units in sorted(outcome.flows.items(), key=repr):
+            var = flows.get(f"f:{net}:{number}:{tail}")
+            if var is not None:
+                model.add_hint(var, units)
+        try:
+            return self._solve(limit, True)
+        finally:
+            model.clear_assumptions()
+
+    def _neighbours(self, outcome):
+        """The troubled nets and every net holding an element within REACH of theirs."""
+        elements = self.grid.elements
+
+        def xs(numbers):
+            return [node[1] for number in numbers for node in elements[number].nodes if node[0] != "group"]
+
+        spots = sorted(x for net in outcome.troubled for x in xs(outcome.routes.get(net, [])))
+        if not spots:
+            return set(self.model.nets)
+        low, high = spots[0] - REACH, spots[-1] + REACH
+        return {net for net, numbers in outcome.routes.items() if any(low <= x <= high for x in xs(numbers))} | set(
+            outcome.troubled)
+
+    def negotiate(self):
+        """The negotiated try alone. Its routing stands once the model accepts it and its drawn shapes are clean;
+        otherwise the result says negotiated, and run() takes it up."""
+        module = cp_model()
+        start = time.process_time()
+        self.outcome = Negotiator(self.grid, self.model.usable, self.fixed).run(ITERATIONS)
+        used, status = 0, None
+        if self.outcome.clean:
+            solver, status = self.solve_holding(self.outcome, set(self.model.nets), CHECK)
+            used = solver.num_conflicts
+            if status in (module.OPTIMAL, module.FEASIBLE):
+                routes = self.model.routes(solver)
+                if not self._faults(routes):
+                    return Result("routed", routes, used, 1, time.process_time() - start, "", "negotiation",
+                                  self.outcome.iterations)
+        reason = self.outcome.reason or "refused by the model"
+        return Result("negotiated", {}, used, 1 if status is not None else 0, time.process_time() - start, reason, "",
+                      self.outcome.iterations)
+
     def run(self, budget):
         """Route within a budget of solver conflicts; the result says routed, unroutable or undecided.
 
-        Each round asks for any routing, which also decides whether one exists, and the faults that its drawn
-        shapes show come back as cuts. The first clean routing is then shortened for at most POLISH conflicts."""
+        Negotiation goes first (unless negotiate() has run), then the solver. When negotiation leaves a few nets
+        crowded, the solver reroutes them and their neighbours with the rest held. Failing that, the negotiated
+        routing is only a hint. Each round of the solver then asks for any routing, which also decides whether one
+        exists, and the faults that its drawn shapes show come back as cuts. The first clean routing is then
+        shortened for at most POLISH conflicts. Only this last search may call a cell unroutable."""
         module = cp_model()
         start = time.process_time()
-        used, rounds = 0, 0
+        used, rounds, iterations = 0, 0, 0
 
-        def result(status, routes=None, reason=""):
-            return Result(status, routes or {}, used, rounds, time.process_time() - start, reason)
+        def result(status, routes=None, reason="", found_by=""):
+            return Result(status, routes or {}, used, rounds, time.process_time() - start, reason, found_by,
+                          iterations)
+
+        if self.outcome is None:
+            first = self.negotiate()
+            if first.status == "routed":
+                return first
+            used, rounds = first.conflicts, first.rounds
+        outcome = self.outcome
+        iterations = outcome.iterations
+        if not outcome.clean:
+            kept = set(self.model.nets) - self._neighbours(outcome)
+            for _ in range(LOCAL_ROUNDS if kept else 0):
+                if used >= budget:
+                    break
+                rounds += 1
+                solver, status = self.solve_holding(outcome, kept, min(LOCAL, budget - used))
+                used += solver.num_conflicts
+                if status not in (module.OPTIMAL, module.FEASIBLE):
+                    break
+                routes = self.model.routes(solver)
+                faults = self._faults(routes)
+                if not faults:
+                    return result("routed", routes, found_by="local solve")
+                for net, held, unused, text in faults:
+                    self.model.cut(net, held, unused)
+        self.model.model.clear_hints()
+        for (net, number), var in sorted(self.model.x.items()):
+            self.model.model.add_hint(var, number in outcome.routes.get(net, ()))
 
         while True:
             if used >= budget:
@@ -136,7 +233,7 @@ class Router:
             if status not in (module.OPTIMAL, module.FEASIBLE):
                 return result("undecided", reason="conflict budget spent")
             routes = self.model.routes(solver)
-            faults = own_faults(self.grid, routes, self._usable())
+            faults = self._faults(routes)
             for net, held, unused, text in faults:
                 self.model.cut(net, held, unused)
             self.model.hint(solver)
@@ -148,9 +245,15 @@ class Router:
             used += solver.num_conflicts
             if status in (module.OPTIMAL, module.FEASIBLE):
                 shorter = self.model.routes(solver)
-                if not own_faults(self.grid, shorter, self._usable()):
+                if not self._faults(shorter):
                     routes = shorter
-        return result("routed", routes)
+        return result("routed", routes, found_by="solver")
+
+    def _faults(self, routes):
+        """Faults that the model does not see: notches and small pieces in the drawn shapes, and floating pieces."""
+        usable = self._usable()
+        roots = {net: groups[0] for net, groups in self.model.nets.items()}
+        return own_faults(self.grid, routes, usable) + floating(self.grid, routes, usable, roots)
 
     def _usable(self):
         found = {}

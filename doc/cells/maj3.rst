@@ -179,15 +179,17 @@ mapping in simulation and 399.2 ps from its Liberty tables.
 Layout
 ------
 
-The generator places the mirror stage in the gate order A, B, C, B, A and the
+The generator places the mirror stage in the gate order C, B, A, A, B and the
 inverter last, and routes it at 8 sites (3.84 by 3.78 um, 14.515 um2), the
-XOR2's width. The mirror's 0.70 um P devices leave room for gate contacts on
-track 5 as well as track 4, and the router uses horizontal Metal2 to cross the
-interleaved A and B gates. With only the plain resources it is proven
-unroutable at 8, 9 and 10 sites. The layout report of ``atsyn layout`` gives
-902 conflicts and 62.4 s on one core for all four tries. ``signoff run signoff/atsyn.toml --only
-drc,lvs,pex,lef,original,abutment,rebuilt`` passed on this layout, and so did the
-template QA deck (``atsyn qa``).
+XOR2's width. The two A gates stand side by side, so channel poly may join
+them. The mirror's 0.70 um P devices leave room for gate contacts on track 5
+as well as track 4, and the router uses horizontal Metal2 to cross the
+interleaved A and B gates. Of the six candidate placements at 8 sites, none
+negotiates a routing with the plain resources, and the fifth does with the rich
+ones. The layout report in ``make`` gives 18.2 s of processor time for the
+whole step, with no solver conflicts. ``signoff run signoff/atsyn.toml`` passed
+drc, lvs, pex, lef, original, abutment, rebuilt and faults on this layout, and
+the template QA deck (``atsyn qa``) passed on it in ``make``.
 
 Not run
 -------

@@ -1,0 +1,102 @@
+import pytest
+
+from test_solve import XOR2, Cell, Cross
+
+from atsyn import geometry, netlist, place
+from atsyn.route.model import cp_model
+from atsyn.route import negotiate
+from atsyn.route.negotiate import Negotiator
+from atsyn.route.resources import Grid
+from atsyn.route.solve import Router
+
+
+def negotiated(grid, cell=None):
+    router = Router(grid, cell or Cell())
+    return router, Negotiator(grid, router.model.usable).run()
+
+
+def accepted(router, outcome):
+    """The model's verdict on every Boolean fixed as negotiated; a check that ends undecided fails the test."""
+    module = cp_model()
+    solver, status = router.solve_holding(outcome, set(router.model.nets), 1000)
+    assert status in (module.OPTIMAL, module.FEASIBLE, module.INFEASIBLE), solver.status_name(status)
+    return status != module.INFEASIBLE
+
+
+def xor2_grid(row):
+    cell = netlist.read(XOR2)
+    placement = place.place(cell, row)
+    return Grid(row, placement.width, geometry.devices(row, placement), cell.ports, False), cell
+
+
+def test_a_crossing_negotiates_a_hop_on_metal2(row):
+    grid = Cross(row, metal2=True)
+    router, outcome = negotiated(grid)
+    assert outcome.clean
+    assert any(grid.elements[number].kind == "m2" for number in outcome.routes["V"])
+    assert accepted(router, outcome)
+
+    result = Router(grid, Cell()).run(10000)
+    assert (result.status, result.found_by) == ("routed", "negotiation")
+    assert result.routes == outcome.routes
+
+
+def test_without_metal2_negotiation_fails_and_the_solver_proves_it(row):
+    grid = Cross(row, metal2=False)
+    _, outcome = negotiated(grid)
+    # the clash count stops falling at once, so the try ends STALL passes later
+    assert not outcome.clean and outcome.reason == "crowding, no progress"
+    assert outcome.iterations <= negotiate.STALL + 1
+
+    result = Router(grid, Cell()).run(10000)
+    assert (result.status, result.reason, result.found_by) == ("unroutable", "proven by the solver", "")
+
+
+def test_a_via_without_its_wire_is_refused(row):
+    grid = Cross(row, metal2=True)
+    router, outcome = negotiated(grid)
+    via = min(number for number in outcome.routes["V"] if grid.elements[number].kind == "via")
+    node = next(node for node in grid.elements[via].nodes if node[0] == "m1")
+    outcome.routes["V"] = [number for number in outcome.routes["V"]
+                           if not (grid.elements[number].kind == "m1" and node in grid.elements[number].nodes)]
+    outcome.flows = {}
+    assert not accepted(router, outcome)
+
+
+def test_two_nets_on_one_element_are_refused(row):
+    grid = Cross(row, metal2=True)
+    router, outcome = negotiated(grid)
+    stub = next(number for number in outcome.routes["V"] if grid.elements[number].kind == "m2")
+    outcome.routes["H"] = sorted(outcome.routes["H"] + [stub])
+    outcome.flows = {}
+    assert not accepted(router, outcome)
+
+
+def test_xor2_negotiates_the_same_routes_twice_and_the_model_accepts_them(row):
+    grid, cell = xor2_grid(row)
+    router, first = negotiated(grid, cell)
+    _, second = negotiated(xor2_grid(row)[0], cell)
+    assert first.clean
+    assert (first.routes, first.iterations) == (second.routes, second.iterations)
+    assert accepted(router, first)
+
+
+def test_a_floating_piece_comes_back_as_a_cut_and_is_never_drawn(row):
+    from atsyn.errors import AtsynError
+    from atsyn.route.finish import finish, floating
+
+    grid = Cross(row, metal2=True)
+    router, outcome = negotiated(grid)
+    routes = {net: list(numbers) for net, numbers in outcome.routes.items()}
+    # a Metal1 piece of H on the top track, away from its path along the middle
+    spare = next(number for number, element in enumerate(grid.elements) if element.kind == "m1"
+                 and all(node[2] == 3000 for node in element.nodes))
+    routes["H"].append(spare)
+    usable = router._usable()
+    roots = {net: groups[0] for net, groups in router.model.nets.items()}
+    (found,) = floating(grid, routes, usable, roots)
+    net, held, unused, text = found
+    assert (net, held) == ("H", [spare]) and unused
+    assert floating(grid, outcome.routes, usable, roots) == []
+    with pytest.raises(AtsynError, match="the routing of H is in 2 pieces"):
+        finish(grid, routes)
