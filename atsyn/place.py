@@ -8,8 +8,8 @@ from functools import lru_cache
 import networkx
 
 from atsyn.errors import AtsynError
+from atsyn.route.resources import SUPPLIES
 
-SUPPLIES = ("VDD", "VSS")
 EXHAUSTIVE_LIMIT = 8
 # Past this many fingers a side, a finger whose gate has an unused partner on the other side is not placed alone,
 # which keeps the search of a mirror stage to seconds.

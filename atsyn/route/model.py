@@ -26,7 +26,7 @@ class Model:
         for number, group in enumerate(grid.groups):
             self.nets.setdefault(group.net, []).append(number)
         self.x = {}
-        self.flows = []
+        self.flows = {}     # (net, element, tail node) -> flow variable
         self.usable = {}
         self.fixed = dict(fixed or {})
         self._variables()
@@ -83,7 +83,7 @@ class Model:
                         continue
                     flow = model.new_int_var(0, count, f"f:{net}:{number}:{tail}")
                     flows.append(flow)
-                    self.flows.append(flow)
+                    self.flows[net, number, tail] = flow
                     balance.setdefault(head, []).append(flow)
                     balance.setdefault(tail, []).append(-flow)
                 if not flows:
@@ -152,7 +152,7 @@ class Model:
     def hint(self, solver):
         """The solver's last solution as a complete hint."""
         self.model.clear_hints()
-        for var in list(self.x.values()) + self.flows:
+        for var in list(self.x.values()) + list(self.flows.values()):
             self.model.add_hint(var, solver.value(var))
 
     def routes(self, solver):

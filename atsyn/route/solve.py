@@ -134,11 +134,9 @@ class Router:
         for key, var in sorted(self.model.x.items()):
             if key[0] not in nets:
                 model.add_hint(var, key in held)
-        flows = {var.name: var for var in self.model.flows}
-        for (net, number, tail), units in sorted(outcome.flows.items(), key=repr):
-            var = flows.get(f"f:{net}:{number}:{tail}")
-            if var is not None:
-                model.add_hint(var, units)
+        for key, units in sorted(outcome.flows.items(), key=repr):
+            if key in self.model.flows:
+                model.add_hint(self.model.flows[key], units)
         try:
             return self._solve(limit, True)
         finally:
