@@ -41,11 +41,11 @@ class Terminal:
     net: str
     kind: str        # "diffusion" or "gate"
     x: int
-    rows: list       # y of each Metal1 track where a contact may sit
+    rows: list       # y of each Metal1 row (track or half-track) where a contact may sit
     low: int = 0     # contact centres may sit anywhere in low..high (diffusions)
     high: int = 0
     side: str = ""
-    cuts: dict = None  # split gate halves: track y -> (contact y, poly stem from the device)
+    cuts: dict = None  # split gate halves: row y -> (contact y, poly stem from the device)
 
 
 @dataclasses.dataclass
@@ -126,7 +126,7 @@ def devices(row, placement):
             continue
         x = _contact_x(row, columns, region, x0, x1)
         low, high = narrow[0] + reach, narrow[1] - reach
-        rows = [row.track_y(track) for track in row.signal_tracks if low <= row.track_y(track) <= high]
+        rows = [y for y in row.route_rows if low <= y <= high]
         terminals.append(Terminal(region.net, "diffusion", x, rows, low, high, region.kind))
 
     # gate contacts, on every row where the pad stays on its own poly line and clear of all Activ and of
@@ -140,8 +140,7 @@ def devices(row, placement):
                 terminals.append(_split_half(row, column, finger, activ, cuts))
             continue
         rows = []
-        for track in row.signal_tracks:
-            y = row.track_y(track)
+        for y in row.route_rows:
             cut, pad = Rect.around(column.x, y, half, half), Rect.around(column.x, y, pad_half, pad_half)
             if not any(rect.y0 <= y <= rect.y1 for rect in line):
                 continue
@@ -174,8 +173,8 @@ def split_window(row, kind, p_span, n_span):
 
 
 def _split_half(row, column, finger, activ, cuts):
-    """One half of a split gate, contacted within a pitch of each track. A contact off its track is joined to the
-    track by a Metal1 stub, so the router still meets it on the track."""
+    """One half of a split gate, contacted within a pitch of each Metal1 row. A contact off its row is joined to the
+    row by a Metal1 stub, so the router still meets it on the row."""
     grid = row.rule("grid")
     half = row.rule("Cnt.a") // 2
     pad_half = half + row.rule("Cnt.d")
@@ -183,9 +182,8 @@ def _split_half(row, column, finger, activ, cuts):
     low, high = split_window(row, finger.kind, p_span, n_span)
     low, high = -(-low // grid) * grid, high // grid * grid
     found = {}
-    for track in row.signal_tracks:
-        track_y = row.track_y(track)
-        # the clear contact height nearest the track, within a pitch of it
+    for track_y in row.route_rows:
+        # the clear contact height nearest the row, within a pitch of it
         heights = sorted(range(low, high + 1, 2 * grid), key=lambda y: (abs(y - track_y), y))
         for y in heights:
             if abs(y - track_y) > row.track_pitch:

@@ -207,10 +207,14 @@ def _exhaustive(p_edges, n_edges, splits, keep):
     full_p, full_n = (1 << len(p_edges)) - 1, (1 << len(n_edges)) - 1
 
     @lru_cache(maxsize=None)
+    def moves_from(state):
+        return tuple(_moves(p_edges, n_edges, state, splits))
+
+    @lru_cache(maxsize=None)
     def least(state):
         if state[0] == full_p and state[1] == full_n:
             return 0
-        return min(cost + least(next_state) for cost, move, next_state in _moves(p_edges, n_edges, state, splits))
+        return min(cost + least(next_state) for cost, move, next_state in moves_from(state))
 
     start = (0, 0, None, None)
     target = least(start)
@@ -226,7 +230,7 @@ def _exhaustive(p_edges, n_edges, splits, keep):
             if len(best) > keep:
                 heapq.heappop(best)
             return
-        for cost, move, next_state in _moves(p_edges, n_edges, state, splits):
+        for cost, move, next_state in moves_from(state):
             if spent + cost + least(next_state) == target:
                 walk(next_state, spent + cost, moves + (move,))
 

@@ -43,6 +43,17 @@ class Row:
         return list(self.template["metal1"]["signal_tracks"])
 
     @property
+    def half_rows(self):
+        """Metal1 rows halfway between neighbouring signal tracks; no pin or Via1 sits on them."""
+        tracks = [self.track_y(track) for track in self.signal_tracks]
+        return [(low + high) // 2 for low, high in zip(tracks, tracks[1:])]
+
+    @property
+    def route_rows(self):
+        """Every Metal1 row: the signal tracks and the half-track rows, bottom to top."""
+        return sorted({self.track_y(track) for track in self.signal_tracks} | set(self.half_rows))
+
+    @property
     def metal2_pitch(self):
         return self.template["metal2"]["pitch"]
 

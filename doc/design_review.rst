@@ -208,10 +208,10 @@ Router change
      - high
      - One conflict budget a cell, shared by its tries; each rebuild fault remakes one small cell
        (``make rebuild-one``).
-     - The layout reports (the generator notes, Routing). Negotiation now routes atsyn_xor2_1 and
-       atsyn_maj3_1 in 2.1 s and 18.2 s, but the majority case takes 88 s, the chain case 134 s and
-       the D latch case 502 s, and the cases that do not route spend 11 to 15 minutes each before the
-       budget ends (``figure:layout_time``). Stage times on 2 cores are not measured yet.
+     - The layout reports (the generator notes, Routing). Negotiation routes atsyn_xor2_1 and
+       atsyn_maj3_1 in 1.3 s and 24 s, but the majority case takes 118 s, the chain case 87 s and the
+       D latch case 353 s, and the cases that do not route spend 19 to 23 minutes each before the budget
+       ends (``figure:layout_time``). Stage times on 2 cores are not measured yet.
    * - R5
      - A contact on a row covered only by the wider of two devices sharing a diffusion sits 0.04 um from
        the narrower gate's poly.

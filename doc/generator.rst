@@ -88,17 +88,24 @@ and turns faults in the drawn shapes into cuts, and ``finish.py`` collects and c
 
 An element is a Metal1 wire piece between two neighbouring grid nodes, a Metal2 piece between two
 neighbouring Metal2 nodes, a Via1 with its landing and pad, a diffusion or gate contact with its pads, a
-pin landing, or a poly strip across the channel between two neighbouring gates of one net. Grid nodes lie on Metal1 tracks 2 to 7 at every gate, every diffusion contact and every
-Metal2 column (x = 0.48 k). Metal2 runs vertically between tracks and horizontally along a track, at most
-two Metal2 pitches in one piece. A gate may be contacted on every track where its poly pad stays on its
-own poly line, keeps Cnt.e and Gat.d from all Activ, and keeps Cnt.f from every place where a diffusion
-contact may go. Track 4 always qualifies. Track 5 does above P devices up to 0.77 um wide, and track 3
-below N devices up to 0.35 um. The poly pad is drawn only where the router puts the contact, and no gate
+pin landing, or a poly strip across the channel between two neighbouring gates of one net. Grid nodes lie
+on the Metal1 rows at every gate, every diffusion contact and every Metal2 column (x = 0.48 k). The rows
+are tracks 2 to 7 and, with the rich resources, the five half-track rows between them (y = 1.05, 1.47,
+1.89, 2.31 and 2.73 um). A wire on a half-track row is 0.21 um from the tracks on either side, closer
+than M1.b, so it and a wire of another net on a neighbouring track exclude each other where they overlap;
+the conflicts below see that from the shapes. Vias and pin landings stay on the tracks. Metal2 runs
+vertically between tracks and horizontally along a track, at most two Metal2 pitches in one piece. A gate
+may be contacted on every row where its poly pad stays on its own poly line, keeps Cnt.e and Gat.d from
+all Activ, and keeps Cnt.f from every place where a diffusion contact may go, and a diffusion on every row
+that its narrower device covers with Cnt.c. Track 4 always qualifies for a gate. Track 5 does above P
+devices up to 0.77 um wide, row 4.5 above P devices up to 0.98 um, and track 3 below N devices up to
+0.35 um, so the full adder's 0.84 um P and 0.55 um N devices give most gates rows 3.5, 4 and 4.5 and each
+N diffusion track 2 and row 2.5. The poly pad is drawn only where the router puts the contact, and no gate
 takes pads on two neighbouring tracks, whose gap would be a Gat.b notch. Channel poly lies on the tracks
 where it keeps Gat.d from all Activ and Cnt.f from every diffusion contact (tracks 4 and 5 for most
 devices). It joins the two gates directly, so a net may reach one gate through the other without Metal1.
 
-Gate contacts off track 4 and horizontal Metal2 are the rich resources. Horizontal Metal2 is an
+Gate contacts off track 4, the half-track rows and horizontal Metal2 are the rich resources. Horizontal Metal2 is an
 obstruction to the block router, so at each width every candidate is tried with the plain resources
 before any with the rich ones.
 Pads and landings come in both turns. Every element carries the rectangles that the macro will draw, so
@@ -141,7 +148,7 @@ pieces under M1.d or M2.d. Each such fault comes back as a cut: not all of the e
 without one of the unused elements that touch it. A clean routing is shortened for at most 200 more
 conflicts. A cell has 3,000 conflicts, shared by all its tries. A layout that finds no routing fails and
 prints each try with its result. Undecided is never taken as routed. Conflicts come several times slower
-in a large model than in a small one, so the same budget ends a cell that does not route after 11 to 15
+in a large model than in a small one, so the same budget ends a cell that does not route after 19 to 23
 minutes of processor time (the full adder and the flip-flop cases).
 
 At each width the layout step negotiates every candidate first and runs the solver only on the tries

@@ -32,9 +32,38 @@ def widest_below_row_5(row):
 def test_gates_beside_narrow_p_devices_take_a_second_contact_row(row, tmp_path):
     widest = widest_below_row_5(row)
     assert widest == 770
-    track_4, track_5 = row.track_y(4), row.track_y(5)
-    assert gate_rows(row, tmp_path, f"{widest / 1000}u") == [[track_4, track_5]] * 2
-    assert gate_rows(row, tmp_path, f"{(widest + 5) / 1000}u") == [[track_4]] * 2
+    track_4, half, track_5 = row.track_y(4), (row.track_y(4) + row.track_y(5)) // 2, row.track_y(5)
+    assert gate_rows(row, tmp_path, f"{widest / 1000}u") == [[track_4, half, track_5]] * 2
+    assert gate_rows(row, tmp_path, f"{(widest + 5) / 1000}u") == [[track_4, half]] * 2
+
+
+def test_gates_beside_p_devices_up_to_0_98_um_take_row_4_5(row, tmp_path):
+    track_4, half = row.track_y(4), (row.track_y(4) + row.track_y(5)) // 2
+    assert gate_rows(row, tmp_path, "0.98u") == [[track_4, half]] * 2
+    assert gate_rows(row, tmp_path, "0.985u") == [[track_4]] * 2
+
+
+def test_half_track_rows_lie_between_the_signal_tracks(row):
+    tracks = [row.track_y(track) for track in row.signal_tracks]
+    assert row.half_rows == [y + row.track_pitch // 2 for y in tracks[:-1]]
+    assert row.route_rows == sorted(tracks + row.half_rows)
+
+
+def test_half_track_rows_carry_metal1_but_no_via_or_pin(row, tmp_path):
+    from atsyn.route import Grid
+
+    path = tmp_path / "nand2.sp"
+    path.write_text(NAND2.format(width="0.84u"))
+    cell = netlist.read(path)
+    placement = place.place(cell, row)
+    devices = geometry.devices(row, placement)
+    tracks = {row.track_y(track) for track in row.signal_tracks}
+    rich, plain = (Grid(row, placement.width, devices, cell.ports, rich) for rich in (True, False))
+    on_half = lambda grid, kind: [element for element in grid.elements if element.kind == kind
+                                  and any(node[0] == "m1" and node[2] in row.half_rows for node in element.nodes)]
+    assert on_half(rich, "m1") and not on_half(plain, "m1")
+    assert not on_half(rich, "via") and not on_half(rich, "pin")
+    assert all(element.at[1] in tracks for element in rich.elements if element.kind in ("via", "pin"))
 
 
 def test_no_gate_row_near_a_diffusion_contact(row, tmp_path):

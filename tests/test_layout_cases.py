@@ -38,12 +38,13 @@ def test_chain16_has_a_via_beside_each_output_strap(tmp_path, row):
     data = built_or_fresh("atsyn_case_chain16", tmp_path, row)
     outputs = [f"n{index}" for index in range(1, 16)] + ["Y"]
     half_pitch = (row.rule("Cnt.a") + 2 * row.rule("Cnt.f") + row.rule("Gat.a")) // 2
-    home = row.track_y(row.n_home)
+    n_top = row.n_band[1]
     misses = []
     for net in outputs:
         shapes = data["nets"][net]
-        straps = [x for x, y in shapes["Cont"] if y == home]
-        assert straps, f"{net} has no contact on the N home track"
+        # the output's N diffusion contact, on the home track or the half-track row above it
+        straps = [x for x, y in shapes["Cont"] if y <= n_top]
+        assert straps, f"{net} has no contact on its N diffusion"
         if not any(abs(via_x - strap) < half_pitch for via_x, _ in shapes["Via1"] for strap in straps):
             misses.append(net)
     listed = listed_misses("atsyn_case_chain16")

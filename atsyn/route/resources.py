@@ -149,16 +149,18 @@ class Grid:
     def _build(self, ports):
         row = self.row
         self.tracks = [row.track_y(track) for track in row.signal_tracks]
+        # Metal1 rows: the tracks, and with rich resources the half-track rows as well
+        self.rows = row.route_rows if self.rich else list(self.tracks)
         signal = [terminal for terminal in self.devices.terminals if terminal.net not in SUPPLIES]
         self.metal2_x = [x for x in range(row.metal2_offset, self.width, row.metal2_pitch) if 0 < x < self.width]
         self.xs = sorted({terminal.x for terminal in signal} | set(self.metal2_x))
 
         # metal1 wires
-        for y in self.tracks:
+        for y in self.rows:
             for x0, x1 in zip(self.xs, self.xs[1:]):
                 self._add("m1", (("m1", x0, y), ("m1", x1, y)), [("Metal1", self._wire(x0, y, x1, y))], x1 - x0)
         for x in self.xs:
-            for y0, y1 in zip(self.tracks, self.tracks[1:]):
+            for y0, y1 in zip(self.rows, self.rows[1:]):
                 self._add("m1", (("m1", x, y0), ("m1", x, y1)), [("Metal1", self._wire(x, y0, x, y1))],
                           (y1 - y0) * VERTICAL_FACTOR)
 
@@ -192,7 +194,7 @@ class Grid:
             group = len(self.groups)
             members = []
             plain = terminal.kind == "gate" and not self.rich and not terminal.cuts
-            rows = [row.track_y(row.gate_track)] if plain else terminal.rows
+            rows = [row.track_y(row.gate_track)] if plain else [y for y in terminal.rows if y in self.rows]
             for y in rows:
                 # a split gate's contact may sit off its track, joined to it by Metal1
                 cut_y, stem = terminal.cuts[y] if terminal.cuts else (y, None)
