@@ -21,8 +21,9 @@ CDLS := $(CELLS:%=build/cdl/%.cdl)
 QA := $(CELLS:%=build/qa/%.ok)
 
 # planted layout cases from the design review; tests/cases/README gives each one's purpose and width goal
-CASES := atsyn_case_chain16 atsyn_case_dfrn atsyn_case_dfsstc atsyn_case_dlatch atsyn_case_fa atsyn_case_hop \
-	atsyn_case_maj3 atsyn_case_pins2 atsyn_case_share atsyn_case_split atsyn_case_xnor2
+# The slowest go first, so that on two cores the short ones fill in beside them.
+CASES := atsyn_case_dfrn atsyn_case_fa atsyn_case_dfsstc atsyn_case_dlatch atsyn_case_maj3 atsyn_case_chain16 \
+	atsyn_case_xnor2 atsyn_case_split atsyn_case_hop atsyn_case_pins2 atsyn_case_share
 CASE_VIEWS := $(CASES:%=build/cases/gds/%.gds) $(CASES:%=build/cases/lef/%.lef)
 # one layout a core
 JOBS ?= $(shell nproc)

@@ -14,9 +14,9 @@ from atsyn.route import SUPPLIES
 # a cell may grow by this many sites when no candidate routes at the least width
 WIDER = 2
 # candidate placements tried at each width, in rank order
-CANDIDATES = 12
+TRIED = 8
 # solver conflicts for one cell, shared by all its tries
-BUDGET = 3000
+BUDGET = 2000
 
 
 def _finger(finger):
@@ -120,7 +120,7 @@ def build(netlist_path, out_path, row=None, preroutes=None, budget=BUDGET):
     for extra in range(WIDER + 1):
         width = ranked[0].width + extra * row.site
         sites = width // row.site
-        chosen = [candidate for candidate in ranked if candidate.width <= width][:CANDIDATES]
+        chosen = [candidate for candidate in ranked if candidate.width <= width][:TRIED]
         waiting = []
         for rich in (False, True):
             resources = "rich" if rich else "plain"

@@ -76,7 +76,7 @@ broken diffusion                      1.02 um  L + 2 (Cnt.f + Cnt.a + Cnt.c) + A
 ====================================  =======  ==========================================
 
 The width is rounded up to whole 0.48 um sites, and the slack is spread evenly over the gaps. The layout
-step routes at most 12 candidates at the least width of any candidate, and only then the candidates that
+step routes at most 8 candidates at the least width of any candidate, and only then the candidates that
 fit one and then two sites wider (see Routing).
 
 Routing
@@ -146,7 +146,7 @@ asks for any routing; the answer is a routing, a proof that there is none, or un
 budget is spent. The routing's shapes are then checked within each net for notches under M1.b or M2.b and
 pieces under M1.d or M2.d. Each such fault comes back as a cut: not all of the elements that make it
 without one of the unused elements that touch it. A clean routing is shortened for at most 200 more
-conflicts. A cell has 3,000 conflicts, shared by all its tries. A layout that finds no routing fails and
+conflicts. A cell has 2,000 conflicts, shared by all its tries. A layout that finds no routing fails and
 prints each try with its result. Undecided is never taken as routed. Conflicts come several times slower
 in a large model than in a small one, so the same budget ends a cell that does not route after 19 to 23
 minutes of processor time (the full adder and the flip-flop cases).
