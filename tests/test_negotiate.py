@@ -12,13 +12,13 @@ from atsyn.route.solve import Router
 
 def negotiated(grid, cell=None):
     router = Router(grid, cell or Cell())
-    return router, Negotiator(grid, router.model.usable).run()
+    return router, Negotiator(grid, router.usable).run()
 
 
 def accepted(router, outcome):
     """The model's verdict on every Boolean fixed as negotiated; a check that ends undecided fails the test."""
     module = cp_model()
-    solver, status = router.solve_holding(outcome, set(router.model.nets), 1000)
+    solver, status = router.solve_holding(outcome, set(router.nets), 1000)
     assert status in (module.OPTIMAL, module.FEASIBLE, module.INFEASIBLE), solver.status_name(status)
     return status != module.INFEASIBLE
 
@@ -92,8 +92,8 @@ def test_a_floating_piece_comes_back_as_a_cut_and_is_never_drawn(row):
     spare = next(number for number, element in enumerate(grid.elements) if element.kind == "m1"
                  and all(node[2] == 3000 for node in element.nodes))
     routes["H"].append(spare)
-    usable = router._usable()
-    roots = {net: groups[0] for net, groups in router.model.nets.items()}
+    usable = router.by_net
+    roots = {net: groups[0] for net, groups in router.nets.items()}
     (found,) = floating(grid, routes, usable, roots)
     net, held, unused, text = found
     assert (net, held) == ("H", [spare]) and unused

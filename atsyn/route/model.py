@@ -14,6 +14,36 @@ def cp_model():
     return module
 
 
+def terminal_groups(grid):
+    """Each net's terminal groups, its first one the root of its tree."""
+    nets = {}
+    for number, group in enumerate(grid.groups):
+        nets.setdefault(group.net, []).append(number)
+    return nets
+
+
+def usable(grid):
+    """The nets that may hold each element: the element's own net for a contact or landing, within the net's
+    window, and never an element that a supply keeps from it."""
+    nets = terminal_groups(grid)
+    found = {}
+    for net in sorted(nets):
+        # A net may use elements no further than WINDOW beyond its outermost terminals, which keeps a wide
+        # cell's model small. A proof of no routing holds within these windows.
+        xs = [grid.elements[number].at[0] for group in nets[net] if grid.groups[group].kind != "pin"
+              for number in grid.groups[group].members]
+        low, high = min(xs) - WINDOW, max(xs) + WINDOW
+        for number, element in enumerate(grid.elements):
+            if element.group >= 0 and grid.groups[element.group].net != net:
+                continue
+            if any(not low <= node[1] <= high for node in element.nodes if node[0] != "group"):
+                continue
+            if element.blocked_for - {net}:
+                continue
+            found.setdefault(number, []).append(net)
+    return found
+
+
 class Model:
     """A Boolean for each net and element it may use, a flow that keeps each net one connected tree over its
     terminal groups and its pin landing, and the conflicts between nets."""
@@ -22,12 +52,10 @@ class Model:
         module = cp_model()
         self.grid = grid
         self.model = module.CpModel()
-        self.nets = {}
-        for number, group in enumerate(grid.groups):
-            self.nets.setdefault(group.net, []).append(number)
+        self.nets = terminal_groups(grid)
         self.x = {}
         self.flows = {}     # (net, element, tail node) -> flow variable
-        self.usable = {}
+        self.usable = usable(grid)
         self.fixed = dict(fixed or {})
         self._variables()
         self._trees()
@@ -35,27 +63,11 @@ class Model:
         self._conflicts()
         self.model.minimize(sum(grid.elements[number].cost * var for (net, number), var in self.x.items()))
 
-    def _may_use(self, net, element, window):
-        if element.group >= 0 and self.grid.groups[element.group].net != net:
-            return False
-        if any(not window[0] <= node[1] <= window[1] for node in element.nodes if node[0] != "group"):
-            return False
-        return not element.blocked_for - {net}
-
-    def _window(self, net):
-        """A net may use elements no further than WINDOW beyond its outermost terminals, which keeps a wide cell's
-        model small. A proof of no routing holds within these windows."""
-        xs = [self.grid.elements[number].at[0] for group in self.nets[net] if self.grid.groups[group].kind != "pin"
-              for number in self.grid.groups[group].members]
-        return min(xs) - WINDOW, max(xs) + WINDOW
-
     def _variables(self):
         for net in sorted(self.nets):
-            window = self._window(net)
-            for number, element in enumerate(self.grid.elements):
-                if self._may_use(net, element, window):
+            for number in range(len(self.grid.elements)):
+                if net in self.usable.get(number, ()):
                     self.x[net, number] = self.model.new_bool_var(f"{net}:{number}")
-                    self.usable.setdefault(number, []).append(net)
         for net, numbers in sorted(self.fixed.items()):
             for number in numbers:
                 if (net, number) not in self.x:

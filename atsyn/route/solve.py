@@ -5,7 +5,7 @@ import time
 
 from atsyn.errors import AtsynError
 from atsyn.route.finish import floating, own_faults
-from atsyn.route.model import Model, cp_model
+from atsyn.route.model import Model, cp_model, terminal_groups, usable
 from atsyn.route.negotiate import ITERATIONS, Negotiator
 from atsyn.route.resources import KEEP
 
@@ -44,8 +44,27 @@ class Router:
         for net, path in sorted((preroutes or {}).items()):
             self.fixed[net] = self._preroute(net, path)
         self._check_pins_of_preroutes()
-        self.model = Model(grid, self.fixed)
+        self.usable = usable(grid)
+        self.nets = terminal_groups(grid)
+        self.by_net = {}
+        for number, nets in self.usable.items():
+            for net in nets:
+                self.by_net.setdefault(net, []).append(number)
+        for net, numbers in sorted(self.fixed.items()):
+            for number in numbers:
+                if net not in self.usable.get(number, ()):
+                    element = grid.elements[number]
+                    raise AtsynError(f"pre-route of {net}: {element.kind} at {list(element.at or element.nodes[0][1:])} "
+                                     f"is kept from it by a supply")
+        self._model = None
         self.outcome = None
+
+    @property
+    def model(self):
+        """The CP-SAT model, built on first use: most tries end in negotiation and never need it."""
+        if self._model is None:
+            self._model = Model(self.grid, self.fixed)
+        return self._model
 
     # pre-routes
     def _preroute(self, net, path):
@@ -151,7 +170,7 @@ class Router:
 
         spots = sorted(x for net in outcome.troubled for x in xs(outcome.routes.get(net, [])))
         if not spots:
-            return set(self.model.nets)
+            return set(self.nets)
         low, high = spots[0] - REACH, spots[-1] + REACH
         return {net for net, numbers in outcome.routes.items() if any(low <= x <= high for x in xs(numbers))} | set(
             outcome.troubled)
@@ -161,10 +180,10 @@ class Router:
         otherwise the result says negotiated, and run() takes it up."""
         module = cp_model()
         start = time.process_time()
-        self.outcome = Negotiator(self.grid, self.model.usable, self.fixed).run(ITERATIONS)
+        self.outcome = Negotiator(self.grid, self.usable, self.fixed).run(ITERATIONS)
         used, status = 0, None
         if self.outcome.clean:
-            solver, status = self.solve_holding(self.outcome, set(self.model.nets), CHECK)
+            solver, status = self.solve_holding(self.outcome, set(self.nets), CHECK)
             used = solver.num_conflicts
             if status in (module.OPTIMAL, module.FEASIBLE):
                 routes = self.model.routes(solver)
@@ -199,7 +218,7 @@ class Router:
         outcome = self.outcome
         iterations = outcome.iterations
         if not outcome.clean:
-            kept = set(self.model.nets) - self._neighbours(outcome)
+            kept = set(self.nets) - self._neighbours(outcome)
             for _ in range(LOCAL_ROUNDS if kept else 0):
                 if used >= budget:
                     break
@@ -249,13 +268,5 @@ class Router:
 
     def _faults(self, routes):
         """Faults that the model does not see: notches and small pieces in the drawn shapes, and floating pieces."""
-        usable = self._usable()
-        roots = {net: groups[0] for net, groups in self.model.nets.items()}
-        return own_faults(self.grid, routes, usable) + floating(self.grid, routes, usable, roots)
-
-    def _usable(self):
-        found = {}
-        for number, nets in self.model.usable.items():
-            for net in nets:
-                found.setdefault(net, []).append(number)
-        return found
+        roots = {net: groups[0] for net, groups in self.nets.items()}
+        return own_faults(self.grid, routes, self.by_net) + floating(self.grid, routes, self.by_net, roots)
