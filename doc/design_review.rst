@@ -209,9 +209,10 @@ Router change
      - One conflict budget a cell, shared by its tries; each rebuild fault remakes one small cell
        (``make rebuild-one``).
      - The layout reports (the generator notes, Routing). Negotiation routes atsyn_xor2_1 and
-       atsyn_maj3_1 in 1.3 s and 24 s, but the majority case takes 118 s, the chain case 87 s and the
-       D latch case 353 s, and the cases that do not route spend 19 to 23 minutes each before the budget
-       ends (``figure:layout_time``). Stage times on 2 cores are not measured yet.
+       atsyn_maj3_1 in 2.3 s and 18 s, but the majority case takes 117 s, the chain case 77 s and the
+       D latch case 241 s, and the cases that do not route spend 12 to 19 minutes each before the budget
+       ends (``figure:layout_time``). On 2 cores (``taskset -c 0,1``) ``.ci/run`` took 34 minutes at the
+       commit that tries 8 candidates a width within 2,000 conflicts, the planted cases 1,792 s of it.
    * - R5
      - A contact on a row covered only by the wider of two devices sharing a diffusion sits 0.04 um from
        the narrower gate's poly.

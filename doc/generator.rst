@@ -139,7 +139,9 @@ elements involved dearer for that net. When no clash or fault is left, every Boo
 to the negotiated value and the solver only confirms it, which costs no conflicts. When a few nets are left
 crowded, the solver reroutes them and every net within 1 um of them, with the others held, for at most
 2,000 conflicts a round. Otherwise the negotiated routing goes in as a hint to the search below. A failed
-negotiation proves nothing, so only the search may call a cell unroutable.
+negotiation proves nothing, so only the search may call a cell unroutable. Building the CP-SAT model
+takes about a second for a small cell, more than most negotiations, so it is built only when a try
+reaches the solver or its check.
 
 The solver runs with one worker, a fixed seed and a count of conflicts, never a time limit. Each round
 asks for any routing; the answer is a routing, a proof that there is none, or undecided when the cell's
@@ -148,7 +150,7 @@ pieces under M1.d or M2.d. Each such fault comes back as a cut: not all of the e
 without one of the unused elements that touch it. A clean routing is shortened for at most 200 more
 conflicts. A cell has 2,000 conflicts, shared by all its tries. A layout that finds no routing fails and
 prints each try with its result. Undecided is never taken as routed. Conflicts come several times slower
-in a large model than in a small one, so the same budget ends a cell that does not route after 19 to 23
+in a large model than in a small one, so the same budget ends a cell that does not route after 12 to 19
 minutes of processor time (the full adder and the flip-flop cases).
 
 At each width the layout step negotiates every candidate first and runs the solver only on the tries
