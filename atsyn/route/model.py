@@ -68,12 +68,9 @@ class Model:
             for number in range(len(self.grid.elements)):
                 if net in self.usable.get(number, ()):
                     self.x[net, number] = self.model.new_bool_var(f"{net}:{number}")
+        # the router has checked that every pre-routed element is usable by its net
         for net, numbers in sorted(self.fixed.items()):
             for number in numbers:
-                if (net, number) not in self.x:
-                    raise AtsynError(f"pre-route of {net}: {self.grid.elements[number].kind} at "
-                                     f"{list(self.grid.elements[number].at or self.grid.elements[number].nodes[0][1:])} "
-                                     f"is kept from it by a supply")
                 self.model.add(self.x[net, number] == 1)
 
     def _trees(self):

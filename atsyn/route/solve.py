@@ -104,7 +104,10 @@ class Router:
             return [find("via", [("m1", x_a, y_a), ("m2", x_a, y_a)])]
         if x_a != x_b and y_a != y_b:
             raise AtsynError(f"pre-route of {net}: {before} to {after} is not straight")
-        axis = (self.grid.metal2_x if layer_a == "m2" else self.grid.xs) if y_a == y_b else (self.grid.tracks if layer_a == "m2" else self.grid.rows)
+        if y_a == y_b:
+            axis = self.grid.metal2_x if layer_a == "m2" else self.grid.xs
+        else:
+            axis = self.grid.tracks if layer_a == "m2" else self.grid.rows
         low, high = sorted((x_a, x_b) if y_a == y_b else (y_a, y_b))
         stops = [value for value in axis if low <= value <= high]
         numbers = []
