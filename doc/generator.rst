@@ -101,13 +101,12 @@ that its narrower device covers with Cnt.c. Track 4 always qualifies for a gate.
 devices up to 0.77 um wide, row 4.5 above P devices up to 0.98 um, and track 3 below N devices up to
 0.35 um, so the full adder's 0.84 um P and 0.55 um N devices give most gates rows 3.5, 4 and 4.5 and each
 N diffusion track 2 and row 2.5. The poly pad is drawn only where the router puts the contact, and no gate
-takes pads on two neighbouring tracks, whose gap would be a Gat.b notch. Channel poly lies on the tracks
-where it keeps Gat.d from all Activ and Cnt.f from every diffusion contact (tracks 4 and 5 for most
-devices). It joins the two gates directly, so a net may reach one gate through the other without Metal1.
+takes pads on two neighbouring tracks, whose gap would be a Gat.b notch. Channel poly lies on the rows
+where it keeps Gat.d from all Activ and Cnt.f from every diffusion contact. It joins the two gates directly, so a net may reach one gate through the other without Metal1.
 
-Gate contacts off track 4, the half-track rows and horizontal Metal2 are the rich resources. Horizontal Metal2 is an
-obstruction to the block router, so at each width every candidate is tried with the plain resources
-before any with the rich ones.
+Gate contacts off track 4, the half-track rows and horizontal Metal2 are the rich resources. Horizontal
+Metal2 is an obstruction to the block router, so at each width every candidate is tried with the plain
+resources before any with the rich ones.
 Pads and landings come in both turns. Every element carries the rectangles that the macro will draw, so
 what the solver checks is what is drawn, and nothing grows after the solve. A one-pitch Metal2 stub with
 its two pads is 5 nm short of M2.d at each end, so every stub is drawn that much longer. Metal1 stays
