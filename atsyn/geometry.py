@@ -60,17 +60,16 @@ def device_span(row, finger):
 
 
 def _region_x(row, columns, region):
-    from atsyn.place import end_reach
     left = columns[region.left] if region.left is not None else None
     right = columns[region.right] if region.right is not None else None
     if left is not None:
         x0 = left.x + left.side(region.kind).l // 2
     else:
-        x0 = right.x - end_reach(row, right.side(region.kind))
+        x0 = right.x - row.end_reach(right.side(region.kind).l)
     if right is not None:
         x1 = right.x - right.side(region.kind).l // 2
     else:
-        x1 = left.x + end_reach(row, left.side(region.kind))
+        x1 = left.x + row.end_reach(left.side(region.kind).l)
     return x0, x1
 
 
@@ -162,16 +161,6 @@ def _clear(row, cut, pad, activ, cuts, stem=None):
     return not any(pad.gap(rect) < row.rule("Cnt.f") for rect in cuts)
 
 
-def split_window(row, kind, p_span, n_span):
-    """Contact centres open to one half of a split gate: clear of both devices, with room for the other half."""
-    half = row.rule("Cnt.a") // 2
-    pad_half = half + row.rule("Cnt.d")
-    clear = max(pad_half + row.rule("Gat.d"), half + row.rule("Cnt.e"))
-    apart = 2 * pad_half + row.rule("Gat.b")
-    low, high = n_span[1] + clear, p_span[0] - clear
-    return (low, high - apart) if kind == "n" else (low + apart, high)
-
-
 def _split_half(row, column, finger, activ, cuts):
     """One half of a split gate, contacted within a pitch of each Metal1 row. A contact off its row is joined to the
     row by a Metal1 stub, so the router still meets it on the row."""
@@ -179,7 +168,7 @@ def _split_half(row, column, finger, activ, cuts):
     half = row.rule("Cnt.a") // 2
     pad_half = half + row.rule("Cnt.d")
     n_span, p_span = device_span(row, column.n), device_span(row, column.p)
-    low, high = split_window(row, finger.kind, p_span, n_span)
+    low, high = row.split_window(finger.kind, p_span, n_span)
     low, high = -(-low // grid) * grid, high // grid * grid
     found = {}
     for track_y in row.route_rows:

@@ -7,7 +7,9 @@ from pathlib import Path
 from atsyn.errors import AtsynError
 
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
-SUPPLIES = {"n": "VSS", "p": "VDD"}
+SUPPLIES = ("VDD", "VSS")
+# the bulk of each device kind
+BULKS = {"n": "VSS", "p": "VDD"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnum]?)$", re.IGNORECASE)
 
@@ -152,7 +154,7 @@ def _device(words, where):
 
 
 def _check(cell, path):
-    for supply in ("VDD", "VSS"):
+    for supply in SUPPLIES:
         if supply not in cell.ports:
             raise AtsynError(f"{path}: {cell.name} has no port {supply}")
     if not cell.devices:
@@ -162,8 +164,8 @@ def _check(cell, path):
         if port not in used:
             raise AtsynError(f"{path}: port {port} of {cell.name} connects to no device")
     for device in cell.devices:
-        if device.bulk != SUPPLIES[device.kind]:
-            raise AtsynError(f"{path}: {device.name}'s bulk is {device.bulk}, but a {device.model} in a row cell sits on {SUPPLIES[device.kind]}")
+        if device.bulk != BULKS[device.kind]:
+            raise AtsynError(f"{path}: {device.name}'s bulk is {device.bulk}, but a {device.model} in a row cell sits on {BULKS[device.kind]}")
     names = [device.name for device in cell.devices]
     if len(set(names)) != len(names):
         raise AtsynError(f"{path}: two devices share a name")

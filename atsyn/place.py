@@ -8,7 +8,7 @@ from functools import lru_cache
 import networkx
 
 from atsyn.errors import AtsynError
-from atsyn.route.resources import SUPPLIES
+from atsyn.netlist import SUPPLIES
 
 EXHAUSTIVE_LIMIT = 8
 # Past this many fingers a side, a finger whose gate has an unused partner on the other side is not placed alone,
@@ -128,9 +128,8 @@ def breaks_ahead(fingers, end=None):
 def split_room(row, p, n):
     """Why a P and an N finger with different gates can't share a column, or None when they can: each poly half
     needs a contact clear of both devices' Activ, and the two pads need Gat.b between them."""
-    from atsyn.geometry import split_window
     p_span, n_span = row.device_span("p", p.w), row.device_span("n", n.w)
-    low, high = split_window(row, "n", p_span, n_span)
+    low, high = row.split_window("n", p_span, n_span)
     if low > high:
         room = p_span[0] - n_span[1]
         return (f"{p.device} ({p.w} nm) and {n.device} ({n.w} nm) leave {room} nm between their Activ, "
@@ -436,11 +435,6 @@ def gate_pitch(row):
     return max(poly_pad + row.rule("Gat.b"), metal_pad + row.rule("M1.b"))
 
 
-def end_reach(row, finger):
-    """From a gate's centre to the outer edge of a contacted run end."""
-    return finger.l // 2 + row.rule("Cnt.f") + row.rule("Cnt.a") + row.rule("Cnt.c")
-
-
 def compact(row, columns, regions, extra_sites=0):
     """Gate x positions, least first, on a 10 nm grid so that every midpoint is on the 5 nm grid; then the width."""
     step = 2 * row.rule("grid")
@@ -463,14 +457,14 @@ def compact(row, columns, regions, extra_sites=0):
                 region = shared.get((kind, previous, index))
                 least = max(least, positions[previous] + _pitch(row, columns[previous].side(kind), finger, region))
             else:
-                least = max(least, edge_margin + end_reach(row, finger))
+                least = max(least, edge_margin + row.end_reach(finger.l))
         positions.append(-(-least // step) * step)
 
     right = positions[-1] + pad_margin
     for kind in ("p", "n"):
         placed = [index for index, column in enumerate(columns) if column.side(kind)]
         if placed:
-            right = max(right, positions[placed[-1]] + end_reach(row, columns[placed[-1]].side(kind)) + edge_margin)
+            right = max(right, positions[placed[-1]] + row.end_reach(columns[placed[-1]].side(kind).l) + edge_margin)
     width = (-(-right // row.site) + extra_sites) * row.site
     # spread the slack evenly over the gaps and both ends, which leaves the router room between gates
     share = (width - right) // (len(columns) + 1) // step * step

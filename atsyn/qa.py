@@ -73,7 +73,7 @@ def check(gds, cell, folder, rules=rules_module.TABLE, template=measure.TEMPLATE
     if report.exists():
         report.unlink()
     paths = {"gds": gds, "rules": rules, "template": template, "measures": measures, "report": report}
-    values = {"cell": cell, "supplies": ",".join(sorted(netlist.SUPPLIES.values())),
+    values = {"cell": cell, "supplies": ",".join(sorted(netlist.SUPPLIES)),
               **{key: Path(value).resolve() for key, value in paths.items()}}
     done = run_macro(DECK, values, folder, "qa.log", f"checking {cell}")
     if done.returncode != 0 or not report.is_file():

@@ -155,6 +155,19 @@ class Row:
         low, high = self.n_band if kind == "n" else self.p_band
         return high - low
 
+    def end_reach(self, length):
+        """From a gate's centre to the outer edge of a contacted run end."""
+        return length // 2 + self.rule("Cnt.f") + self.rule("Cnt.a") + self.rule("Cnt.c")
+
+    def split_window(self, kind, p_span, n_span):
+        """Contact centres open to one half of a split gate: clear of both devices, with room for the other half."""
+        half = self.rule("Cnt.a") // 2
+        pad_half = half + self.rule("Cnt.d")
+        clear = max(pad_half + self.rule("Gat.d"), half + self.rule("Cnt.e"))
+        apart = 2 * pad_half + self.rule("Gat.b")
+        low, high = n_span[1] + clear, p_span[0] - clear
+        return (low, high - apart) if kind == "n" else (low + apart, high)
+
     @property
     def min_width(self):
         return self.rule("Cnt.a") + 2 * self.rule("Cnt.c")

@@ -5,8 +5,7 @@ import math
 
 from atsyn.errors import AtsynError
 from atsyn.geometry import Rect
-
-SUPPLIES = ("VDD", "VSS")
+from atsyn.netlist import SUPPLIES
 
 # costs, in nm of horizontal Metal1
 VIA_COST = 600
