@@ -108,17 +108,6 @@ def test_unequal_devices_share_a_diffusion_contacted_on_the_narrower_ones_rows(t
     assert widths == [640, 1000]
 
 
-def test_horizontal_metal2_spans_at_most_two_pitches(tmp_path, row):
-    data = built_or_fresh("atsyn_case_maj3", tmp_path, row)
-    longest = 2 * row.metal2_pitch + max(row.rule("M2.a"), row.rule("V1.a") + 2 * row.rule("M2.c"))
-    for net, shapes in data["nets"].items():
-        lying = db.Region()
-        for x0, y0, x1, y1 in shapes["Metal2"]:
-            if x1 - x0 > y1 - y0:
-                lying.insert(db.Box(x0, y0, x1, y1))
-        assert all(polygon.bbox().width() <= longest for polygon in lying.merged().each()), net
-
-
 def test_split_column_is_recorded_and_its_poly_cut_in_the_channel(tmp_path, row):
     data, _ = layout.build(CASES / "atsyn_case_split.sp", tmp_path / "split.json", row)
     (column,) = data["placement"]["columns"]

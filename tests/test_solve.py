@@ -30,7 +30,6 @@ class Cross(Grid):
         self._sizes()
         self.limit = {}
         self.fixed, self.fixed_contacts = {}, {}
-        self.metal2_runs = []
         points = [PITCH, 2 * PITCH, 3 * PITCH]
         middle = [PITCH * step // 2 for step in range(2, 7)]
         for y in points:

@@ -134,11 +134,6 @@ class Model:
 
     def _conflicts(self):
         model = self.model
-        for run in self.grid.metal2_runs:
-            for net in self.usable.get(run[0], []):
-                terms = [self.x[net, number] for number in run if (net, number) in self.x]
-                if len(terms) == len(run):
-                    model.add(sum(terms) <= len(run) - 1)
         for number, nets in self.usable.items():
             if len(nets) > 1:
                 model.add(sum(self.x[net, number] for net in nets) <= 1)

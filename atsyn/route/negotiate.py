@@ -29,7 +29,7 @@ PADS = ("contact", "via", "pin")
 class Outcome:
     routes: dict        # net -> sorted element numbers
     flows: dict         # (net, number, tail node) -> units of flow
-    clean: bool         # no crowding, pads, runs and own faults all kept
+    clean: bool         # no crowding, pads and own faults all kept
     iterations: int
     reason: str = ""
     troubled: list = dataclasses.field(default_factory=list)    # nets still crowded or faulty at the end
@@ -201,10 +201,6 @@ class Negotiator:
                 self._take(net, choices[0][1])
 
     # rules beyond crowding
-    def _whole_runs(self, net):
-        held = self.held[net]
-        return [run for run in self.grid.metal2_runs if all(number in held for number in run)]
-
     def _bare_pads(self, net):
         grid, held = self.grid, self.held[net]
         bare = []
@@ -238,7 +234,7 @@ class Negotiator:
             for _, number in choices:
                 self._take(net, number)
                 after = self._faults(net)
-                if len(after) < len(faults) and not self._whole_runs(net):
+                if len(after) < len(faults):
                     faults = after
                     break
                 self._release(net, number)
@@ -264,10 +260,6 @@ class Negotiator:
                     self.history[number] += HISTORY
             faulty = set()
             for net in order:
-                for run in self._whole_runs(net):
-                    faulty.add(net)
-                    for number in run:
-                        self.penalty[net, number] = self.penalty.get((net, number), 0) + FAULT
                 for _, held, _, _ in self.faults[net]:
                     faulty.add(net)
                     for number in held:
@@ -282,7 +274,7 @@ class Negotiator:
                 self._tidy(order)
                 return Outcome(self.routes(), self.flows(), True, iteration)
             reason = ("crowding" if any(crowded.values()) else "unfinished nets" if not all(self.complete.values())
-                      else "own faults" if any(self.faults.values()) else "pads or Metal2 runs")
+                      else "own faults" if any(self.faults.values()) else "bare pads")
             troubled = sorted(faulty | {net for net, numbers in crowded.items() if numbers})
             # a net with no path even through crowded elements will find none in later passes
             if not all(self.complete.values()):
@@ -305,7 +297,7 @@ class Negotiator:
             self._route(net)
             after = sorted(self.held[net])
             if (self.complete[net] and sum(self.grid.elements[number].cost for number in after) < length
-                    and not any(self.clashes(net, number) for number in after) and not self._whole_runs(net)
+                    and not any(self.clashes(net, number) for number in after)
                     and not self._bare_pads(net) and not self.faults[net]):
                 continue
             for number in sorted(self.held[net] - self.fixed[net]):

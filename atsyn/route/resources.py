@@ -17,9 +17,6 @@ POLY_FACTOR = 1
 # The block router's Via1 pad over a pin landing. Nothing draws it, but no Metal2 of the cell may come near it.
 KEEP = "Metal2.keep"
 
-# longest horizontal Metal2 piece, in Metal2 pitches
-RUN = 2
-
 # spatial bins for the conflict search
 BIN = 1000
 
@@ -175,18 +172,11 @@ class Grid:
                               ("Metal2", Rect.around(x, y, *self.metal2_pad))]
                     self._add("via", (("m1", x, y), ("m2", x, y)), shapes, VIA_COST, at=(x, y))
 
-        # horizontal metal2, at most RUN pitches in one piece
-        self.metal2_runs = []
+        # horizontal metal2 along the tracks, any length
         for y in self.tracks if self.rich else ():
-            pieces = []
             for x0, x1 in zip(self.metal2_x, self.metal2_x[1:]):
                 rect = Rect(x0 - self.metal2_half, y - self.metal2_half, x1 + self.metal2_half, y + self.metal2_half)
-                pieces.append(self._add("m2", (("m2", x0, y), ("m2", x1, y)), [("Metal2", rect)],
-                                        (x1 - x0) * METAL2_FACTOR))
-            for index in range(len(pieces) - RUN):
-                run = pieces[index:index + RUN + 1]
-                if None not in run:
-                    self.metal2_runs.append(run)
+                self._add("m2", (("m2", x0, y), ("m2", x1, y)), [("Metal2", rect)], (x1 - x0) * METAL2_FACTOR)
 
         # terminals
         for terminal in sorted(signal, key=lambda terminal: (terminal.net, terminal.kind, terminal.x)):
