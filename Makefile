@@ -31,7 +31,7 @@ JOBS ?= $(shell nproc)
 # the small cell that each rebuild fault rebuilds
 FAULT_CELL := atsyn_xor2_1
 
-.PHONY: all machine library central views cases bench-layout rebuild-one test unit signoff pending clean
+.PHONY: all machine library central views cases cells-report layout-goals bench-layout rebuild-one test unit signoff pending clean
 .DELETE_ON_ERROR:
 # layout sources are kept, for the tests and the reports
 .SECONDARY:
@@ -87,15 +87,23 @@ cases: | $(READY)
 	done
 	$(SIGNOFF) run signoff/cases.toml --only drc,lvs
 
-# each cell and case laid out on one core, with its time, tries and conflicts
+# each cell and case laid out alone on one core, with its time, tries and Metal2 figures
 bench-layout: | $(READY)
 	@rm -rf build/bench
 	@for netlist in $(CELLS:%=cells/%.sp) $(CASES:%=tests/cases/%.sp); do \
 	  name=$$(basename $$netlist .sp); route=$${netlist%.sp}.route.json; \
 	  taskset -c 0 $(ATSYN) layout $$netlist --out build/bench/$$name.json \
-	    $$( [ -f $$route ] && echo --preroute $$route ) > /dev/null 2>&1 || true; \
-	  cat build/bench/$$name.txt 2>/dev/null || echo "$$name: no layout"; \
+	    $$( [ -f $$route ] && echo --preroute $$route ) > build/bench/$$name.log 2>&1 || true; \
+	  head -3 build/bench/$$name.txt 2>/dev/null || (echo "$$name: no layout"; head -3 build/bench/$$name.log); \
 	done
+
+# width and Metal2 of every cell and case against their goals; a missed goal must stand on an open list
+LAYOUT_FIGURES = $(wildcard build/layout/*.figures build/cases/layout/*.figures)
+layout-goals: | $(READY)
+	$(ATSYN) report $(LAYOUT_FIGURES)
+
+cells-report: | $(READY)
+	$(ATSYN) report $(LAYOUT_FIGURES) --out reports/cells.md
 
 # a rebuild fault remakes one small cell, not the library
 rebuild-one: | $(READY)
@@ -126,6 +134,7 @@ test:
 	$(call stage,central cells,central)
 	$(call stage,library,library)
 	$(call stage,planted layout cases,cases)
+	$(call stage,layout goals,layout-goals)
 	$(call stage,unit tests,unit)
 	@$(MAKE) --no-print-directory pending
 	$(call stage,signoff,signoff)

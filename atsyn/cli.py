@@ -15,6 +15,7 @@ COMMANDS = {
     "lef": ("atsyn.views.lef", "write a cell's LEF from its GDS"),
     "cdl": ("atsyn.views.cdl", "write a cell's CDL from its netlist"),
     "qa": ("atsyn.qa", "check a drawn cell against the kit's template figures"),
+    "report": ("atsyn.cells_report", "write reports/cells.md from the layout figures and check that missed goals are listed"),
 }
 
 

@@ -65,20 +65,20 @@ def _region_x(row, columns, region):
     if left is not None:
         x0 = left.x + left.side(region.kind).l // 2
     else:
-        x0 = right.x - row.end_reach(right.side(region.kind).l)
+        x0 = right.x - row.end_reach(right.side(region.kind).l) - region.extend
     if right is not None:
         x1 = right.x - right.side(region.kind).l // 2
     else:
-        x1 = left.x + row.end_reach(left.side(region.kind).l)
+        x1 = left.x + row.end_reach(left.side(region.kind).l) + region.extend
     return x0, x1
 
 
 def _contact_x(row, columns, region, x0, x1):
     half = row.rule("Cnt.a") // 2
     if region.left is None:
-        return x1 - row.rule("Cnt.f") - half
+        return x1 - row.rule("Cnt.f") - half - region.extend
     if region.right is None:
-        return x0 + row.rule("Cnt.f") + half
+        return x0 + row.rule("Cnt.f") + half + region.extend
     grid = row.rule("grid")
     return (x0 + x1) // 2 // grid * grid
 

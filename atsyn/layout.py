@@ -6,18 +6,12 @@ import re
 import time
 from pathlib import Path
 
-from atsyn import geometry, netlist, place, route
+from atsyn import geometry, goals, netlist, place, route, search
 from atsyn import row as row_module
 from atsyn.errors import AtsynError
 from atsyn.route import SUPPLIES
-
-# a cell may grow by this many sites when no candidate routes at the least width
-WIDER = 2
-# candidate placements tried at each width, in rank order
-TRIED = 8
-# solver conflicts for one cell, shared by all its tries
-BUDGET = 2000
-
+from atsyn.route.model import cp_model
+from atsyn.route.solve import OffGrid
 
 def _finger(finger):
     if finger is None:
@@ -91,127 +85,193 @@ def dumps(data):
     return flat + "\n"
 
 
-def metal2_area(routing):
+# Metal2 goals: the longest horizontal piece in Metal2 pitches, and Metal2's share of the cell's area
+METAL2_RUN_GOAL = 4
+METAL2_SHARE_GOAL = 0.10
+
+
+@dataclasses.dataclass
+class Metal2:
+    longest: int       # horizontal Metal2 pitches in the longest piece of one net on one track
+    area: int          # nm2, each net's Metal2 merged
+    share: float       # of the cell's area
+
+    pieces: int = 0    # Metal2 pieces, each net's shapes merged
+
+    def misses(self):
+        """(item, text) for each goal missed."""
+        found = []
+        if self.longest > METAL2_RUN_GOAL:
+            found.append(("metal2_run", f"horizontal Metal2 piece of {self.longest} pitches, goal at most {METAL2_RUN_GOAL}"))
+        if self.share > METAL2_SHARE_GOAL:
+            found.append(("metal2_share", f"Metal2 on {100 * self.share:.1f} % of the cell, goal at most "
+                                          f"{100 * METAL2_SHARE_GOAL:.0f} %"))
+        return found
+
+
+def metal2_figures(grid, routes, routing):
+    """Longest horizontal run from the held elements, one pitch an element; area from the drawn shapes."""
     from atsyn.route.finish import region
-    return sum(region(rects).area() for rects in routing.metal2.values() if rects)
+    longest = 0
+    for net, numbers in routes.items():
+        spans = {}
+        for number in numbers:
+            element = grid.elements[number]
+            if element.kind != "m2":
+                continue
+            (_, x0, y0), (_, x1, y1) = element.nodes
+            if y0 == y1:
+                spans.setdefault(y0, []).append(sorted((x0, x1)))
+        for pieces in spans.values():
+            run, end = 0, None
+            for x0, x1 in sorted(pieces):
+                run = run + 1 if x0 == end else 1
+                end = x1
+                longest = max(longest, run)
+    merged = [region(rects) for rects in routing.metal2.values() if rects]
+    area = sum(found.area() for found in merged)
+    pieces = sum(found.count() for found in merged)
+    return Metal2(longest, area, area / (routing.width * grid.row.height), pieces)
 
 
-def build(netlist_path, out_path, row=None, preroutes=None, budget=BUDGET):
-    """Route the ranked candidate placements at the least width, then wider, within one conflict budget.
+class Trier:
+    """The real tries of one cell: a placement widened to the width, its grid, and a router."""
 
-    At each width every candidate gets the negotiated try first, plain resources before rich ones (gate contacts
-    off track 4, horizontal Metal2, which obstruct the block router). The solver then takes the tries that
-    negotiation left, fewest troubled nets first, because one proof that a try has no routing costs more than
-    negotiating all of them."""
+    def __init__(self, cell, row, ranked, preroutes):
+        self.cell, self.row, self.ranked, self.preroutes = cell, row, ranked, preroutes
+        self.least = ranked[0].width // row.site
+        self.refused = []
+
+    def candidates(self, sites):
+        return [candidate.rank for candidate in self.ranked if candidate.width <= sites * self.row.site]
+
+    def negotiate(self, sites, rank, passes):
+        candidate = self.ranked[rank - 1]
+        width = sites * self.row.site
+        placement = place.widen(self.row, candidate, width)
+        try:
+            devices = geometry.devices(self.row, placement)
+        except AtsynError as error:
+            return search.Attempt("refused", handle=Tried(placement, None, None, None, str(error)))
+        grid = route.Grid(self.row, width, devices, self.cell.ports)
+        try:
+            router = route.Router(grid, self.cell, self.preroutes)
+        except OffGrid as error:
+            return search.Attempt("refused", handle=Tried(placement, devices, grid, None, str(error)))
+        result = router.negotiate(passes)
+        tried = Tried(placement, devices, grid, router, result.reason, result)
+        attempt = search.Attempt(result.status, result.iterations, result.conflicts,
+                                 len(router.outcome.troubled), tried)
+        return attempt
+
+    def solve(self, attempt, conflicts):
+        tried = attempt.handle
+        result = tried.router.run(conflicts)
+        handle = dataclasses.replace(tried, reason=result.reason, result=result)
+        return search.Attempt(result.status, 0, result.conflicts, attempt.troubled, handle)
+
+
+@dataclasses.dataclass
+class Tried:
+    placement: object
+    devices: object
+    grid: object
+    router: object
+    reason: str = ""
+    result: object = None
+
+
+def build(netlist_path, out_path, row=None, preroutes=None, goal=None, passes=search.PASSES,
+          conflicts=search.CONFLICTS, goals_table=goals.TABLE):
+    """Place and route a cell from its goal width and write its layout source and report."""
     start = time.process_time()
+    cp_model()
     cell = netlist.read(netlist_path)
     row = row or row_module.load()
+    goal = goal or goals.goal(cell.name, row.site, goals_table)
     ranked = place.candidates(cell, row)
-    tries, spent, found = [], 0, None
+    trier = Trier(cell, row, ranked, preroutes)
+    finder = search.Search(trier, goal.sites, passes, conflicts)
+    sites, attempt = finder.run()
 
-    def settle(sites, resources, candidate, result, placement, devices, grid):
-        """The try's line in the report; the finished routing when it routed."""
-        routing = route.finish(grid, result.routes) if result.status == "routed" else None
-        area = metal2_area(routing) if routing else 0
-        tries.append(Try(sites, resources, candidate.rank, candidate.density, result.status, result.conflicts,
-                         result.rounds, result.seconds, area, result.found_by, result.iterations, result.reason))
-        return (placement, devices, routing) if routing else None
-
-    for extra in range(WIDER + 1):
-        width = ranked[0].width + extra * row.site
-        sites = width // row.site
-        chosen = [candidate for candidate in ranked if candidate.width <= width][:TRIED]
-        waiting = []
-        for rich in (False, True):
-            resources = "rich" if rich else "plain"
-            for candidate in chosen:
-                placement = place.widen(row, candidate, width)
-                try:
-                    devices = geometry.devices(row, placement)
-                except AtsynError as error:
-                    if not rich:
-                        tries.append(Try(sites, "any", candidate.rank, candidate.density, "refused", 0, 0, 0.0, 0,
-                                         reason=str(error)))
-                    continue
-                grid = route.Grid(row, width, devices, cell.ports, rich)
-                router = route.Router(grid, cell, preroutes)
-                result = router.negotiate()
-                spent += result.conflicts
-                found = settle(sites, resources, candidate, result, placement, devices, grid)
-                if found:
-                    break
-                waiting.append((resources, candidate, placement, devices, grid, router))
-            if found:
-                break
-        # the solver takes first the tries that negotiation came closest to routing, and a width short of the
-        # last may spend half of the budget left, so that one hard search does not starve the wider ones
-        waiting.sort(key=lambda item: (len(item[5].outcome.troubled), item[0] == "rich", item[1].rank))
-        stop = budget if extra == WIDER else spent + (budget - spent) // 2
-        for resources, candidate, placement, devices, grid, router in waiting if not found else ():
-            result = router.run(stop - spent)
-            spent += result.conflicts
-            found = settle(sites, resources, candidate, result, placement, devices, grid)
-            if found or spent >= stop:
-                break
-        if found or spent >= budget:
-            break
-
-    report = Report(cell.name, budget, tries, len(ranked), ranked[0].notes, time.process_time() - start)
-    if found is None:
-        raise route.Unroutable(f"{cell.name} has no routing:\n" + report.text())
-    placement, devices, routing = found
-    data = source(cell, row, placement, devices, routing, Path(netlist_path).as_posix())
+    report = Report(cell.name, goal, finder, len(ranked), ranked[0].notes)
+    if attempt is None:
+        report.total = time.process_time() - start
+        raise route.Unroutable(f"{cell.name} has no routing up to {finder.top} sites (goal {goal.sites} sites):\n"
+                               + report.text())
+    tried = attempt.handle
+    routing = route.finish(tried.grid, tried.result.routes)
+    report.sites = sites
+    report.candidate = tried.placement.rank
+    report.joins = [join.net for join in tried.placement.joins]
+    report.metal2 = metal2_figures(tried.grid, tried.result.routes, routing)
+    report.found_by = tried.result.found_by
+    data = source(cell, row, tried.placement, tried.devices, routing, Path(netlist_path).as_posix())
+    report.total = time.process_time() - start
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(dumps(data))
     out_path.with_suffix(".txt").write_text(report.text())
+    out_path.with_suffix(".figures").write_text(json.dumps(report.figures(), indent=1) + "\n")
     return data, report
-
-
-@dataclasses.dataclass
-class Try:
-    sites: int
-    resources: str
-    candidate: int
-    density: int
-    status: str
-    conflicts: int
-    rounds: int
-    seconds: float
-    metal2_nm2: int
-    found_by: str = ""
-    passes: int = 0
-    reason: str = ""
 
 
 @dataclasses.dataclass
 class Report:
     cell: str
-    budget: int
-    tries: list
-    candidates: int = 0
-    notes: list = dataclasses.field(default_factory=list)
-    total: float = 0.0   # processor time of the whole layout step, placement and model building included
+    goal: goals.Goal
+    search: search.Search
+    candidates: int
+    notes: list
+    sites: int = 0
+    candidate: int = 0
+    found_by: str = ""
+    joins: list = dataclasses.field(default_factory=list)
+    metal2: Metal2 = None
+    total: float = 0.0   # processor time of the whole layout step
 
     @property
-    def conflicts(self):
-        return sum(item.conflicts for item in self.tries)
+    def past_goal(self):
+        return max(0, self.sites - self.goal.sites) if self.sites else None
 
-    @property
-    def seconds(self):
-        return sum(item.seconds for item in self.tries)
+    def misses(self):
+        """(item, text) for each goal missed."""
+        found = []
+        if self.sites > self.goal.sites:
+            found.append(("width", f"{self.sites} sites, {self.sites - self.goal.sites} past the goal of {self.goal.sites}"))
+        return found + (self.metal2.misses() if self.metal2 else [])
+
+    def figures(self):
+        """The report's figures for reports/cells.md."""
+        return {"cell": self.cell, "sites": self.sites, "goal": self.goal.sites, "goal_source": self.goal.source,
+                "candidate": self.candidate, "found_by": self.found_by, "seconds": round(self.total, 1),
+                "passes": self.search.passes_used, "conflicts": self.search.conflicts_used,
+                "metal2_pieces": self.metal2.pieces, "metal2_longest": self.metal2.longest,
+                "metal2_share": round(self.metal2.share, 4), "joins": self.joins,
+                "misses": [list(miss) for miss in self.misses()]}
 
     def text(self):
-        lines = [f"{self.cell}: {len(self.tries)} tries of {self.candidates} candidates, {self.conflicts} of {self.budget} "
-                 f"conflicts, {self.total:.1f} s in all, {self.seconds:.1f} s routing"]
+        finder = self.search
+        head = (f"{self.cell}: goal {self.goal.sites} sites ({self.goal.source}); "
+                + (f"routed at {self.sites} sites, candidate {self.candidate} of {self.candidates}, by {self.found_by}"
+                   if self.sites else "no routing"))
+        lines = [head,
+                 f"  {self.total:.1f} s of processor time; {finder.passes_used} of {finder.passes} passes and "
+                 f"{finder.conflicts_used} of {finder.conflicts} conflicts used"]
+        if self.metal2:
+            lines.append(f"  Metal2: longest horizontal piece {self.metal2.longest} pitches, "
+                         f"{self.metal2.area / 1e6:.3f} um2, {100 * self.metal2.share:.1f} % of the cell")
+        if self.sites:
+            lines.append(f"  joins with slack: {', '.join(self.joins) or 'none'}")
+        lines += [f"  miss: {item}, {text}" for item, text in self.misses()]
         lines += [f"  note: {note}" for note in self.notes]
-        for item in self.tries:
-            why = f" ({item.reason})" if item.reason else ""
-            how = f" by {item.found_by}" if item.found_by else ""
-            lines.append(f"  {item.sites} sites, candidate {item.candidate} (density {item.density}), {item.resources}: "
-                         f"{item.status}{how}{why}, {item.passes} passes, {item.conflicts} conflicts, {item.rounds} solves, "
-                         f"{item.seconds:.1f} s, "
-                         f"Metal2 {item.metal2_nm2 / 1e6:.3f} um2")
+        lines += [f"  {line}" for line in finder.summary()]
+        for line in finder.lines:
+            attempt = line.attempt
+            handle = attempt.handle
+            why = f" ({handle.reason})" if handle and handle.reason else ""
+            lines.append(f"  try: {line.sites} sites, candidate {line.candidate}, {line.stage}: {attempt.status}{why}, "
+                         f"{attempt.passes} passes, {attempt.conflicts} conflicts, {attempt.troubled} nets in trouble")
         return "\n".join(lines) + "\n"
 
 
@@ -219,7 +279,7 @@ def add_arguments(parser):
     parser.add_argument("netlist", help="the cell's sized subcircuit, cells/NAME.sp")
     parser.add_argument("--out", help="layout JSON (default build/layout/NAME.json)")
     parser.add_argument("--preroute", help="JSON of nets routed in advance: {net: [[layer, x, y], ...]}")
-    parser.add_argument("--budget", type=int, default=BUDGET, help=f"solver conflicts for the cell (default {BUDGET})")
+    parser.add_argument("--goal", type=int, help="goal width in sites, in place of the goal table's")
 
 
 def run(args):
@@ -231,5 +291,6 @@ def run(args):
             preroutes = json.loads(Path(args.preroute).read_text())
         except (OSError, json.JSONDecodeError) as error:
             raise AtsynError(f"can't read the pre-route {args.preroute}: {error}") from None
-    data, report = build(args.netlist, out, preroutes=preroutes, budget=args.budget)
+    goal = goals.Goal(args.goal, "given on the command line") if args.goal else None
+    data, report = build(args.netlist, out, preroutes=preroutes, goal=goal)
     print(report.text() + f"wrote {out}", end="\n")

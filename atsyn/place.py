@@ -63,6 +63,7 @@ class Diffusion:
     left: int   # column index of the device on its left, or None at a run's left end
     right: int  # column index of the device on its right, or None at a run's right end
     contacted: bool
+    extend: int = 0   # a run end drawn this much longer, so that a join wire at its contact passes the gate pad
 
 
 @dataclasses.dataclass
@@ -75,6 +76,7 @@ class Placement:
     span: int = 0
     rank: int = 0        # place in the candidate list, from 1
     notes: list = dataclasses.field(default_factory=list)
+    joins: list = dataclasses.field(default_factory=list)   # P-to-N joins whose gaps took slack
 
 
 # folding
@@ -435,8 +437,72 @@ def gate_pitch(row):
     return max(poly_pad + row.rule("Gat.b"), metal_pad + row.rule("M1.b"))
 
 
-def compact(row, columns, regions, extra_sites=0):
-    """Gate x positions, least first, on a 10 nm grid so that every midpoint is on the 5 nm grid; then the width."""
+@dataclasses.dataclass
+class Join:
+    """A net contacted on its P and its N diffusion between the same two columns, which a vertical Metal1 wire
+    through the channel can join."""
+    net: str
+    left: int        # columns beside the diffusion, None at a run end
+    right: int
+    rows_left: int   # Metal1 tracks at that cut clear of the wire
+    crossing: int    # other signal nets that cross the cut
+
+    @property
+    def spare(self):
+        return self.rows_left - self.crossing
+
+
+def _contact_rows(row, columns, region):
+    spans = [row.device_span(region.kind, columns[index].side(region.kind).w) for index in (region.left, region.right)
+             if index is not None]
+    low = max(span[0] for span in spans) + row.contact_reach
+    high = min(span[1] for span in spans) - row.contact_reach
+    return [y for y in row.route_rows if low <= y <= high]
+
+
+def joins(row, columns, regions):
+    """P-to-N joins of a placement, with the Metal1 tracks that a join wire leaves at its cut and the nets that
+    must cross there."""
+    shared = {}
+    for region in regions:
+        if region.contacted and region.net not in SUPPLIES:
+            shared.setdefault((region.left, region.right, region.net), {})[region.kind] = region
+    positions = _positions(_as_moves(columns))
+    clear = row.contact_pad[1] + row.rule("M1.b") + row.wire_half
+    tracks = [row.track_y(track) for track in row.signal_tracks]
+    found = []
+    for (left, right, net), sides in sorted(shared.items(), key=repr):
+        if len(sides) != 2:
+            continue
+        n_rows, p_rows = _contact_rows(row, columns, sides["n"]), _contact_rows(row, columns, sides["p"])
+        if not n_rows or not p_rows:
+            continue
+        low, high = max(n_rows), min(p_rows)
+        left_tracks = sum(1 for y in tracks if y <= low - clear or y >= high + clear)
+        cut = 2 * right if right is not None else 2 * left + 2
+        crossing = sum(1 for other, places in positions.items() if other != net and min(places) < cut < max(places))
+        found.append(Join(net, left, right, left_tracks, crossing))
+    return found
+
+
+def allot(needs, slack):
+    """The joins that take slack, as (join, need): most spare tracks first, and never a join whose cut is left
+    with fewer tracks than crossing nets."""
+    taken = []
+    for join, need in sorted(needs, key=lambda item: (-item[0].spare, item[0].left is None, item[0].left or 0)):
+        if join.spare < 0 or need == 0 or need > slack:
+            continue
+        slack -= need
+        taken.append((join, need))
+    return taken
+
+
+def compact(row, columns, regions, extra_sites=0, taken=None):
+    """Gate x positions, least first, on a 10 nm grid so that every midpoint is on the 5 nm grid; then the width.
+
+    Slack goes first to the gaps beside P-to-N joins whose cuts keep enough tracks for the nets that cross
+    there, most spare tracks first, so that the join's wire passes the gate pads on Metal1. The rest is spread
+    evenly. taken, when given, receives the joins that took slack."""
     step = 2 * row.rule("grid")
     edge_margin = row.rule("Act.b") // 2
     pad_margin = (row.rule("Cnt.a") + 2 * row.rule("Cnt.d") + row.rule("Gat.b")) // 2
@@ -466,11 +532,38 @@ def compact(row, columns, regions, extra_sites=0):
         if placed:
             right = max(right, positions[placed[-1]] + row.end_reach(columns[placed[-1]].side(kind).l) + edge_margin)
     width = (-(-right // row.site) + extra_sites) * row.site
-    # spread the slack evenly over the gaps and both ends, which leaves the router room between gates
-    share = (width - right) // (len(columns) + 1) // step * step
-    shift = (width - right - share * (len(columns) - 1)) // 2 // step * step
+    slack = width - right
+
+    # joins first: a shared diffusion's gap grows on both sides of the wire, a run end grows outward
+    growth = [0] * (len(columns) + 1)
+    for region in regions:
+        region.extend = 0
+    needs = []
+    for join in joins(row, columns, regions) if extra_sites else []:
+        if join.left is not None and join.right is not None:
+            distance = (positions[join.right] - positions[join.left]) // 2
+            needs.append((join, -(-2 * row.join_growth(distance) // step) * step))
+        else:
+            finger = columns[join.left if join.right is None else join.right]
+            distance = max(side.l for side in (finger.p, finger.n) if side) // 2 + row.rule("Cnt.f") + row.rule("Cnt.a") // 2
+            needs.append((join, -(-row.join_growth(distance) // step) * step))
+    for join, need in allot(needs, slack):
+        slack -= need
+        growth[join.right if join.right is not None else join.left + 1] += need
+        if join.left is None or join.right is None:
+            for region in regions:
+                if (region.net, region.left, region.right) == (join.net, join.left, join.right):
+                    region.extend = need
+        if taken is not None:
+            taken.append(join)
+    for index in range(1, len(growth)):
+        growth[index] += growth[index - 1]
+
+    # the rest evenly over the gaps and both ends, which leaves the router room between gates
+    share = slack // (len(columns) + 1) // step * step
+    shift = (slack - share * (len(columns) - 1)) // 2 // step * step
     for index, (column, x) in enumerate(zip(columns, positions)):
-        column.x = x + shift + index * share
+        column.x = x + shift + index * share + growth[index]
     return width
 
 
@@ -524,9 +617,11 @@ def ranked(placements):
 def widen(row, placement, width):
     """The same columns spread over a wider cell."""
     columns = [dataclasses.replace(column) for column in placement.columns]
+    regions = [dataclasses.replace(region) for region in placement.diffusions]
     extra = (width - placement.width) // row.site
-    compact(row, columns, placement.diffusions, extra)
-    return dataclasses.replace(placement, columns=columns, width=width)
+    taken = []
+    compact(row, columns, regions, extra, taken)
+    return dataclasses.replace(placement, columns=columns, diffusions=regions, width=width, joins=taken)
 
 
 def place(cell, row, extra_sites=0):

@@ -155,6 +155,23 @@ class Row:
         low, high = self.n_band if kind == "n" else self.p_band
         return high - low
 
+    # Metal1 sizes
+    @property
+    def wire_half(self):
+        """A Metal1 wire is drawn at M1.a and widens only under a Via1 landing."""
+        return self.rule("M1.a") // 2
+
+    @property
+    def contact_pad(self):
+        """Half sides of the Metal1 pad over a contact, long and short."""
+        half = self.rule("Cnt.a") // 2
+        return half + self.rule("M1.c1"), max(half + self.rule("M1.c"), self.wire_half)
+
+    def join_growth(self, distance):
+        """How far a gap must grow for a vertical Metal1 wire, distance from a gate's centre, to pass M1.b clear of
+        the gate's contact pad turned narrow side on."""
+        return max(0, self.contact_pad[1] + self.rule("M1.b") + self.wire_half - distance)
+
     def end_reach(self, length):
         """From a gate's centre to the outer edge of a contacted run end."""
         return length // 2 + self.rule("Cnt.f") + self.rule("Cnt.a") + self.rule("Cnt.c")

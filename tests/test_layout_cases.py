@@ -122,3 +122,27 @@ def test_split_column_is_recorded_and_its_poly_cut_in_the_channel(tmp_path, row)
     # the lower half holds B's gate contact, the upper one A's
     for box, net in zip(halves, ("B", "A")):
         assert [box.contains(db.Point(*point)) for point in data["nets"][net]["Cont"]] == [True]
+
+
+def test_metal2_figures_agree_with_the_drawn_rectangles(tmp_path, row):
+    data, report = layout.build(ROOT / "cells" / "atsyn_maj3_1.sp", tmp_path / "maj3.json", row)
+    figures = report.metal2
+    metal2_width = max(row.rule("M2.a"), row.rule("V1.a") + 2 * row.rule("M2.c"))
+
+    # a second way: the layout source's rectangles, horizontal ones merged for the runs, all for the area
+    longest, area = 0, 0
+    for shapes in data["nets"].values():
+        lying, every = db.Region(), db.Region()
+        for x0, y0, x1, y1 in shapes["Metal2"]:
+            every.insert(db.Box(x0, y0, x1, y1))
+            if x1 - x0 > y1 - y0:
+                lying.insert(db.Box(x0, y0, x1, y1))
+        for polygon in lying.merged().each():
+            pitches, rest = divmod(polygon.bbox().width() - metal2_width, row.metal2_pitch)
+            assert rest == 0
+            longest = max(longest, pitches)
+        area += every.merged().area()
+    assert longest >= 1
+    assert figures.longest == longest
+    assert figures.area == area
+    assert figures.share == pytest.approx(area / (data["width"] * data["height"]), rel=1e-9)

@@ -10,6 +10,7 @@ from atsyn.errors import AtsynError
 ROOT = Path(__file__).resolve().parents[1]
 XOR2 = ROOT / "cells" / "atsyn_xor2_1.sp"
 NETLISTS = ROOT / "tests" / "cases" / "netlists"
+CASES = ROOT / "tests" / "cases"
 
 
 @pytest.fixture(scope="module")
@@ -238,3 +239,46 @@ def test_candidates_share_no_columns_and_all_build(row):
     assert len(columns) == len(set(columns))
     for placement in found:
         geometry.devices(row, placement)
+
+
+# slack for P-to-N joins
+
+def test_join_growth_against_the_hand_figure(row):
+    # minimum pad 0.16 um, M1.b 0.18 um, a 0.16 um wire, and half a contacted pitch (0.13 + 2 x 0.11 + 0.16) / 2:
+    # 0.08 + 0.18 + 0.08 - 0.255 = 0.085 um
+    half_pitch = (row.rule("Gat.a") + 2 * row.rule("Cnt.f") + row.rule("Cnt.a")) // 2
+    assert half_pitch == 255
+    assert row.join_growth(half_pitch) == 85
+    assert row.join_growth(half_pitch + 85) == 0
+    assert row.join_growth(half_pitch + 80) == 5
+
+
+def _join(net, left, right, rows_left, crossing):
+    return place.Join(net, left, right, rows_left, crossing)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_slack_for_one_join_goes_to_the_cut_with_tracks_to_spare(flip):
+    spare = (_join("X", 0, 1, 2, 0), 90)
+    tight = (_join("Y", 4, 5, 1, 1), 90)
+    needs = [tight, spare] if flip else [spare, tight]
+    assert [join.net for join, _ in place.allot(needs, 100)] == ["X"]
+    assert [join.net for join, _ in place.allot(needs, 180)] == ["X", "Y"]
+
+
+def test_a_join_whose_cut_is_short_of_tracks_takes_no_slack():
+    short = (_join("Z", 2, 3, 1, 2), 90)
+    assert place.allot([short], 10000) == []
+    assert place.allot([(_join("Z", 2, 3, 2, 2), 90)], 89) == []
+
+
+def test_full_adder_joins_and_the_ones_that_take_slack(row):
+    cell = netlist.read(CASES / "atsyn_case_fa.sp")
+    first = place.candidates(cell, row)[0]
+    found = {join.net: join for join in place.joins(row, first.columns, first.diffusions)}
+    # con joins in the middle, where A, B and CI cross; S and CO at the run ends, where nothing does
+    assert found["con"].crossing == 3 and found["con"].spare < 0
+    assert found["S"].crossing == 0 and found["CO"].crossing == 0
+    wider = place.widen(row, first, first.width + row.site)
+    assert sorted(join.net for join in wider.joins) == ["CO", "S"]
+    assert place.widen(row, first, first.width).joins == []

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from atsyn import layout
+from atsyn import layout, search
 from atsyn.errors import AtsynError
 from atsyn.geometry import Rect
 from atsyn.route.resources import Grid, Group
@@ -71,11 +71,15 @@ def test_a_crossing_without_metal2_is_proven_unroutable(row):
     assert (result.status, result.reason) == ("unroutable", "proven by the solver")
 
 
-def test_a_spent_budget_is_undecided_and_the_layout_fails_naming_it(row, tmp_path, monkeypatch):
-    # one pass of negotiation leaves XOR2 crowded, so the solver is reached with nothing left to spend
-    monkeypatch.setattr(solve, "ITERATIONS", 1)
-    with pytest.raises(AtsynError, match=r"8 sites, candidate \d+ \(density \d\), \w+: undecided \(conflict budget spent\)"):
-        layout.build(XOR2, tmp_path / "xor2.json", row=row, budget=0)
+def test_a_spent_budget_fails_naming_the_goal_and_the_widths_not_tried(row, tmp_path):
+    # passes for one short try and no conflicts: XOR2 is still crowded when its try ends
+    passes = search.GRID_PASSES + search.START_PASSES
+    with pytest.raises(AtsynError, match=r"atsyn_xor2_1 has no routing up to 12 sites \(goal 8 sites\)") as failure:
+        layout.build(XOR2, tmp_path / "xor2.json", row=row, passes=passes, conflicts=0)
+    text = str(failure.value)
+    assert f"  8 sites: no routing by negotiation; {search.TRIED - 1} candidates not tried, the width's passes spent" in text
+    assert "  9 sites: not tried; the passes were spent" in text
+    assert "try: 8 sites, candidate 1, negotiation: negotiated" in text
     assert not (tmp_path / "xor2.json").exists()
 
 
@@ -96,10 +100,12 @@ def test_without_ortools_layout_names_the_package(tmp_path):
         "atsyn layout: error: the Python package ortools is not installed; run make to set up .venv"]
 
 
-def test_the_layout_report_names_each_try(xor2_layout):
+def test_the_layout_report_names_the_goal_and_each_try(xor2_layout):
     report = xor2_layout.with_suffix(".txt").read_text().splitlines()
-    assert report[0].startswith("atsyn_xor2_1: 1 tries of ")
-    assert report[1].startswith("  8 sites, candidate 1 (density 3), plain: routed by ") and "Metal2 " in report[1]
+    assert report[0].startswith("atsyn_xor2_1: goal 8 sites (sg13g2_xor2_1); routed at 8 sites, candidate ")
+    assert report[2].startswith("  Metal2: longest horizontal piece ")
+    assert "  8 sites: routed by negotiation" in report
+    assert any(line.startswith("  try: 8 sites, candidate ") for line in report)
 
 
 def test_pin_landings_keep_clear_of_all_metal2(row, xor2_layout):

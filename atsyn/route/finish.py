@@ -144,3 +144,45 @@ def finish(grid, routes):
     if faults:
         raise AtsynError("the routed cell breaks rules that the router keeps:\n  " + "\n  ".join(faults[:20]))
     return Routing(grid.width, contacts, vias, pins, metal1, metal2, poly)
+
+
+def broken(grid, routes, usable, nets):
+    """What a finished routing breaks of the model's constraints, as text; an empty list when it keeps them all.
+    This is the check that a negotiated routing passes before it stands."""
+    found = []
+    holder = {}
+    for net, numbers in sorted(routes.items()):
+        for number in numbers:
+            if net not in usable.get(number, ()):
+                found.append(f"{net} holds element {number}, which it may not use")
+            if number in holder:
+                found.append(f"{holder[number]} and {net} both hold element {number}")
+            holder.setdefault(number, net)
+    for first, second in grid.between:
+        if first in holder and second in holder and holder[first] != holder[second]:
+            found.append(f"{holder[first]} and {holder[second]} hold conflicting elements {first} and {second}")
+    for first, second in grid.any:
+        if first in holder and second in holder:
+            found.append(f"elements {first} and {second}, which no net may hold together, are both held")
+
+    # every pad has a wire of its net beside it
+    for number, net in sorted(holder.items()):
+        element = grid.elements[number]
+        if element.kind in ("contact", "via", "pin"):
+            node = next(node for node in element.nodes if node[0] == "m1")
+            if not any(grid.elements[other].kind == "m1" and holder.get(other) == net for other in grid.adjacent[node]):
+                found.append(f"{net}: the {element.kind} at {list(element.at)} has no wire of its net beside it")
+
+    # one tree over all terminal groups, with one landing for each pin
+    for net, groups in sorted(nets.items()):
+        numbers = routes.get(net, [])
+        parts = pieces(grid, numbers) if numbers else []
+        reached = [{node[1] for node in nodes if node[0] == "group"} for _, nodes in parts]
+        if len(parts) != 1 or not set(groups) <= reached[0]:
+            found.append(f"{net} is not one tree over its {len(groups)} terminal groups")
+        for group in groups:
+            if grid.groups[group].kind == "pin":
+                count = sum(1 for number in grid.groups[group].members if holder.get(number) == net)
+                if count != 1:
+                    found.append(f"pin {net} holds {count} landings")
+    return found

@@ -68,9 +68,11 @@ class Grid:
         self.contact_half = rule("Cnt.a") // 2
         self.via_half = rule("V1.a") // 2
         self.landing = (self.via_half + rule("V1.c1"), self.via_half + rule("V1.c"))
-        # Wires are as wide as a Via1 landing, so that a landing on a wire leaves no step for a notch.
-        self.wire_half = max(rule("M1.a") // 2, self.landing[1])
-        pad = (self.contact_half + rule("M1.c1"), max(self.contact_half + rule("M1.c"), self.wire_half))
+        # Wires are as wide as a Via1 landing, so that a landing or pad on a wire leaves no step for a notch.
+        # Only a vertical wire in the middle of a gap is drawn at M1.a, to pass the gate pads on both sides.
+        self.wire_half = self.landing[1]
+        self.thin_half = self.row.wire_half
+        pad = self.row.contact_pad
         self.contact_pads = (pad, pad[::-1])
         self.poly_pad = self.contact_half + rule("Cnt.d")
         self.metal2_half = max(rule("M2.a"), rule("V1.a") + 2 * rule("M2.c")) // 2
@@ -124,8 +126,8 @@ class Grid:
         self.fixed_contacts = contacts
 
     # elements
-    def _wire(self, x0, y0, x1, y1):
-        half = self.wire_half
+    def _wire(self, x0, y0, x1, y1, half=None):
+        half = half or self.wire_half
         return Rect(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
 
     def _add(self, kind, nodes, shapes, cost, group=-1, at=()):
@@ -149,15 +151,23 @@ class Grid:
         self.rows = row.route_rows if self.rich else list(self.tracks)
         signal = [terminal for terminal in self.devices.terminals if terminal.net not in SUPPLIES]
         self.metal2_x = [x for x in range(row.metal2_offset, self.width, row.metal2_pitch) if 0 < x < self.width]
-        self.xs = sorted({terminal.x for terminal in signal} | set(self.metal2_x))
+        # gap middles: each diffusion contact, and the middle of every gap wide enough for a thin wire
+        gates = sorted({terminal.x for terminal in self.devices.terminals if terminal.kind == "gate"})
+        clear = self.row.contact_pad[1] + row.rule("M1.b") + self.thin_half
+        grid = row.rule("grid")
+        middles = {(left + right) // 2 // grid * grid for left, right in zip(gates, gates[1:]) if right - left >= 2 * clear}
+        self.thin_xs = ({terminal.x for terminal in signal if terminal.kind == "diffusion"} | middles) - set(gates) \
+            - set(self.metal2_x)
+        self.xs = sorted({terminal.x for terminal in signal} | set(self.metal2_x) | self.thin_xs)
 
         # metal1 wires
         for y in self.rows:
             for x0, x1 in zip(self.xs, self.xs[1:]):
                 self._add("m1", (("m1", x0, y), ("m1", x1, y)), [("Metal1", self._wire(x0, y, x1, y))], x1 - x0)
         for x in self.xs:
+            half = self.thin_half if x in self.thin_xs else self.wire_half
             for y0, y1 in zip(self.rows, self.rows[1:]):
-                self._add("m1", (("m1", x, y0), ("m1", x, y1)), [("Metal1", self._wire(x, y0, x, y1))],
+                self._add("m1", (("m1", x, y0), ("m1", x, y1)), [("Metal1", self._wire(x, y0, x, y1, half))],
                           (y1 - y0) * VERTICAL_FACTOR)
 
         # metal2 stubs and vias

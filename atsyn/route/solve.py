@@ -4,7 +4,7 @@ import dataclasses
 import time
 
 from atsyn.errors import AtsynError
-from atsyn.route.finish import floating, own_faults
+from atsyn.route.finish import broken, floating, own_faults
 from atsyn.route.model import Model, cp_model, terminal_groups, usable
 from atsyn.route.negotiate import ITERATIONS, Negotiator
 from atsyn.route.resources import KEEP
@@ -22,6 +22,10 @@ LOCAL = 2000
 LOCAL_ROUNDS = 20
 # conflicts for the model's check of a negotiated routing
 CHECK = 1000
+
+
+class OffGrid(AtsynError):
+    """A pre-route that names an element which this try's grid does not hold."""
 
 
 @dataclasses.dataclass
@@ -81,7 +85,7 @@ class Router:
                     if kind in ("contact", "pin") and grid.groups[element.group].net != net:
                         continue
                     return number
-            raise AtsynError(f"pre-route of {net}: no {kind} at {nodes}")
+            raise OffGrid(f"pre-route of {net}: no {kind} at {nodes}")
 
         for point in path:
             if len(point) != 3 or point[0] not in ("m1", "m2", "contact", "pin"):
@@ -178,24 +182,20 @@ class Router:
         return {net for net, numbers in outcome.routes.items() if any(low <= x <= high for x in xs(numbers))} | set(
             outcome.troubled)
 
-    def negotiate(self):
-        """The negotiated try alone. Its routing stands once the model accepts it and its drawn shapes are clean;
-        otherwise the result says negotiated, and run() takes it up."""
-        module = cp_model()
+    def negotiate(self, passes=ITERATIONS):
+        """The negotiated try alone, within passes. Its routing stands when it breaks none of the model's
+        constraints and its drawn shapes are clean; otherwise the result says negotiated, and run() takes it up."""
         start = time.process_time()
-        self.outcome = Negotiator(self.grid, self.usable, self.fixed).run(ITERATIONS)
-        used, status = 0, None
+        self.outcome = Negotiator(self.grid, self.usable, self.fixed).run(passes)
+        reason = self.outcome.reason
         if self.outcome.clean:
-            solver, status = self.solve_holding(self.outcome, set(self.nets), CHECK)
-            used = solver.num_conflicts
-            if status in (module.OPTIMAL, module.FEASIBLE):
-                routes = self.model.routes(solver)
-                if not self._faults(routes):
-                    return Result("routed", routes, used, 1, time.process_time() - start, "", "negotiation",
-                                  self.outcome.iterations)
-        reason = self.outcome.reason or "refused by the model"
-        return Result("negotiated", {}, used, 1 if status is not None else 0, time.process_time() - start, reason, "",
-                      self.outcome.iterations)
+            routes = self.outcome.routes
+            faults = broken(self.grid, routes, self.usable, self.nets)
+            if not faults and not self._faults(routes):
+                return Result("routed", routes, 0, 0, time.process_time() - start, "", "negotiation",
+                              self.outcome.iterations)
+            reason = faults[0] if faults else "own faults in the drawn shapes"
+        return Result("negotiated", {}, 0, 0, time.process_time() - start, reason, "", self.outcome.iterations)
 
     def run(self, budget):
         """Route within a budget of solver conflicts; the result says routed, unroutable or undecided.
