@@ -2,6 +2,7 @@
 
 import dataclasses
 import heapq
+import itertools
 import math
 from functools import lru_cache
 
@@ -173,68 +174,152 @@ def _side_options(edges, used, end):
     return options
 
 
-def _moves(p_edges, n_edges, state, splits):
-    """Next columns: a P and an N finger of one gate, one finger alone, or a split pair. A split is offered only
-    for fingers whose gates have no unused partner on the other side, and it costs half a column more."""
-    used_p, used_n, end_p, end_n = state
-    p_options = _side_options(p_edges, used_p, end_p)
-    n_options = _side_options(n_edges, used_n, end_n)
-    p_by_gate, n_by_gate = {}, {}
-    for option in p_options:
-        p_by_gate.setdefault(option[4], []).append(option)
-    for option in n_options:
-        n_by_gate.setdefault(option[4], []).append(option)
-    lone_n = [option for option in n_options if option[4] not in p_by_gate]
-    loose = max(len(p_edges), len(n_edges)) <= LOOSE_LIMIT
-    pairs = [(None, n) for n in (n_options if loose else lone_n)]
-    for p in p_options:
-        if loose or p[4] not in n_by_gate:
-            pairs.append((p, None))
-        pairs += [(p, n) for n in n_by_gate.get(p[4], [])]
-        if p[4] not in n_by_gate:
-            pairs += [(p, n) for n in lone_n if (p_edges[p[0]], n_edges[n[0]]) in splits]
-    for p, n in pairs:
-        split = bool(p and n and p[4] != n[4])
-        cost = 2 * (1 + int(bool(p and p[3]) or bool(n and n[3]))) + int(split)
-        next_state = (used_p | (1 << p[0]) if p else used_p, used_n | (1 << n[0]) if n else used_n,
-                      p[2] if p else end_p, n[2] if n else end_n)
-        yield cost, (p, n), next_state
+class _Moves:
+    """Next columns of each search state (used P, used N, P trail end, N trail end), built once a state. A side's
+    options and the breaks its unused fingers force depend on that side alone, so they are kept by side."""
+
+    def __init__(self, p_edges, n_edges, splits):
+        self.edges = {"p": p_edges, "n": n_edges}
+        self.full = ((1 << len(p_edges)) - 1, (1 << len(n_edges)) - 1)
+        self.loose = max(len(p_edges), len(n_edges)) <= LOOSE_LIMIT
+        self.splits = {(p, n) for p, p_finger in enumerate(p_edges) for n, n_finger in enumerate(n_edges)
+                       if (p_finger, n_finger) in splits}
+        self.sides, self.forced, self.known = {}, {}, {}
+
+    def complete(self, state):
+        return state[0] == self.full[0] and state[1] == self.full[1]
+
+    def side(self, kind, used, end):
+        """Options of one side, and the same grouped by gate."""
+        key = (kind, used, end)
+        if key not in self.sides:
+            options = _side_options(self.edges[kind], used, end)
+            by_gate = {}
+            for option in options:
+                by_gate.setdefault(option[4], []).append(option)
+            self.sides[key] = options, by_gate
+        return self.sides[key]
+
+    def ahead(self, kind, used, end):
+        """breaks_ahead of one side's unused fingers."""
+        key = (kind, used, end)
+        if key not in self.forced:
+            unused = [finger for index, finger in enumerate(self.edges[kind]) if not used >> index & 1]
+            self.forced[key] = breaks_ahead(unused, end)
+        return self.forced[key]
+
+    def bound(self, state):
+        """Least cost still to come: a column costs 2, and a column with a break on either side 2 more."""
+        used_p, used_n, end_p, end_n = state
+        columns = max(len(self.edges["p"]) - used_p.bit_count(), len(self.edges["n"]) - used_n.bit_count())
+        return 2 * columns + 2 * max(self.ahead("p", used_p, end_p), self.ahead("n", used_n, end_n))
+
+    def moves(self, state):
+        """(cost, move, next state) for each next column: a P and an N finger of one gate, one finger alone, or a
+        split pair. A split is offered only for fingers whose gates have no unused partner on the other side, and
+        it costs half a column more."""
+        found = self.known.get(state)
+        if found is None:
+            found = self.known[state] = tuple(self._build(state))
+        return found
+
+    def _build(self, state):
+        used_p, used_n, end_p, end_n = state
+        p_options, p_by_gate = self.side("p", used_p, end_p)
+        n_options, n_by_gate = self.side("n", used_n, end_n)
+        lone_n = [option for option in n_options if option[4] not in p_by_gate]
+        pairs = [(None, n) for n in (n_options if self.loose else lone_n)]
+        for p in p_options:
+            partners = n_by_gate.get(p[4])
+            if self.loose or not partners:
+                pairs.append((p, None))
+            if partners:
+                pairs += [(p, n) for n in partners]
+            else:
+                pairs += [(p, n) for n in lone_n if (p[0], n[0]) in self.splits]
+        for p, n in pairs:
+            split = bool(p and n and p[4] != n[4])
+            cost = 2 * (1 + int(bool(p and p[3]) or bool(n and n[3]))) + int(split)
+            next_state = (used_p | (1 << p[0]) if p else used_p, used_n | (1 << n[0]) if n else used_n,
+                          p[2] if p else end_p, n[2] if n else end_n)
+            yield cost, (p, n), next_state
+
+
+def _least(moves):
+    """Least cost to place every finger, by A* search with _Moves.bound, and the least cost found to each state
+    it reached. Every state whose cost plus bound is at most the least total is expanded, so those on a
+    least-cost order keep their exact cost. The bound need not be consistent, so a state that is reached cheaper
+    later is expanded again."""
+    start = (0, 0, None, None)
+    reached, expanded = {start: 0}, set()
+    queue, pushed, target = [(moves.bound(start), 0, 0, start)], 1, math.inf
+    while queue:
+        estimate, negative, _, state = heapq.heappop(queue)
+        if estimate > target:
+            break
+        spent = -negative
+        if spent > reached[state]:
+            continue
+        if moves.complete(state):
+            target = min(target, spent)
+            continue
+        expanded.add(state)
+        for cost, move, next_state in moves.moves(state):
+            value = spent + cost
+            if value < reached.get(next_state, math.inf):
+                reached[next_state] = value
+                heapq.heappush(queue, (value + moves.bound(next_state), -value, pushed, next_state))
+                pushed += 1
+    return target, reached, expanded
 
 
 def _exhaustive(p_edges, n_edges, splits, keep):
-    """Least cost by dynamic programming; of the orders that reach it, the keep best by density and wire span."""
-    full_p, full_n = (1 << len(p_edges)) - 1, (1 << len(n_edges)) - 1
+    """Of the least-cost orders, the keep best by density and wire span, from at most SEARCH_LIMIT of them."""
+    moves = _Moves(p_edges, n_edges, splits)
+    target, reached, expanded = _least(moves)
 
     @lru_cache(maxsize=None)
-    def moves_from(state):
-        return tuple(_moves(p_edges, n_edges, state, splits))
+    def on_least(state):
+        """Reached at its least cost, with a least-cost rest to follow."""
+        if moves.complete(state):
+            return reached[state] == target
+        return state in expanded and bool(onward(state))
 
     @lru_cache(maxsize=None)
-    def least(state):
-        if state[0] == full_p and state[1] == full_n:
-            return 0
-        return min(cost + least(next_state) for cost, move, next_state in moves_from(state))
+    def onward(state):
+        """Moves that keep an order on least cost from a state reached at its least cost."""
+        return tuple(item for item in moves.moves(state)
+                     if reached.get(item[2]) == reached[state] + item[0] and on_least(item[2]))
 
-    start = (0, 0, None, None)
-    target = least(start)
-    best, leaves = [], [0]
+    best, leaves, extents = [], 0, {}
 
-    def walk(state, spent, moves):
-        if leaves[0] >= SEARCH_LIMIT:
+    def walk(state, order):
+        nonlocal leaves
+        if leaves >= SEARCH_LIMIT:
             return
-        if state[0] == full_p and state[1] == full_n:
-            leaves[0] += 1
-            key = (_density(moves), _span(moves), leaves[0])
-            heapq.heappush(best, (tuple(-value for value in key), moves))
+        if moves.complete(state):
+            leaves += 1
+            key = _score(extents, 2 * len(order) + 1) + (leaves,)
+            heapq.heappush(best, (tuple(-value for value in key), order))
             if len(best) > keep:
                 heapq.heappop(best)
             return
-        for cost, move, next_state in moves_from(state):
-            if spent + cost + least(next_state) == target:
-                walk(next_state, spent + cost, moves + (move,))
+        for cost, move, next_state in onward(state):
+            # extents grow with the order and are put back after the branch
+            base, terminals = 2 * len(order), _terminals(move)
+            saved = [(net, extents.get(net)) for net, offset in terminals]
+            for net, offset in terminals:
+                first, last = extents.get(net, (base + offset, base + offset))
+                extents[net] = (min(first, base + offset), max(last, base + offset))
+            walk(next_state, order + (move,))
+            for net, extent in reversed(saved):
+                if extent is None:
+                    extents.pop(net, None)
+                else:
+                    extents[net] = extent
 
-    walk(start, 0, ())
-    return [moves for key, moves in sorted(best, reverse=True)]
+    walk((0, 0, None, None), ())
+    return [order for key, order in sorted(best, reverse=True)]
 
 
 def _nets(move):
@@ -242,57 +327,71 @@ def _nets(move):
     return {net for side in move if side for net in (side[1], side[2], side[4])}
 
 
-def _positions(moves):
-    """Where each signal net is reached: gates at odd positions, diffusions at the even ones between them."""
-    seen = {}
+@lru_cache(maxsize=1 << 14)
+def _terminals(move):
+    """(signal net, place from the column's left diffusion) of each terminal of one column."""
+    return tuple((net, offset) for side in move if side for net, offset in ((side[1], 0), (side[4], 1), (side[2], 2))
+                 if net not in SUPPLIES)
+
+
+def _extents(moves):
+    """First and last place of each signal net: gates at odd places, diffusions at the even ones between them."""
+    found = {}
     for index, move in enumerate(moves):
-        for side in move:
-            if not side:
-                continue
-            for net, place in ((side[1], 2 * index), (side[2], 2 * index + 2), (side[4], 2 * index + 1)):
-                if net not in SUPPLIES:
-                    seen.setdefault(net, set()).add(place)
-    return seen
+        for net, offset in _terminals(move):
+            place = 2 * index + offset
+            first, last = found.get(net, (place, place))
+            found[net] = (min(first, place), max(last, place))
+    return found
+
+
+def _most(intervals, size):
+    """Most of the half-open intervals [low, high) over one place, places 0 to size."""
+    steps = [0] * (size + 1)
+    for low, high in intervals:
+        if not 0 <= low <= high <= size:
+            raise ValueError(f"interval [{low}, {high}) is not within places 0 to {size}")
+        steps[low] += 1
+        steps[high] -= 1
+    return max(itertools.accumulate(steps))
 
 
 def _density(moves, open_nets=()):
     """Most nets that cross one cut; open nets have terminals still to come on the right."""
-    seen = _positions(moves)
     end = 2 * len(moves) + 1
-    crossing = [0] * (end + 1)
-    for net, places in seen.items():
-        high = end if net in open_nets else max(places)
-        for cut in range(min(places), high):
-            crossing[cut] += 1
-    return max(crossing, default=0)
+    return _most(((first, end if net in open_nets else last) for net, (first, last) in _extents(moves).items()), end)
 
 
 def _span(moves):
     """Total column span of the signal nets, the placer's estimate of wire length."""
-    return sum(max(places) - min(places) for places in _positions(moves).values()) // 2
+    return sum(last - first for first, last in _extents(moves).values()) // 2
+
+
+def _score(extents, end):
+    """Density and span of a complete order from its extents; end is its last place."""
+    return _most(extents.values(), end), sum(last - first for first, last in extents.values()) // 2
 
 
 def _greedy(p_edges, n_edges, splits):
     """Cheapest next column; ties go to paired columns that continue both trails and touch the nets just placed."""
-    full_p, full_n = (1 << len(p_edges)) - 1, (1 << len(n_edges)) - 1
-    state, moves = (0, 0, None, None), []
-    while not (state[0] == full_p and state[1] == full_n):
+    moves = _Moves(p_edges, n_edges, splits)
+    state, order = (0, 0, None, None), []
+    while not moves.complete(state):
         recent = {}
-        for age, move in enumerate(reversed(moves)):
+        for age, move in enumerate(reversed(order)):
             for net in _nets(move):
                 recent.setdefault(net, age)
 
         def rank(item):
             cost, (p, n), next_state = item
             paired = p is not None and n is not None
-            future = sum(breaks_ahead([finger for index, finger in enumerate(edges) if not used >> index & 1], end)
-                         for edges, used, end in ((p_edges, next_state[0], next_state[2]), (n_edges, next_state[1], next_state[3])))
+            future = moves.ahead("p", next_state[0], next_state[2]) + moves.ahead("n", next_state[1], next_state[3])
             nets = _nets((p, n)) - set(SUPPLIES)
-            distance = min((recent[net] for net in nets if net in recent), default=len(moves) + 1)
+            distance = min((recent[net] for net in nets if net in recent), default=len(order) + 1)
             return cost, not paired, future, distance
-        cost, move, state = min(_moves(p_edges, n_edges, state, splits), key=rank)
-        moves.append(move)
-    return tuple(moves)
+        cost, move, state = min(moves.moves(state), key=rank)
+        order.append(move)
+    return tuple(order)
 
 
 def _orders(fingers, splits, keep):
@@ -353,34 +452,90 @@ def stages(fingers):
     return sorted(groups, key=lambda group: (group[0].device, group[0].index))
 
 
+class _Run:
+    """A column sequence with what joining another to its right needs: the extents of its signal nets, their
+    summed span before halving, its breaks, and each side's outer nets."""
+
+    def __init__(self, columns, extents, breaks, ends):
+        self.columns, self.extents, self.breaks, self.ends = columns, extents, breaks, ends
+        self.span = sum(last - first for first, last in extents.values())
+
+    @classmethod
+    def of(cls, columns):
+        ends = {}
+        for kind in ("p", "n"):
+            placed = [column.side(kind) for column in columns if column.side(kind)]
+            if placed:
+                ends[kind] = (placed[0].left, placed[-1].right)
+        return cls(columns, _extents(_as_moves(columns)), _breaks(columns), ends)
+
+    def junction(self, after):
+        """Breaks where after meets this run."""
+        return sum(1 for kind, (left, right) in self.ends.items() if kind in after.ends and after.ends[kind][0] != right)
+
+    def __add__(self, after):
+        shift = 2 * len(self.columns)
+        extents = dict(self.extents)
+        for net, (first, last) in after.extents.items():
+            extents[net] = (extents[net][0] if net in extents else first + shift, last + shift)
+        ends = dict(after.ends)
+        for kind, (left, right) in self.ends.items():
+            ends[kind] = (left, ends[kind][1]) if kind in ends else (left, right)
+        return _Run(self.columns + after.columns, extents, self.breaks + after.breaks + self.junction(after), ends)
+
+
+def _extended(run, index, left, variants, nets_of, tails):
+    """(density, breaks, span) of run followed by each variant of stage index, with the stages in left (index
+    among them) still to come, as _density, _breaks and _span would measure the joined columns. A cut in run
+    counts the nets still to come as open; a cut in the variant counts the nets that came from run and the open
+    ones besides. The variant's share depends on the sets of nets alone, so tails keeps it."""
+    shift = 2 * len(run.columns)
+    ahead = set().union(*(nets_of[other] for other in left))
+    open_nets = set().union(*(nets_of[other] for other in left if other != index))
+    head = _most(((first, shift if net in ahead else last) for net, (first, last) in run.extents.items()), shift)
+    carried = nets_of[index] & run.extents.keys()
+    through = len(run.extents.keys() & open_nets - nets_of[index])
+    lead = sum(shift - run.extents[net][1] for net in carried)
+
+    key = (index, frozenset(carried), frozenset(open_nets & nets_of[index]))
+    if key not in tails:
+        tails[key] = []
+        for variant in variants[index]:
+            end = 2 * len(variant.columns) + 1
+            intervals = [(0 if net in carried else first, end if net in open_nets else last)
+                         for net, (first, last) in variant.extents.items()]
+            tails[key].append((_most(intervals, end), sum(variant.extents[net][0] for net in carried)))
+    return [(max(head, through + density), run.breaks + variant.breaks + run.junction(variant),
+             (run.span + variant.span + lead + tail) // 2)
+            for variant, (density, tail) in zip(variants[index], tails[key])]
+
+
 def _sequences(groups, splits):
     """Stage orders and flips by two beam searches, one that puts fewest breaks first and one least density."""
     variants = []
     for group in groups:
         found = []
         for columns in _orders(group, splits, VARIANTS):
-            found += [columns, _flipped(columns)]
+            found += [_Run.of(columns), _Run.of(_flipped(columns))]
         variants.append(found)
-    nets_of = [{net for columns in found for column in columns for net in _nets(_as_moves([column])[0])} for found in variants]
+    nets_of = [set(found[0].extents) for found in variants]
 
-    found = []
+    found, tails = [], {}
     for density_first in (False, True):
-        beam = [((), [])]
+        beam = [((), _Run([], {}, 0, {}))]
         for _ in groups:
             grown = []
-            for chosen, columns in beam:
+            for number, (chosen, run) in enumerate(beam):
                 left = [index for index in range(len(groups)) if index not in chosen]
                 for index in left:
-                    open_nets = set().union(*(nets_of[other] for other in left if other != index))
-                    for variant in variants[index]:
-                        joined = columns + variant
-                        moves = _as_moves(joined)
-                        breaks, density = _breaks(joined), _density(moves, open_nets)
+                    measures = _extended(run, index, left, variants, nets_of, tails)
+                    for choice, (density, breaks, span) in enumerate(measures):
                         key = (density, breaks) if density_first else (breaks, density)
-                        grown.append((key + (_span(moves),), chosen + (index,), joined))
+                        grown.append((key + (span,), chosen + (index,), number, choice))
             grown.sort(key=lambda item: (item[0], item[1]))
-            beam = [(chosen, joined) for key, chosen, joined in grown[:BEAM]]
-        found += [columns for chosen, columns in beam]
+            beam = [(chosen, beam[number][1] + variants[chosen[-1]][choice])
+                    for key, chosen, number, choice in grown[:BEAM]]
+        found += [run.columns for chosen, run in beam]
     return found
 
 

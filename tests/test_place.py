@@ -1,5 +1,6 @@
 import dataclasses
 from collections import Counter
+from functools import lru_cache
 from pathlib import Path
 
 import pytest
@@ -238,3 +239,105 @@ def test_candidates_share_no_columns_and_all_build(row):
     assert len(columns) == len(set(columns))
     for placement in found:
         geometry.devices(row, placement)
+
+
+# search bounds and measures
+
+def _parallel(count):
+    """count P and count N fingers of one gate, alternating between the supply and Y."""
+    def finger(kind, number, supply):
+        ends = (supply, "Y") if number % 2 == 0 else ("Y", supply)
+        return place.Finger(f"M{kind.upper()}{number}", 0, 1, kind, "A", *ends, 500, 130)
+    return [finger("p", number, "VDD") for number in range(count)], [finger("n", number, "VSS") for number in range(count)]
+
+
+@pytest.mark.parametrize("limit, scored", [(None, 144), (144, 144), (143, 143), (1, 1)])
+def test_exhaustive_walk_scores_at_most_search_limit_orders(monkeypatch, limit, scored):
+    # three parallel fingers a side have 144 least-cost orders
+    if limit is not None:
+        monkeypatch.setattr(place, "SEARCH_LIMIT", limit)
+    calls = []
+
+    def counting(extents, end):
+        calls.append(end)
+        return score(extents, end)
+    score = place._score
+    monkeypatch.setattr(place, "_score", counting)
+    p_edges, n_edges = _parallel(3)
+    found = place._exhaustive(p_edges, n_edges, set(), 1000)
+    assert len(calls) == scored
+    assert len(found) == scored
+
+
+def _by_every_state(p_edges, n_edges, splits):
+    """Every least-cost order, from the least cost of every state, best by density, span and order found."""
+    moves = place._Moves(p_edges, n_edges, splits)
+
+    @lru_cache(maxsize=None)
+    def least(state):
+        if moves.complete(state):
+            return 0
+        return min(cost + least(next_state) for cost, move, next_state in moves.moves(state))
+
+    found = []
+
+    def walk(state, rest, order):
+        if moves.complete(state):
+            found.append((place._density(order), place._span(order), len(found), order))
+        for cost, move, next_state in moves.moves(state):
+            if cost + least(next_state) == rest:
+                walk(next_state, rest - cost, order + (move,))
+
+    start = (0, 0, None, None)
+    walk(start, least(start), ())
+    return [order for *key, order in sorted(found)]
+
+
+@pytest.mark.parametrize("path", [XOR2, ROOT / "tests" / "cases" / "atsyn_case_fa.sp"], ids=["xor2", "fa"])
+def test_exhaustive_finds_every_least_cost_order(row, path):
+    fingers = place.fold(netlist.read(path), row)
+    splits, refused = place._splits(row, fingers)
+    groups = [group for group in place.stages(fingers) + [fingers] if len(group) <= 2 * place.LOOSE_LIMIT]
+    assert len(groups) >= 3
+    for group in groups:
+        p_edges = [finger for finger in group if finger.kind == "p"]
+        n_edges = [finger for finger in group if finger.kind == "n"]
+        expected = _by_every_state(p_edges, n_edges, splits)
+        assert len(expected) < place.SEARCH_LIMIT
+        assert place._exhaustive(p_edges, n_edges, splits, len(expected) + 1) == expected
+
+
+def test_extended_measures_match_joined_columns(row):
+    cell = netlist.read(ROOT / "tests" / "cases" / "atsyn_case_fa.sp")
+    fingers = place.fold(cell, row)
+    splits, refused = place._splits(row, fingers)
+    groups = place.stages(fingers)
+    variants = []
+    for group in groups:
+        orders = place._orders(group, splits, 3)
+        variants.append([place._Run.of(columns) for order in orders for columns in (order, place._flipped(order))])
+    nets_of = [set(found[0].extents) for found in variants]
+    tails, checked = {}, 0
+    for first in range(len(groups)):
+        for run in variants[first][:2]:
+            left = [index for index in range(len(groups)) if index != first]
+            for index in left:
+                open_nets = set().union(*(nets_of[other] for other in left if other != index))
+                measures = place._extended(run, index, left, variants, nets_of, tails)
+                for variant, measured in zip(variants[index], measures):
+                    joined = (run + variant).columns
+                    moves = place._as_moves(joined)
+                    assert measured == (place._density(moves, open_nets), place._breaks(joined), place._span(moves))
+                    checked += 1
+    assert checked > 50
+
+
+def test_most_counts_half_open_intervals():
+    for intervals in ([(0, 3), (2, 5)], [(2, 5), (0, 3)]):
+        assert place._most(intervals, 5) == 2
+    assert place._most([(0, 2), (2, 5)], 5) == 1
+    assert place._most([], 0) == 0
+    with pytest.raises(ValueError, match="not within places 0 to 5"):
+        place._most([(0, 6)], 5)
+    with pytest.raises(ValueError, match=r"interval \[3, 1\)"):
+        place._most([(3, 1)], 5)
