@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from atsyn import layout, route
+from atsyn import goals, layout, route
 from atsyn import row as row_module
 from atsyn.errors import AtsynError
 from atsyn.geometry import Rect
@@ -12,6 +12,8 @@ from atsyn.geometry import Rect
 ROOT = Path(__file__).resolve().parents[1]
 XOR2 = ROOT / "cells" / "atsyn_xor2_1.sp"
 NETLISTS = ROOT / "tests" / "cases" / "netlists"
+# test netlists have no goal of their own, so they are laid out from their least width
+LEAST = goals.Goal(1, "a test netlist")
 METAL = {"Metal1": ("M1.b", "M1.a", "M1.d"), "Metal2": ("M2.b", "M2.a", "M2.d")}
 
 
@@ -79,14 +81,14 @@ def test_gates_as_long_as_their_devices(xor2, row):
 
 @pytest.mark.parametrize("name", ["mixed_length", "split_length"])
 def test_other_gate_lengths(row, tmp_path, name):
-    data, _ = layout.build(NETLISTS / f"{name}.sp", tmp_path / f"{name}.json", row=row)
+    data, _ = layout.build(NETLISTS / f"{name}.sp", tmp_path / f"{name}.json", row=row, goal=LEAST)
     assert [item for item in drawn_lengths(data, row) if item[2] != [item[1]]] == []
     assert off_grid(data, row) == []
 
 
 def test_gate_length_off_the_centring_grid_fails(row, tmp_path):
     with pytest.raises(AtsynError, match="steps of 10 nm"):
-        layout.build(NETLISTS / "odd_length.sp", tmp_path / "odd_length.json", row=row)
+        layout.build(NETLISTS / "odd_length.sp", tmp_path / "odd_length.json", row=row, goal=LEAST)
 
 
 def test_pins_hold_labels_on_access_points(xor2, row):
@@ -110,7 +112,7 @@ def test_nets_keep_apart(xor2, row, layer):
 
 
 def test_supply_labels_on_access_points_in_an_odd_width_cell(row, tmp_path):
-    data, _ = layout.build(NETLISTS / "wide_pmos.sp", tmp_path / "wide_pmos.json", row=row)
+    data, _ = layout.build(NETLISTS / "wide_pmos.sp", tmp_path / "wide_pmos.json", row=row, goal=LEAST)
     assert data["width"] // row.site % 2 == 1
     for port in ("VDD", "VSS"):
         x, y = data["pins"][port]["label"]
