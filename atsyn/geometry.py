@@ -46,6 +46,7 @@ class Terminal:
     high: int = 0
     side: str = ""
     cuts: dict = None  # split gate halves: row y -> (contact y, poly stem from the device)
+    offsets: list = dataclasses.field(default_factory=list)   # offset gate contacts: (x, y, poly strip to the gate)
 
 
 @dataclasses.dataclass
@@ -133,10 +134,10 @@ def devices(row, placement):
     half = row.rule("Cnt.a") // 2
     pad_half = half + row.rule("Cnt.d")
     cuts = [Rect.around(terminal.x, y, half, half) for terminal in terminals for y in terminal.rows]
-    for column, line in zip(columns, lines):
+    for index, (column, line) in enumerate(zip(columns, lines)):
         if column.split:
             for finger in (column.n, column.p):
-                terminals.append(_split_half(row, column, finger, activ, cuts))
+                terminals.append(_split_half(row, placement.width, column, finger, activ, cuts, poly))
             continue
         rows = []
         for y in row.route_rows:
@@ -148,8 +149,49 @@ def devices(row, placement):
             rows.append(y)
         if gate_y not in rows:
             raise AtsynError(f"the gate of {column.gate} at x = {column.x} nm can't be contacted on track {row.gate_track}")
-        terminals.append(Terminal(column.gate, "gate", column.x, rows, min(rows), max(rows)))
+        others = [rect for rect in poly if rect not in line]
+        offsets = _offsets(row, placement.width, column.x, line, others, activ, cuts)
+        terminals.append(Terminal(column.gate, "gate", column.x, rows, min(rows), max(rows), offsets=offsets))
     return Devices(activ, poly, terminals)
+
+
+def offset_reach(row):
+    """From a gate's centre to an offset contact: the contact's Metal1 pad, turned narrow side on, keeps M1.b from
+    a thin wire up the gate's own column."""
+    return row.contact_pad[1] + row.rule("M1.b") + row.wire_half
+
+
+def offset_room(row, length):
+    """From an offset contact to the centre of the gate beyond it: the poly pad keeps Gat.b from that gate."""
+    return row.rule("Cnt.a") // 2 + row.rule("Cnt.d") + row.rule("Gat.b") + length // 2
+
+
+def _offsets(row, width, x_gate, own, others, activ, cuts, stem=None):
+    """Offset contacts of a gate in the gaps beside it: a poly strip along a Metal1 row to a contact that leaves
+    the gate's own column free for a wire. One is offered only where its poly keeps Gat.b from all other poly,
+    Gat.d from all Activ and Cnt.f from every diffusion contact, and its cut Cnt.e from all Activ. own holds the
+    gate's poly; stem(y), where given, leads a split half from its device to the row."""
+    half = row.rule("Cnt.a") // 2
+    pad_half = half + row.rule("Cnt.d")
+    strip_half = row.rule("Gat.a") // 2
+    edge = pad_half + row.rule("Gat.b") // 2
+    found = []
+    for x in (x_gate - offset_reach(row), x_gate + offset_reach(row)):
+        if not edge <= x <= width - edge:
+            continue
+        for y in row.route_rows:
+            lead = stem(y) if stem else None
+            if lead is None and not any(rect.y0 <= y - strip_half and y + strip_half <= rect.y1 for rect in own):
+                continue
+            strip = Rect(min(x_gate, x), y - strip_half, max(x_gate, x), y + strip_half)
+            cut, pad = Rect.around(x, y, half, half), Rect.around(x, y, pad_half, pad_half)
+            shapes = [strip, pad] + ([lead] if lead else [])
+            if any(shape.gap(rect) < row.rule("Gat.b") for shape in shapes for rect in others):
+                continue
+            if not _clear(row, cut, pad, activ, cuts, strip) or lead and not _clear(row, cut, pad, activ, cuts, lead):
+                continue
+            found.append((x, y, [strip] + ([lead] if lead else [])))
+    return found
 
 
 def _clear(row, cut, pad, activ, cuts, stem=None):
@@ -158,10 +200,12 @@ def _clear(row, cut, pad, activ, cuts, stem=None):
         return False
     if stem and any(stem.gap(rect) < row.rule("Gat.d") for rect in activ):
         return False
+    if stem and any(stem.gap(rect) < row.rule("Cnt.f") for rect in cuts):
+        return False
     return not any(pad.gap(rect) < row.rule("Cnt.f") for rect in cuts)
 
 
-def _split_half(row, column, finger, activ, cuts):
+def _split_half(row, width, column, finger, activ, cuts, poly):
     """One half of a split gate, contacted within a pitch of each Metal1 row. A contact off its row is joined to the
     row by a Metal1 stub, so the router still meets it on the row."""
     grid = row.rule("grid")
@@ -190,4 +234,20 @@ def _split_half(row, column, finger, activ, cuts):
     if not found:
         raise AtsynError(f"the split gate {finger.gate} of {finger.device} at x = {column.x} nm has no contact clear of the devices")
     rows = sorted(found)
-    return Terminal(finger.gate, "gate", column.x, rows, min(rows), max(rows), finger.kind, found)
+
+    # offset contacts, led from the device's end along a row into a gap
+    end_cap = n_span[1] + row.rule("Gat.c") if finger.kind == "n" else p_span[0] - row.rule("Gat.c")
+    own_span = n_span if finger.kind == "n" else p_span
+    own = [rect for rect in poly if rect.x0 < column.x < rect.x1 and rect.y0 <= own_span[0] and own_span[1] <= rect.y1]
+    others = [rect for rect in poly if rect not in own]
+    strip_half = row.rule("Gat.a") // 2
+
+    def stem(y):
+        if finger.kind == "n" and y - strip_half >= end_cap - row.rule("Gat.c"):
+            return Rect(column.x - finger.l // 2, end_cap, column.x + finger.l // 2, max(end_cap, y + strip_half))
+        if finger.kind == "p" and y + strip_half <= end_cap + row.rule("Gat.c"):
+            return Rect(column.x - finger.l // 2, min(end_cap, y - strip_half), column.x + finger.l // 2, end_cap)
+        return None
+
+    offsets = _offsets(row, width, column.x, own, others, activ, cuts, stem)
+    return Terminal(finger.gate, "gate", column.x, rows, min(rows), max(rows), finger.kind, found, offsets)

@@ -694,7 +694,7 @@ def compact(row, columns, regions, extra_sites=0, taken=None):
     for region in regions:
         region.extend = 0
     needs = []
-    for join in joins(row, columns, regions) if extra_sites else []:
+    for join in joins(row, columns, regions) if slack else []:
         if join.left is not None and join.right is not None:
             distance = (positions[join.right] - positions[join.left]) // 2
             needs.append((join, -(-2 * row.join_growth(distance) // step) * step))

@@ -68,10 +68,9 @@ class Grid:
         self.contact_half = rule("Cnt.a") // 2
         self.via_half = rule("V1.a") // 2
         self.landing = (self.via_half + rule("V1.c1"), self.via_half + rule("V1.c"))
-        # Wires are as wide as a Via1 landing, so that a landing or pad on a wire leaves no step for a notch.
-        # Only a vertical wire in the middle of a gap is drawn at M1.a, to pass the gate pads on both sides.
-        self.wire_half = self.landing[1]
-        self.thin_half = self.row.wire_half
+        # A wire is drawn at M1.a and widens only under a landing or pad. Two such pads closer than M1.b along a
+        # wire leave a notch, which the router finds in the drawn shapes and mends or cuts.
+        self.wire_half = self.row.wire_half
         pad = self.row.contact_pad
         self.contact_pads = (pad, pad[::-1])
         self.poly_pad = self.contact_half + rule("Cnt.d")
@@ -126,8 +125,8 @@ class Grid:
         self.fixed_contacts = contacts
 
     # elements
-    def _wire(self, x0, y0, x1, y1, half=None):
-        half = half or self.wire_half
+    def _wire(self, x0, y0, x1, y1):
+        half = self.wire_half
         return Rect(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
 
     def _add(self, kind, nodes, shapes, cost, group=-1, at=()):
@@ -151,23 +150,22 @@ class Grid:
         self.rows = row.route_rows if self.rich else list(self.tracks)
         signal = [terminal for terminal in self.devices.terminals if terminal.net not in SUPPLIES]
         self.metal2_x = [x for x in range(row.metal2_offset, self.width, row.metal2_pitch) if 0 < x < self.width]
-        # gap middles: each diffusion contact, and the middle of every gap wide enough for a thin wire
+        # columns for vertical wires: terminals, the Metal2 grid, offset contacts and the middle of every gap
+        # that a wire clears
         gates = sorted({terminal.x for terminal in self.devices.terminals if terminal.kind == "gate"})
-        clear = self.row.contact_pad[1] + row.rule("M1.b") + self.thin_half
+        clear = self.row.contact_pad[1] + row.rule("M1.b") + self.wire_half
         grid = row.rule("grid")
         middles = {(left + right) // 2 // grid * grid for left, right in zip(gates, gates[1:]) if right - left >= 2 * clear}
-        self.thin_xs = ({terminal.x for terminal in signal if terminal.kind == "diffusion"} | middles) - set(gates) \
-            - set(self.metal2_x)
-        self.xs = sorted({terminal.x for terminal in signal} | set(self.metal2_x) | self.thin_xs)
+        offsets = {x for terminal in signal for x, _, _ in terminal.offsets}
+        self.xs = sorted({terminal.x for terminal in signal} | set(self.metal2_x) | middles | offsets)
 
         # metal1 wires
         for y in self.rows:
             for x0, x1 in zip(self.xs, self.xs[1:]):
                 self._add("m1", (("m1", x0, y), ("m1", x1, y)), [("Metal1", self._wire(x0, y, x1, y))], x1 - x0)
         for x in self.xs:
-            half = self.thin_half if x in self.thin_xs else self.wire_half
             for y0, y1 in zip(self.rows, self.rows[1:]):
-                self._add("m1", (("m1", x, y0), ("m1", x, y1)), [("Metal1", self._wire(x, y0, x, y1, half))],
+                self._add("m1", (("m1", x, y0), ("m1", x, y1)), [("Metal1", self._wire(x, y0, x, y1))],
                           (y1 - y0) * VERTICAL_FACTOR)
 
         # metal2 stubs and vias
@@ -208,6 +206,16 @@ class Grid:
                         shapes.append(("GatPoly", stem))
                     number = self._add("contact", (("m1", terminal.x, y), ("group", group)), shapes, CONTACT_COST,
                                        group, (terminal.x, cut_y))
+                    if number is not None:
+                        members.append(number)
+            # offset contacts, led along a channel row on poly
+            for x, y, leads in terminal.offsets:
+                for pad in self.contact_pads:
+                    shapes = [("Metal1", Rect.around(x, y, *pad)), ("Cont", Rect.around(x, y, self.contact_half, self.contact_half)),
+                              ("GatPoly", Rect.around(x, y, self.poly_pad, self.poly_pad))]
+                    shapes += [("GatPoly", lead) for lead in leads]
+                    number = self._add("contact", (("m1", x, y), ("group", group)), shapes,
+                                       CONTACT_COST + abs(x - terminal.x) * POLY_FACTOR, group, (x, y))
                     if number is not None:
                         members.append(number)
             if not members:
