@@ -3,6 +3,8 @@
 import dataclasses
 import math
 
+import numpy as np
+
 from atsyn.errors import AtsynError
 from atsyn.geometry import Rect
 from atsyn.netlist import SUPPLIES
@@ -16,9 +18,6 @@ POLY_FACTOR = 1
 
 # The block router's Via1 pad over a pin landing. Nothing draws it, but no Metal2 of the cell may come near it.
 KEEP = "Metal2.keep"
-
-# spatial bins for the conflict search
-BIN = 1000
 
 
 @dataclasses.dataclass
@@ -229,11 +228,14 @@ class Grid:
             self.groups.append(Group(port, "pin", members))
 
         # nets kept off by the supply straps
-        for element in self.elements:
-            for layer, rect in element.shapes:
-                for net, shapes in self.fixed.items():
-                    if any(fixed_layer == layer and rect.gap(fixed) < self.spacing[layer] for fixed_layer, fixed in shapes):
-                        element.blocked_for.add(net)
+        numbers, layers, corners = _shapes(self.elements)
+        for net, shapes in self.fixed.items():
+            for layer in sorted({layer for layer, _ in shapes}):
+                mine = np.flatnonzero(layers == layer)
+                fixed = np.array([rect.list() for name, rect in shapes if name == layer])
+                near = (_gap2(corners[mine, None], fixed[None]) < self.spacing[layer] ** 2).any(axis=1)
+                for number in np.unique(numbers[mine[near]]).tolist():
+                    self.elements[number].blocked_for.add(net)
 
     def _channel_poly(self, signal):
         """Poly across the channel between two neighbouring gates of one net, on each track where it keeps Gat.d
@@ -276,42 +278,84 @@ class Grid:
                  ("Cont", "Cont"): (self.spacing["Cont"], "cut"),
                  ("Via1", "Via1"): (self.spacing["Via1"], "cut"),
                  ("GatPoly", "GatPoly"): (self.row.rule("Gat.b"), "poly")}
-        reach = max(space for space, _ in rules.values())
-        bins = {}
-        for number, element in enumerate(self.elements):
-            for layer, rect in element.shapes:
-                for key in _bins(rect, reach):
-                    bins.setdefault(key, []).append((number, layer, rect))
-        between, anyone = set(), set()
-        for items in bins.values():
-            for index, (first, layer_a, rect_a) in enumerate(items):
-                for second, layer_b, rect_b in items[index + 1:]:
-                    if first == second:
-                        continue
-                    rule = rules.get((layer_a, layer_b)) or rules.get((layer_b, layer_a))
-                    if not rule:
-                        continue
-                    space, kind = rule
-                    gap = rect_a.gap(rect_b)
-                    if gap >= space:
-                        continue
-                    pair = (min(first, second), max(first, second))
-                    if kind == "between":
-                        between.add(pair)
-                    elif kind == "any":
-                        anyone.add(pair)
-                    elif kind == "poly":
-                        # poly of one net may overlap and merge, but never leave a gap under Gat.b
-                        (between if gap == 0 else anyone).add(pair)
-                    elif rect_a != rect_b:
-                        anyone.add(pair)
-                    else:
-                        between.add(pair)
-        self.between = sorted(between - anyone)
-        self.any = sorted(anyone)
+        numbers, layers, corners = _shapes(self.elements)
+        count = len(self.elements)
+        between, anyone = [np.zeros(0, dtype=np.int64)], [np.zeros(0, dtype=np.int64)]
+        for (layer_a, layer_b), (space, kind) in rules.items():
+            on_a, on_b = np.flatnonzero(layers == layer_a), np.flatnonzero(layers == layer_b)
+            rows, columns, gaps = _close(corners[on_a], None if layer_a == layer_b else corners[on_b], space)
+            first, second = on_a[rows], on_b[columns]
+
+            # never two shapes of one element
+            keep = numbers[first] != numbers[second]
+            first, second, gaps = first[keep], second[keep], gaps[keep]
+            low, high = np.minimum(numbers[first], numbers[second]), np.maximum(numbers[first], numbers[second])
+            keys = low * count + high
+
+            if kind == "between":
+                together = np.ones(len(keys), dtype=bool)
+            elif kind == "any":
+                together = np.zeros(len(keys), dtype=bool)
+            elif kind == "poly":
+                # poly of one net may overlap and merge, but never leave a gap under Gat.b
+                together = gaps == 0
+            else:
+                # two elements on one cut may go to one net, never to two
+                together = (corners[first] == corners[second]).all(axis=1)
+            between.append(keys[together])
+            anyone.append(keys[~together])
+        anyone = np.unique(np.concatenate(anyone))
+        between = np.setdiff1d(np.concatenate(between), anyone)
+        self.between = _pairs(between, count)
+        self.any = _pairs(anyone, count)
 
 
-def _bins(rect, reach):
-    for bx in range((rect.x0 - reach) // BIN, (rect.x1 + reach) // BIN + 1):
-        for by in range((rect.y0 - reach) // BIN, (rect.y1 + reach) // BIN + 1):
-            yield bx, by
+def _shapes(elements):
+    """Each drawn shape as arrays: its element, its layer and its corners (x0, y0, x1, y1)."""
+    numbers, layers, corners = [], [], []
+    for number, element in enumerate(elements):
+        for layer, rect in element.shapes:
+            numbers.append(number)
+            layers.append(layer)
+            corners.append((rect.x0, rect.y0, rect.x1, rect.y1))
+    return np.array(numbers, dtype=np.int64), np.array(layers, dtype=object), np.array(corners).reshape(-1, 4)
+
+
+def _pairs(keys, count):
+    """Sorted element pairs from their keys, first * count + second."""
+    first, second = np.divmod(keys, count) if len(keys) else (keys, keys)
+    return list(zip(first.tolist(), second.tolist()))
+
+
+def _gap2(first, second):
+    """Squared Euclidean gap between rectangles given by their corners; 0 where they overlap or touch."""
+    dx = np.maximum(np.maximum(second[..., 0] - first[..., 2], first[..., 0] - second[..., 2]), 0)
+    dy = np.maximum(np.maximum(second[..., 1] - first[..., 3], first[..., 1] - second[..., 3]), 0)
+    return dx * dx + dy * dy
+
+
+def _close(first, second, space):
+    """Index pairs (i, j) of first[i] and second[j] closer than space, with the squared gap of each; without
+    second, each pair within first once.
+
+    We sweep along x over rectangles sorted by x0. A rectangle looks ahead to those that start before its end plus
+    space, and between two sets also back by the widest of second."""
+    own = second is None
+    second = first if own else second
+    if not len(first) or not len(second):
+        empty = np.zeros(0, dtype=np.int64)
+        return empty, empty, empty
+    order = np.argsort(second[:, 0], kind="stable")
+    starts = second[order, 0]
+    high = np.searchsorted(starts, first[order if own else slice(None), 2] + space, "left")
+    if own:
+        low = np.arange(len(first)) + 1
+    else:
+        low = np.searchsorted(starts, first[:, 0] - space - (second[:, 2] - second[:, 0]).max(), "right")
+    counts = high - low
+    rows = np.repeat(order if own else np.arange(len(first)), counts)
+    steps = np.arange(counts.sum()) - np.repeat(np.cumsum(counts) - counts, counts)
+    columns = order[np.repeat(low, counts) + steps]
+    gaps = _gap2(first[rows], second[columns])
+    near = gaps < space * space
+    return rows[near], columns[near], gaps[near]
