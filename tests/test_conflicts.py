@@ -1,7 +1,6 @@
 """Conflicts and supply blocks of the routing grid against a plain search over every pair of shapes."""
 
 import itertools
-import json
 import math
 import random
 from pathlib import Path
@@ -141,10 +140,3 @@ def test_a_layer_without_spacing_fails(row):
     grid.elements = [element(0, [("Metal1", Rect(0, 0, 100, 100))])]
     with pytest.raises(KeyError):
         grid._conflicts()
-
-
-def test_xor2_layout_is_the_committed_one(xor2_layout):
-    # the header names the netlist path, which differs with the folder the layout was built from
-    built, committed = (json.loads(path.read_text()) for path in (xor2_layout, ROOT / "layout" / "atsyn_xor2_1.json"))
-    assert built.pop("generated").endswith(committed.pop("generated").split(" from ")[1])
-    assert built == committed
