@@ -3,10 +3,11 @@ import pytest
 from test_solve import XOR2, Cell, Cross
 
 from atsyn import geometry, netlist, place
+from atsyn.geometry import Rect
 from atsyn.route.model import cp_model
 from atsyn.route import negotiate
 from atsyn.route.negotiate import Negotiator
-from atsyn.route.resources import Grid
+from atsyn.route.resources import Grid, Group
 from atsyn.route.solve import Router
 
 
@@ -100,3 +101,60 @@ def test_a_floating_piece_comes_back_as_a_cut_and_is_never_drawn(row):
     assert floating(grid, outcome.routes, usable, roots) == []
     with pytest.raises(AtsynError, match="the routing of H is in 2 pieces"):
         finish(grid, routes)
+
+
+class Lines(Grid):
+    """Metal1 wires at given costs and diffusion groups with a contact at each of their points, placed by hand."""
+
+    def __init__(self, row, wires, groups):
+        self.row = row
+        self.elements, self.adjacent, self.groups = [], {}, []
+        self.spacing = {"Metal1": row.rule("M1.b"), "Metal2": row.rule("M2.b"), "Cont": row.rule("Cnt.b"),
+                        "Via1": row.rule("V1.b")}
+        self._sizes()
+        self.limit = {}
+        self.fixed, self.fixed_contacts = {}, {}
+        for (x0, y0), (x1, y1), cost in wires:
+            self._add("m1", (("m1", x0, y0), ("m1", x1, y1)), [("Metal1", self._wire(x0, y0, x1, y1))], cost)
+        for net, points in groups:
+            group = len(self.groups)
+            members = [self._add("contact", (("m1", x, y), ("group", group)), [("Metal1", Rect.around(x, y, 130, 105)),
+                                 ("Cont", Rect.around(x, y, 80, 80))], 50, group, (x, y)) for x, y in points]
+            self.groups.append(Group(net, "diffusion", members))
+        self._conflicts()
+
+
+def shared(grid):
+    """Every element usable by every net, so that only the search keeps a net off another net's terminals."""
+    nets = sorted({group.net for group in grid.groups})
+    return {number: nets for number in range(len(grid.elements))}
+
+
+def test_a_net_never_runs_through_another_nets_terminal(row):
+    # V joins (1000, 2000) to (3000, 2000); the two contacts of H's diffusion bridge (2000, 2000) to (3000, 2000)
+    wires = [((1000, 2000), (2000, 2000), 1000)]
+    groups = [("V", [(1000, 2000)]), ("V", [(3000, 2000)]), ("H", [(2000, 2000), (3000, 2000)])]
+    grid = Lines(row, wires, groups)
+    outcome = Negotiator(grid, shared(grid)).run()
+    assert (outcome.clean, outcome.reason, outcome.troubled) == (False, "unfinished nets", ["V"])
+
+    # a long way round, dearer than the contacts of H, is taken instead
+    around = [((2000, 2000), (2000, 4000), 2000), ((2000, 4000), (3000, 4000), 1000), ((3000, 4000), (3000, 2000), 2000)]
+    grid = Lines(row, wires + around, groups)
+    outcome = Negotiator(grid, shared(grid)).run()
+    assert outcome.clean
+    assert sorted(grid.elements[number].kind for number in outcome.routes["V"]) == ["contact"] * 2 + ["m1"] * 4
+    assert all(("group", 2) not in grid.elements[number].nodes for number in outcome.routes["V"])
+
+
+@pytest.mark.parametrize("first", ["bottom", "left"])
+def test_of_two_equal_paths_the_one_through_the_lower_numbered_element_is_taken(row, first):
+    # two ways of equal cost round a square, from the bottom left corner to the top right one
+    sides = {"bottom": ((1000, 1000), (3000, 1000)), "left": ((1000, 1000), (1000, 3000)),
+             "top": ((1000, 3000), (3000, 3000)), "right": ((3000, 1000), (3000, 3000))}
+    order = ["bottom", "top", "left", "right"] if first == "bottom" else ["left", "right", "bottom", "top"]
+    grid = Lines(row, [(*sides[side], 2000) for side in order], [("V", [(1000, 1000)]), ("V", [(3000, 3000)])])
+    outcome = Negotiator(grid, shared(grid)).run()
+    taken = {order[number] for number in outcome.routes["V"] if grid.elements[number].kind == "m1"}
+    assert outcome.clean
+    assert taken == ({"bottom", "right"} if first == "bottom" else {"left", "top"})

@@ -1,7 +1,11 @@
 """A fast first try at a routing: negotiated congestion (PathFinder) over the elements of a Grid."""
 
 import dataclasses
-import heapq
+import itertools
+
+import numpy as np
+from scipy.sparse import csr_matrix
+from scipy.sparse.csgraph import dijkstra
 
 from atsyn.route.finish import own_faults, pieces
 
@@ -35,6 +39,36 @@ class Outcome:
     troubled: list = dataclasses.field(default_factory=list)    # nets still crowded or faulty at the end
 
 
+@dataclasses.dataclass
+class Search:
+    """One net's directed graph on the nodes of the grid, an arc for each way along each element that the net may
+    use. Parallel elements (the two turns of a contact or landing) share one arc, which takes the cheaper weight."""
+    numbers: np.ndarray     # the elements that the net may use
+    ways: np.ndarray        # each way, sorted by tail, head and element, as an index into numbers
+    starts: np.ndarray      # first way of each arc, and one past the last
+    graph: csr_matrix       # weights refreshed before each search
+    into: tuple             # pointers by head, then the ways into each node and their tails, by element
+    arrivals: dict = dataclasses.field(default_factory=dict)   # node -> [(way, tail)], filled on first use
+
+    def arriving(self, node):
+        if node not in self.arrivals:
+            pointers, ways, tails = self.into
+            low, high = pointers[node], pointers[node + 1]
+            self.arrivals[node] = list(zip(ways[low:high].tolist(), tails[low:high].tolist()))
+        return self.arrivals[node]
+
+
+def _neighbours(pairs, count, itself=False):
+    """For each element, the elements paired with it (itself included if asked), as an index array."""
+    pairs = np.fromiter(itertools.chain.from_iterable(pairs), dtype=np.int64, count=2 * len(pairs)).reshape(-1, 2)
+    rows = [pairs[:, 0], pairs[:, 1]] + ([np.arange(count)] if itself else [])
+    columns = [pairs[:, 1], pairs[:, 0]] + ([np.arange(count)] if itself else [])
+    rows, columns = np.concatenate(rows), np.concatenate(columns)
+    matrix = csr_matrix((np.ones(len(rows), dtype=np.int8), (rows, columns)), shape=(count, count))
+    matrix.sum_duplicates()
+    return [matrix.indices[matrix.indptr[number]:matrix.indptr[number + 1]] for number in range(count)]
+
+
 class Negotiator:
     """Each net is grown from its first terminal group by Dijkstra to the nearest group not yet reached. Nets may
     crowd each other at first, and every pass makes crowded elements dearer and routes all nets again. What comes
@@ -53,66 +87,120 @@ class Negotiator:
         self.usable = {net: sorted(numbers) for net, numbers in self.allowed.items()}
 
         count = len(grid.elements)
-        self.between = [[] for _ in range(count)]
-        for first, second in grid.between:
-            self.between[first].append(second)
-            self.between[second].append(first)
-        self.any = [[] for _ in range(count)]
-        for first, second in grid.any:
-            self.any[first].append(second)
-            self.any[second].append(first)
-        self.near_sets = [set(numbers) for numbers in self.any]
+        self.close = _neighbours(grid.between, count, itself=True)
+        self.nearby = _neighbours(grid.any, count)
+        self.base = np.array([element.cost + FLOOR for element in grid.elements], dtype=float)
+        self.nodes = {}
+        for element in grid.elements:
+            for node in element.nodes:
+                self.nodes.setdefault(node, len(self.nodes))
+        self.names = list(self.nodes)
+        self.ends = np.array([[self.nodes[node] for node in element.nodes] for element in grid.elements],
+                             dtype=np.int64).reshape(-1, 2)
+        wire = np.array([element.kind in ("m1", "m2") for element in grid.elements])
+        self.wires = {net: np.array([number for number in numbers if wire[number]], dtype=np.int64)
+                      for net, numbers in self.usable.items()}
 
         # pressure on each element from what the nets hold
-        self.crowd = [0] * count
-        self.crowd_by = [{} for _ in range(count)]
-        self.near = [0] * count
-        self.history = [0.0] * count
-        self.penalty = {}
+        self.crowd = np.zeros(count, dtype=np.int64)
+        self.own = {net: np.zeros(count, dtype=np.int64) for net in self.nets}
+        self.near = np.zeros(count, dtype=np.int64)
+        self.history = np.zeros(count)
+        self.penalty = {net: np.zeros(count) for net in self.nets}
         self.present = PRESENT
         self.held = {net: set() for net in self.nets}
+        self.holding = {net: np.zeros(count, dtype=bool) for net in self.nets}
         self.complete = {net: False for net in self.nets}
         self.faults = {net: [] for net in self.nets}
         self.seen = {}
+        self.pieces = {net: [nodes for _, nodes in pieces(grid, self.fixed[net])] for net in self.nets}
+        self.searches = {net: self._search(net) for net in sorted(self.nets)}
         for net in sorted(self.nets):
-            for number in sorted(self.fixed[net]):
-                self._take(net, number)
+            self._take(net, sorted(self.fixed[net]))
+
+    def _search(self, net):
+        grid, nodes = self.grid, self.nodes
+        numbers = np.array(self.usable[net], dtype=np.int64)
+        poly = np.array([grid.elements[number].kind == "poly" for number in numbers], dtype=bool)
+        group = np.zeros(len(nodes), dtype=bool)
+        group[[number for node, number in nodes.items() if node[0] == "group"]] = True
+        own = np.zeros(len(nodes), dtype=bool)
+        own[[nodes[("group", number)] for number in self.nets[net] if ("group", number) in nodes]] = True
+        root = nodes.get(("group", self.nets[net][0]), -1)
+
+        index = np.arange(len(numbers))
+        tails = np.concatenate([self.ends[numbers, 0], self.ends[numbers, 1]])
+        heads = np.concatenate([self.ends[numbers, 1], self.ends[numbers, 0]])
+        ways = np.concatenate([index, index])
+        # a group node other than the root is left only along poly, and another net's group node is never entered
+        keep = ~(group[tails] & (tails != root) & ~poly[ways]) & ~(group[heads] & ~own[heads])
+        tails, heads, ways = tails[keep], heads[keep], ways[keep]
+        order = np.lexsort((ways, heads, tails))
+        tails, heads, ways = tails[order], heads[order], ways[order]
+
+        first = np.ones(len(ways), dtype=bool)
+        first[1:] = (tails[1:] != tails[:-1]) | (heads[1:] != heads[:-1])
+        starts = np.flatnonzero(first)
+        pointers = np.zeros(len(nodes) + 1, dtype=np.int32)
+        np.cumsum(np.bincount(tails[starts], minlength=len(nodes)), out=pointers[1:])
+        graph = csr_matrix((np.zeros(len(starts)), heads[starts].astype(np.int32), pointers),
+                           shape=(len(nodes), len(nodes)))
+        by_head = np.lexsort((ways, heads))
+        into = np.zeros(len(nodes) + 1, dtype=np.int64)
+        np.cumsum(np.bincount(heads, minlength=len(nodes)), out=into[1:])
+        return Search(numbers, ways, np.append(starts, len(ways)), graph, (into, ways[by_head], tails[by_head]))
 
     # holdings
-    def _take(self, net, number):
-        self.held[net].add(number)
-        for other in [number] + self.between[number]:
-            self.crowd[other] += 1
-            self.crowd_by[other][net] = self.crowd_by[other].get(net, 0) + 1
-        for other in self.any[number]:
-            self.near[other] += 1
+    def _change(self, net, numbers, step):
+        if len(numbers) == 1:
+            # one element's neighbours are distinct, so plain indexing adds once to each
+            close, near = self.close[numbers[0]], self.nearby[numbers[0]]
+            self.crowd[close] += step
+            self.own[net][close] += step
+            self.near[near] += step
+        else:
+            count = len(self.crowd)
+            close = step * np.bincount(np.concatenate([self.close[number] for number in numbers]), minlength=count)
+            self.crowd += close
+            self.own[net] += close
+            self.near += step * np.bincount(np.concatenate([self.nearby[number] for number in numbers]), minlength=count)
+        self.holding[net][numbers] = step > 0
 
-    def _release(self, net, number):
-        self.held[net].discard(number)
-        for other in [number] + self.between[number]:
-            self.crowd[other] -= 1
-            self.crowd_by[other][net] -= 1
-        for other in self.any[number]:
-            self.near[other] -= 1
+    def _take(self, net, numbers):
+        numbers = [number for number in numbers if number not in self.held[net]]
+        if numbers:
+            self.held[net].update(numbers)
+            self._change(net, numbers, 1)
+
+    def _release(self, net, numbers):
+        numbers = [number for number in numbers if number in self.held[net]]
+        if numbers:
+            self.held[net].difference_update(numbers)
+            self._change(net, numbers, -1)
+
+    def _crowding(self, net, numbers):
+        return self.crowd[numbers] - self.own[net][numbers] + self.near[numbers]
 
     def clashes(self, net, number):
         """Holdings that would clash with net holding number: other nets on it or too close, any net too close."""
-        return self.crowd[number] - self.crowd_by[number].get(net, 0) + self.near[number]
+        return int(self._crowding(net, number))
+
+    def _weights(self, net, numbers):
+        base = self.base[numbers] + self.history[numbers] + self.penalty[net][numbers]
+        return base * (1 + self.present * self._crowding(net, numbers))
 
     def _cost(self, net, number):
-        base = self.grid.elements[number].cost + FLOOR + self.history[number] + self.penalty.get((net, number), 0)
-        return base * (1 + self.present * self.clashes(net, number))
+        return float(self._weights(net, number))
 
     # one net
     def _route(self, net):
         grid = self.grid
-        for number in sorted(self.held[net] - self.fixed[net]):
-            self._release(net, number)
+        self._release(net, sorted(self.held[net] - self.fixed[net]))
         groups = self.nets[net]
         root = ("group", groups[0])
 
         # pieces of the pre-route, joined to the tree once reached
-        fixed = [nodes for held, nodes in pieces(grid, self.fixed[net])]
+        fixed = self.pieces[net]
         tree = {root}
         targets = []
         for piece in fixed:
@@ -129,8 +217,8 @@ class Negotiator:
                 self.complete[net] = False
                 self.faults[net] = []
                 return
+            self._take(net, path)
             for number in path:
-                self._take(net, number)
                 tree.update(grid.elements[number].nodes)
             for piece in [piece for piece in targets if piece & tree]:
                 tree |= piece
@@ -142,48 +230,51 @@ class Negotiator:
 
     def _nearest(self, net, tree, targets):
         """Dijkstra from every node of the tree to the nearest node of a target; the elements of that path."""
-        grid, allowed, held = self.grid, self.allowed[net], self.held[net]
-        goal = set().union(*targets)
-        root = ("group", self.nets[net][0])
-        distance = {node: 0.0 for node in tree}
-        before = {}
-        heap = [(0.0, -1, node) for node in sorted(tree)]
-        heapq.heapify(heap)
-        while heap:
-            cost, _, node = heapq.heappop(heap)
-            if cost > distance[node]:
-                continue
-            if node in goal:
-                path = []
-                while node in before:
-                    number, node = before[node]
-                    path.append(number)
-                return path[::-1]
-            sink = node[0] == "group" and node != root
-            for number in grid.adjacent.get(node, ()):
-                if number not in allowed or number in held or sink and grid.elements[number].kind != "poly":
-                    continue
-                first, second = grid.elements[number].nodes
-                other = second if first == node else first
-                if other[0] == "group" and other not in goal:
-                    continue
-                step = cost + self._cost(net, number)
-                if self.any[number]:
-                    step += self._cost(net, number) * self.present * self._on_path(before, node, number)
-                if step < distance.get(other, float("inf")):
-                    distance[other] = step
-                    before[other] = (number, node)
-                    heapq.heappush(heap, (step, number, other))
-        return None
+        search, nodes = self.searches[net], self.nodes
+        weights = self._weights(net, search.numbers)
+        # what the net holds lies in the tree or in a target already
+        weights[self.holding[net][search.numbers]] = np.inf
+        if len(search.ways):
+            search.graph.data[:] = np.minimum.reduceat(weights[search.ways], search.starts[:-1])
+        sources = sorted(nodes[node] for node in tree)
+        goal = sorted({nodes[node] for piece in targets for node in piece})
+        distance = dijkstra(search.graph, directed=True, indices=sources, min_only=True)
+        reach = distance[goal]
+        nearest = reach.min(initial=np.inf)
+        if not np.isfinite(nearest):
+            return None
+        ends = [node for node, cost in zip(goal, reach) if cost == nearest]
+        path = self._trace(search, set(sources), ends, distance.tolist(), weights.tolist())
+        return search.numbers[path].tolist()
 
-    def _on_path(self, before, node, number):
-        """Elements on the path to node that no net may hold together with number, its own included."""
-        count = 0
-        near = self.near_sets[number]
-        while node in before:
-            previous, node = before[node]
-            count += previous in near
-        return count
+    def _trace(self, search, sources, ends, distance, weights):
+        """The path to the nearest target, as ways. Where costs tie, it is the path that a binary heap keyed on
+        (cost, element number) finds: of the tied targets the one popped first, and into each node the arc from the
+        tail popped first. The routes then don't depend on the order in which scipy's heap pops equal costs."""
+        names, arrival = self.names, {}
+
+        def key(node):
+            return (0.0, -1, names[node]) if node in sources else (distance[node], arc(node)[0], names[node])
+
+        def arc(node):
+            if node not in arrival:
+                cost = distance[node]
+                tight = [(distance[tail], way, tail) for way, tail in search.arriving(node)
+                         if distance[tail] + weights[way] == cost]
+                least = min(tight)[0]
+                tight = [(way, tail) for before, way, tail in tight if before == least]
+                if len({tail for _, tail in tight}) > 1:
+                    arrival[node] = min((key(tail), way, tail) for way, tail in tight)[1:]
+                else:
+                    arrival[node] = tight[0]
+            return arrival[node]
+
+        node = min(ends, key=key)
+        path = []
+        while node not in sources:
+            way, node = arc(node)
+            path.append(way)
+        return path[::-1]
 
     def _add_pads(self, net):
         """A wire of the net beside each pad that has none, the cheapest one."""
@@ -198,7 +289,7 @@ class Negotiator:
                 continue
             choices = sorted((self._cost(net, other), other) for other in wires if other in self.allowed[net])
             if choices:
-                self._take(net, choices[0][1])
+                self._take(net, [choices[0][1]])
 
     # rules beyond crowding
     def _bare_pads(self, net):
@@ -212,12 +303,26 @@ class Negotiator:
                     bare.append(number)
         return bare
 
-    def _faults(self, net):
-        """Own faults of the net as it stands; routes come back often, so the answers are kept."""
-        key = (net, tuple(sorted(self.held[net])))
-        if key not in self.seen:
-            self.seen[key] = own_faults(self.grid, {net: list(key[1])}, self.usable)
-        return self.seen[key]
+    def _faults(self, net, mends=True):
+        """Own faults of the net as it stands. With mends, each fault offers the unused wires that touch the net and
+        could mend it, which are all that _mend tries; without, it offers none and costs less. Routes come back
+        often, so the answers are kept."""
+        held = tuple(sorted(self.held[net]))
+        if (net, held, mends) not in self.seen:
+            if mends and self.seen.get((net, held, False)) == []:
+                found = []
+            elif mends:
+                touched = np.zeros(len(self.nodes), dtype=bool)
+                touched[self.ends[list(held)].ravel()] = True
+                wires = self.wires[net]
+                spare = wires[(touched[self.ends[wires, 0]] | touched[self.ends[wires, 1]]) & ~self.holding[net][wires]]
+                found = own_faults(self.grid, {net: list(held)}, {net: spare.tolist()})
+            elif (net, held, True) in self.seen:
+                found = self.seen[net, held, True]
+            else:
+                found = own_faults(self.grid, {net: list(held)}, {})
+            self.seen[net, held, mends] = found
+        return self.seen[net, held, mends]
 
     def _mend(self, net):
         """Own faults of one net mended with the cheapest unused wire that touches the tree and leaves fewer
@@ -232,12 +337,11 @@ class Negotiator:
             choices = sorted((self._cost(net, number), number) for number in unused
                              if grid.elements[number].kind in ("m1", "m2") and nodes & set(grid.elements[number].nodes))
             for _, number in choices:
-                self._take(net, number)
-                after = self._faults(net)
-                if len(after) < len(faults):
-                    faults = after
+                self._take(net, [number])
+                if len(self._faults(net, mends=False)) < len(faults):
+                    faults = self._faults(net)
                     break
-                self._release(net, number)
+                self._release(net, [number])
             else:
                 break
         self.faults[net] = faults
@@ -253,21 +357,21 @@ class Negotiator:
             for net in order[shift:] + order[:shift]:
                 self._route(net)
 
-            crowded = {net: sorted(number for number in self.held[net] if self.clashes(net, number))
-                       for net in order}
-            for numbers in crowded.values():
-                for number in numbers:
-                    self.history[number] += HISTORY
+            crowded = {}
+            for net in order:
+                numbers = np.array(sorted(self.held[net]), dtype=np.int64)
+                crowded[net] = numbers[self._crowding(net, numbers) > 0].tolist()
+                self.history[crowded[net]] += HISTORY
             faulty = set()
             for net in order:
                 for _, held, _, _ in self.faults[net]:
                     faulty.add(net)
                     for number in held:
                         if number not in self.fixed[net]:
-                            self.penalty[net, number] = self.penalty.get((net, number), 0) + FAULT
+                            self.penalty[net][number] += FAULT
                 for number in self._bare_pads(net):
                     faulty.add(net)
-                    self.penalty[net, number] = self.penalty.get((net, number), 0) + FAULT
+                    self.penalty[net][number] += FAULT
                 if not self.complete[net]:
                     faulty.add(net)
             if not faulty and not any(crowded.values()):
@@ -289,7 +393,7 @@ class Negotiator:
 
     def _tidy(self, order):
         """Each net routed once more on its own costs alone, kept where shorter and still clean."""
-        history, self.history = self.history, [0.0] * len(self.history)
+        history, self.history = self.history, np.zeros_like(self.history)
         self.present = TIDY
         for net in order:
             before = sorted(self.held[net])
@@ -300,11 +404,8 @@ class Negotiator:
                     and not any(self.clashes(net, number) for number in after)
                     and not self._bare_pads(net) and not self.faults[net]):
                 continue
-            for number in sorted(self.held[net] - self.fixed[net]):
-                self._release(net, number)
-            for number in before:
-                if number not in self.held[net]:
-                    self._take(net, number)
+            self._release(net, sorted(self.held[net] - self.fixed[net]))
+            self._take(net, before)
             self.faults[net] = []
         self.history = history
 
