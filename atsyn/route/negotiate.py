@@ -303,26 +303,17 @@ class Negotiator:
                     bare.append(number)
         return bare
 
-    def _faults(self, net, mends=True):
-        """Own faults of the net as it stands. With mends, each fault offers the unused wires that touch the net and
-        could mend it, which are all that _mend tries; without, it offers none and costs less. Routes come back
-        often, so the answers are kept."""
+    def _faults(self, net):
+        """Own faults of the net as it stands, each offering as mends only the unused wires that touch the net,
+        which are all that _mend tries. Routes come back often, so the answers are kept."""
         held = tuple(sorted(self.held[net]))
-        if (net, held, mends) not in self.seen:
-            if mends and self.seen.get((net, held, False)) == []:
-                found = []
-            elif mends:
-                touched = np.zeros(len(self.nodes), dtype=bool)
-                touched[self.ends[list(held)].ravel()] = True
-                wires = self.wires[net]
-                spare = wires[(touched[self.ends[wires, 0]] | touched[self.ends[wires, 1]]) & ~self.holding[net][wires]]
-                found = own_faults(self.grid, {net: list(held)}, {net: spare.tolist()})
-            elif (net, held, True) in self.seen:
-                found = self.seen[net, held, True]
-            else:
-                found = own_faults(self.grid, {net: list(held)}, {})
-            self.seen[net, held, mends] = found
-        return self.seen[net, held, mends]
+        if (net, held) not in self.seen:
+            touched = np.zeros(len(self.nodes), dtype=bool)
+            touched[self.ends[list(held)].ravel()] = True
+            wires = self.wires[net]
+            spare = wires[(touched[self.ends[wires, 0]] | touched[self.ends[wires, 1]]) & ~self.holding[net][wires]]
+            self.seen[net, held] = own_faults(self.grid, {net: list(held)}, {net: spare.tolist()})
+        return self.seen[net, held]
 
     def _mend(self, net):
         """Own faults of one net mended with the cheapest unused wire that touches the tree and leaves fewer
@@ -338,8 +329,9 @@ class Negotiator:
                              if grid.elements[number].kind in ("m1", "m2") and nodes & set(grid.elements[number].nodes))
             for _, number in choices:
                 self._take(net, [number])
-                if len(self._faults(net, mends=False)) < len(faults):
-                    faults = self._faults(net)
+                after = self._faults(net)
+                if len(after) < len(faults):
+                    faults = after
                     break
                 self._release(net, [number])
             else:
