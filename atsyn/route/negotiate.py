@@ -153,11 +153,9 @@ class Negotiator:
     # holdings
     def _change(self, net, numbers, step):
         if len(numbers) == 1:
-            # one element's neighbours are distinct, so plain indexing adds once to each
-            close, near = self.close[numbers[0]], self.nearby[numbers[0]]
-            self.crowd[close] += step
-            self.own[net][close] += step
-            self.near[near] += step
+            np.add.at(self.crowd, self.close[numbers[0]], step)
+            np.add.at(self.own[net], self.close[numbers[0]], step)
+            np.add.at(self.near, self.nearby[numbers[0]], step)
         else:
             count = len(self.crowd)
             close = step * np.bincount(np.concatenate([self.close[number] for number in numbers]), minlength=count)
