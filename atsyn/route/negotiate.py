@@ -257,8 +257,11 @@ class Negotiator:
         def arc(node):
             if node not in arrival:
                 cost = distance[node]
-                tight = [(distance[tail], way, tail) for way, tail in search.arriving(node)
-                         if distance[tail] + weights[way] == cost]
+                # Only a tail strictly nearer can lead here. Once present costs have grown large, a weight can be
+                # lost in rounding, and a tie on equal distances would then go round in a loop.
+                before = [(distance[tail], way, tail) for way, tail in search.arriving(node) if distance[tail] < cost]
+                tight = [item for item in before if item[0] + weights[item[1]] == cost] or \
+                    [min(before, key=lambda item: (item[0] + weights[item[1]], item[1]))]
                 least = min(tight)[0]
                 tight = [(way, tail) for before, way, tail in tight if before == least]
                 if len({tail for _, tail in tight}) > 1:
