@@ -20,10 +20,7 @@ class Routing:
 
 def region(rects):
     import klayout.db as db
-    found = db.Region()
-    for rect in rects:
-        found.insert(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
-    return found.merged()
+    return db.Region([db.Box(rect.x0, rect.y0, rect.x1, rect.y1) for rect in rects]).merged()
 
 
 def _rect(box):
@@ -50,6 +47,27 @@ def check_layer(by_net, space, width, area):
     return faults
 
 
+def _layer_boxes(grid, layer):
+    """Every element's rectangles on one layer as an array, with the element of each; kept on the grid."""
+    import numpy
+    kept = grid.__dict__.setdefault("_layer_boxes", {})
+    if layer not in kept:
+        owners, boxes = [], []
+        for number, element in enumerate(grid.elements):
+            for rect in element.rects(layer):
+                owners.append(number)
+                boxes.append((rect.x0, rect.y0, rect.x1, rect.y1))
+        kept[layer] = (numpy.array(owners, dtype=numpy.int64), numpy.array(boxes, dtype=numpy.int64).reshape(-1, 4))
+    return kept[layer]
+
+
+def _touching(grid, layer, box):
+    """Elements with a rectangle on layer that touches or overlaps box."""
+    owners, boxes = _layer_boxes(grid, layer)
+    hit = (boxes[:, 0] <= box.x1) & (boxes[:, 2] >= box.x0) & (boxes[:, 1] <= box.y1) & (boxes[:, 3] >= box.y0)
+    return set(owners[hit].tolist())
+
+
 def own_faults(grid, routes, usable):
     """Notches and pieces under the area rule within each net, each as (net, held, unused, text): the held
     elements make the fault, and only one of the unused ones can mend it."""
@@ -58,20 +76,22 @@ def own_faults(grid, routes, usable):
     found = []
     for net in sorted(routes):
         chosen = set(routes[net])
-        spare = [number for number in usable.get(net, []) if number not in chosen]
         for layer, (space, area) in layers.items():
-            shapes = [(rect, number) for number in routes[net] for rect in grid.elements[number].rects(layer)]
-            if not shapes:
+            rects = [rect for number in routes[net] for rect in grid.elements[number].rects(layer)]
+            if not rects:
                 continue
-            merged = region([rect for rect, _ in shapes])
+            merged = region(rects)
             boxes = [(_rect(polygon.bbox()), f"area {polygon.area() / 1e6:.4f} um2") for polygon in merged.each()
                      if polygon.area() < area]
             for pair in merged.space_check(space).each():
                 boxes.append((_rect(pair.bbox()), "notch"))
+            if not boxes:
+                continue
+            spare = set(usable.get(net, [])) - chosen
             for box, text in boxes:
-                held = sorted({number for rect, number in shapes if rect.gap(box) == 0})
-                unused = sorted(number for number in spare
-                                if any(rect.gap(box) == 0 for rect in grid.elements[number].rects(layer)))
+                touching = _touching(grid, layer, box)
+                held = sorted(touching & chosen)
+                unused = sorted(touching & spare)
                 found.append((net, held, unused, f"{net} {layer} {text} at {box.list()}"))
     return found
 

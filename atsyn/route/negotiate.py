@@ -111,6 +111,7 @@ class Negotiator:
         self.held = {net: set() for net in self.nets}
         self.holding = {net: np.zeros(count, dtype=bool) for net in self.nets}
         self.complete = {net: False for net in self.nets}
+        self.unmended = set()
         self.faults = {net: [] for net in self.nets}
         self.seen = {}
         self.pieces = {net: [nodes for _, nodes in pieces(grid, self.fixed[net])] for net in self.nets}
@@ -224,6 +225,12 @@ class Negotiator:
 
         self._add_pads(net)
         self.complete[net] = True
+        # A crowded net will be routed again, so its own faults are looked for only once it stands clear.
+        if self._crowding(net, np.array(sorted(self.held[net]), dtype=np.int64)).any():
+            self.faults[net] = []
+            self.unmended.add(net)
+            return
+        self.unmended.discard(net)
         self._mend(net)
 
     def _nearest(self, net, tree, targets):
@@ -349,6 +356,11 @@ class Negotiator:
             shift = (iteration - 1) % len(order)
             for net in order[shift:] + order[:shift]:
                 self._route(net)
+            # nets that were crowded when routed but stand clear now
+            for net in sorted(self.unmended):
+                if self.complete[net] and not self._crowding(net, np.array(sorted(self.held[net]), dtype=np.int64)).any():
+                    self.unmended.discard(net)
+                    self._mend(net)
 
             crowded = {}
             for net in order:

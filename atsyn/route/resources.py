@@ -125,7 +125,10 @@ class Grid:
 
     # elements
     def _wire(self, x0, y0, x1, y1):
-        half = self.wire_half
+        """A Metal1 wire: vertical at M1.a off the Metal2 grid, where it passes gate pads; as wide as a landing's
+        short side along the rows and on the Metal2 grid, where landings sit, so that a landing leaves no step."""
+        thin = x0 == x1 and x0 not in getattr(self, "metal2_set", ())
+        half = self.wire_half if thin else self.landing[1]
         return Rect(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
 
     def _add(self, kind, nodes, shapes, cost, group=-1, at=()):
@@ -149,6 +152,7 @@ class Grid:
         self.rows = row.route_rows if self.rich else list(self.tracks)
         signal = [terminal for terminal in self.devices.terminals if terminal.net not in SUPPLIES]
         self.metal2_x = [x for x in range(row.metal2_offset, self.width, row.metal2_pitch) if 0 < x < self.width]
+        self.metal2_set = set(self.metal2_x)
         # columns for vertical wires: terminals, the Metal2 grid, offset contacts and the middle of every gap
         # that a wire clears
         gates = sorted({terminal.x for terminal in self.devices.terminals if terminal.kind == "gate"})
