@@ -13,15 +13,15 @@ TRIED = 8
 # sites past the goal that the search may go when nothing routes at the goal
 PAST_GOAL = 4
 # negotiation passes: the cell's budget, one width's share, and the charge for building a try's grid
-PASSES = 2400
-WIDTH_PASSES = 600
+PASSES = 2000
+WIDTH_PASSES = 500
 GRID_PASSES = 15
 # least passes worth starting a try with
 START_PASSES = 20
 # solver conflicts: the cell's budget, one width's share, and the charge for building a try's model
-CONFLICTS = 1200
-WIDTH_CONFLICTS = 600
-MODEL_CONFLICTS = 100
+CONFLICTS = 400
+WIDTH_CONFLICTS = 200
+MODEL_CONFLICTS = 50
 
 
 @dataclasses.dataclass

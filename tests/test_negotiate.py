@@ -27,7 +27,7 @@ def accepted(router, outcome):
 def xor2_grid(row):
     cell = netlist.read(XOR2)
     placement = place.place(cell, row)
-    return Grid(row, placement.width, geometry.devices(row, placement), cell.ports, False), cell
+    return Grid(row, placement.width, geometry.devices(row, placement), cell.ports), cell
 
 
 def test_a_crossing_negotiates_a_hop_on_metal2(row):

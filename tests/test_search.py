@@ -32,6 +32,14 @@ class Fake:
         return search.Attempt("unroutable", 0, 50, handle=attempt.handle)
 
 
+@pytest.fixture(autouse=True)
+def shares(monkeypatch):
+    """Fixed budgets, so that the cases below keep their counts when the product's budgets are tuned."""
+    for name, value in (("PASSES", 2400), ("WIDTH_PASSES", 600), ("GRID_PASSES", 15), ("START_PASSES", 20),
+                        ("CONFLICTS", 1200), ("WIDTH_CONFLICTS", 600), ("MODEL_CONFLICTS", 100)):
+        monkeypatch.setattr(search, name, value)
+
+
 def widths(fake):
     seen = []
     for sites, _, _ in fake.order:
@@ -42,7 +50,7 @@ def widths(fake):
 
 def test_the_goal_width_is_tried_first_and_narrower_widths_after_it():
     fake = Fake(least=6, negotiates_from=8)
-    finder = search.Search(fake, goal=10)
+    finder = search.Search(fake, goal=10, passes=2400, conflicts=1200)
     sites, attempt = finder.run()
     assert sites == 8 and attempt.status == "routed"
     assert widths(fake) == [10, 9, 8, 7]
@@ -56,13 +64,13 @@ def test_the_goal_width_is_tried_first_and_narrower_widths_after_it():
 def test_the_solver_takes_the_tries_with_fewest_nets_in_trouble_first():
     # candidates 1, 2 and 3 leave 2, 1 and 0 nets in trouble; listed in both orders of rank and trouble
     fake = Fake(least=6, negotiates_from=8, solves_from=99)
-    search.Search(fake, goal=8).run()
+    search.Search(fake, goal=8, passes=2400, conflicts=1200).run()
     assert [candidate for sites, candidate, stage in fake.order if stage == "solver"] == [3, 2, 1]
 
 
 def test_a_goal_one_site_short_of_the_first_routing_is_built_one_site_wider():
     fake = Fake(least=6, negotiates_from=9, solves_from=99)
-    finder = search.Search(fake, goal=8)
+    finder = search.Search(fake, goal=8, passes=2400, conflicts=1200)
     sites, _ = finder.run()
     assert sites == 9
     assert widths(fake) == [8, 9]
@@ -72,7 +80,7 @@ def test_a_goal_one_site_short_of_the_first_routing_is_built_one_site_wider():
 
 def test_no_routing_within_four_sites_past_the_goal_gives_none():
     fake = Fake(least=6, negotiates_from=99, solves_from=99)
-    finder = search.Search(fake, goal=8)
+    finder = search.Search(fake, goal=8, passes=2400, conflicts=1200)
     assert finder.run() == (None, None)
     assert max(widths(fake)) == 8 + search.PAST_GOAL
     assert not any(line.sites > 8 + search.PAST_GOAL for line in finder.lines)
@@ -80,7 +88,7 @@ def test_no_routing_within_four_sites_past_the_goal_gives_none():
 
 def test_each_width_has_its_own_share_of_passes():
     fake = Fake(least=6, negotiates_from=99, solves_from=99, candidates=search.TRIED, passes=100)
-    finder = search.Search(fake, goal=8)
+    finder = search.Search(fake, goal=8, passes=2400, conflicts=1200)
     finder.run()
     for sites in range(8, 8 + search.PAST_GOAL + 1):
         spent = sum(line.attempt.passes for line in finder.lines if line.sites == sites and line.stage == "negotiation")
@@ -91,7 +99,7 @@ def test_each_width_has_its_own_share_of_passes():
 
 def test_a_goal_below_the_least_width_starts_at_the_least():
     fake = Fake(least=9, negotiates_from=9)
-    sites, _ = search.Search(fake, goal=7).run()
+    sites, _ = search.Search(fake, goal=7, passes=2400, conflicts=1200).run()
     assert sites == 9 and widths(fake) == [9]
 
 

@@ -71,9 +71,10 @@ def test_a_crossing_without_metal2_is_proven_unroutable(row):
     assert (result.status, result.reason) == ("unroutable", "proven by the solver")
 
 
-def test_a_spent_budget_fails_naming_the_goal_and_the_widths_not_tried(row, tmp_path):
-    # passes for one short try and no conflicts: XOR2 is still crowded when its try ends
-    passes = search.GRID_PASSES + search.START_PASSES
+def test_a_spent_budget_fails_naming_the_goal_and_the_widths_not_tried(row, tmp_path, monkeypatch):
+    # passes for one try of one pass and no conflicts: XOR2 is still crowded when its try ends
+    monkeypatch.setattr(search, "START_PASSES", 1)
+    passes = search.GRID_PASSES + 1
     with pytest.raises(AtsynError, match=r"atsyn_xor2_1 has no routing up to 12 sites \(goal 8 sites\)") as failure:
         layout.build(XOR2, tmp_path / "xor2.json", row=row, passes=passes, conflicts=0)
     text = str(failure.value)

@@ -144,6 +144,9 @@ class Router:
         solver.parameters.random_seed = SEED
         solver.parameters.max_number_of_conflicts = max(1, limit)
         solver.parameters.stop_after_first_solution = first
+        # Without the LP relaxation a conflict costs a fifth as much on these models (0.05 s against 0.28 s on
+        # the full adder case), and the search for any routing needs no bound.
+        solver.parameters.linearization_level = 0
         status = solver.solve(self.model.model)
         if status == module.MODEL_INVALID:
             raise AtsynError(f"the routing model of {self.cell.name} is invalid: {self.model.model.validate()}")
