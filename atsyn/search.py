@@ -18,6 +18,8 @@ WIDTH_PASSES = 500
 GRID_PASSES = 15
 # least passes worth starting a try with
 START_PASSES = 20
+# widths with no routing that the walk down may pass over
+SKIPPED = 1
 # solver conflicts: the cell's budget, one width's share, and the charge for building a try's model
 CONFLICTS = 400
 WIDTH_CONFLICTS = 200
@@ -76,8 +78,14 @@ class Search:
         best = None
         if self._negotiate(self.start):
             best = self.start
-            while best - 1 >= self.trier.least and self._negotiate(best - 1):
-                best -= 1
+            # Routability is not monotonic in width, so one width with no routing does not end the walk down.
+            sites, misses = best - 1, 0
+            while sites >= self.trier.least and misses <= SKIPPED and self.passes_left > GRID_PASSES + START_PASSES:
+                if self._negotiate(sites):
+                    best, misses = sites, 0
+                else:
+                    misses += 1
+                sites -= 1
         else:
             for sites in range(self.start + 1, self.top + 1):
                 if self._negotiate(sites):

@@ -13,6 +13,7 @@ class Fake:
         self.solves_from = solves_from if solves_from is not None else negotiates_from
         self.count = candidates
         self.passes = passes
+        self.also = set()
         self.order = []
 
     def candidates(self, sites):
@@ -20,7 +21,7 @@ class Fake:
 
     def negotiate(self, sites, candidate, passes):
         self.order.append((sites, candidate, "negotiation"))
-        routed = sites >= self.negotiates_from and candidate == self.count
+        routed = (sites >= self.negotiates_from or sites in self.also) and candidate == self.count
         return search.Attempt("routed" if routed else "negotiated", min(self.passes, passes), 0,
                               troubled=self.count - candidate, handle=(sites, candidate))
 
@@ -53,12 +54,22 @@ def test_the_goal_width_is_tried_first_and_narrower_widths_after_it():
     finder = search.Search(fake, goal=10, passes=2400, conflicts=1200)
     sites, attempt = finder.run()
     assert sites == 8 and attempt.status == "routed"
-    assert widths(fake) == [10, 9, 8, 7]
+    # one width with no routing is passed over on the way down, so 6 is tried too
+    assert widths(fake) == [10, 9, 8, 7, 6]
     # the solver only where negotiation found nothing, and every candidate negotiated first
     assert fake.order[-1][::2] == (7, "solver")
+    assert [entry for entry in fake.order if entry[2] == "solver"][0][0] == 7
     assert [entry for entry in fake.order if entry[0] == 7 and entry[2] == "negotiation"] == [
         (7, 1, "negotiation"), (7, 2, "negotiation"), (7, 3, "negotiation")]
-    assert "6 sites: not tried" in finder.summary()
+    assert "6 sites: no routing by negotiation" in finder.summary()
+
+
+def test_the_walk_down_passes_over_one_width_with_no_routing_but_not_two():
+    fake = Fake(least=3, negotiates_from=8, solves_from=99)
+    fake.also = {6, 3}
+    sites, _ = search.Search(fake, goal=9, passes=2400, conflicts=1200).run()
+    assert sites == 6
+    assert 4 in widths(fake) and 3 not in widths(fake)
 
 
 def test_the_solver_takes_the_tries_with_fewest_nets_in_trouble_first():
