@@ -173,7 +173,9 @@ def _offsets(row, width, x_gate, own, others, activ, cuts, stem=None):
     gate's poly; stem(y), where given, leads a split half from its device to the row."""
     half = row.rule("Cnt.a") // 2
     pad_half = half + row.rule("Cnt.d")
-    strip_half = row.rule("Gat.a") // 2
+    # The strip is as tall as the pad: a narrower one would leave a notch under Gat.b between the pad and
+    # the gate's own line, above and below it.
+    strip_half = pad_half
     edge = pad_half + row.rule("Gat.b") // 2
     found = []
     for x in (x_gate - offset_reach(row), x_gate + offset_reach(row)):
@@ -240,7 +242,7 @@ def _split_half(row, width, column, finger, activ, cuts, poly):
     own_span = n_span if finger.kind == "n" else p_span
     own = [rect for rect in poly if rect.x0 < column.x < rect.x1 and rect.y0 <= own_span[0] and own_span[1] <= rect.y1]
     others = [rect for rect in poly if rect not in own]
-    strip_half = row.rule("Gat.a") // 2
+    strip_half = half + row.rule("Cnt.d")
 
     def stem(y):
         if finger.kind == "n" and y - strip_half >= end_cap - row.rule("Gat.c"):

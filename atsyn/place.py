@@ -659,7 +659,6 @@ def compact(row, columns, regions, extra_sites=0, taken=None):
     there, most spare tracks first, so that the join's wire passes the gate pads on Metal1. The rest is spread
     evenly. taken, when given, receives the joins that took slack."""
     step = 2 * row.rule("grid")
-    edge_margin = row.rule("Act.b") // 2
     pad_margin = (row.rule("Cnt.a") + 2 * row.rule("Cnt.d") + row.rule("Gat.b")) // 2
     shared = {(region.kind, region.left, region.right): region for region in regions
               if region.left is not None and region.right is not None}
@@ -678,14 +677,15 @@ def compact(row, columns, regions, extra_sites=0, taken=None):
                 region = shared.get((kind, previous, index))
                 least = max(least, positions[previous] + _pitch(row, columns[previous].side(kind), finger, region))
             else:
-                least = max(least, edge_margin + row.end_reach(finger.l))
+                least = max(least, row.edge_margin(kind) + row.end_reach(finger.l))
         positions.append(-(-least // step) * step)
 
     right = positions[-1] + pad_margin
     for kind in ("p", "n"):
         placed = [index for index, column in enumerate(columns) if column.side(kind)]
         if placed:
-            right = max(right, positions[placed[-1]] + row.end_reach(columns[placed[-1]].side(kind).l) + edge_margin)
+            right = max(right, positions[placed[-1]] + row.end_reach(columns[placed[-1]].side(kind).l)
+                        + row.edge_margin(kind))
     width = (-(-right // row.site) + extra_sites) * row.site
     slack = width - right
 

@@ -172,6 +172,15 @@ class Row:
         the gate's contact pad turned narrow side on."""
         return max(0, self.contact_pad[1] + self.rule("M1.b") + self.wire_half - distance)
 
+    def edge_margin(self, kind):
+        """Least room from the cell's side to a device's Activ: half of Act.b to the neighbour's, and for P
+        devices pSD.c inside the pSD that the row draws past the side."""
+        margin = self.rule("Act.b") // 2
+        if kind == "p":
+            margin = max(margin, self.rule("pSD.c") - self.measures["psd_p_devices"]["past_left"],
+                         self.rule("pSD.c") - self.measures["psd_p_devices"]["past_right"])
+        return margin
+
     def end_reach(self, length):
         """From a gate's centre to the outer edge of a contacted run end."""
         return length // 2 + self.rule("Cnt.f") + self.rule("Cnt.a") + self.rule("Cnt.c")

@@ -123,15 +123,19 @@ class Search:
                 break
             if attempt.status == "negotiated":
                 waiting.append((candidate, attempt))
-        tried = sum(1 for line in self.lines if line.sites == sites)
+        tried = [line.attempt.status for line in self.lines if line.sites == sites]
+        refused = tried.count("refused")
         if found:
-            self.widths[sites] = "routed by negotiation"
+            text = "routed by negotiation"
         elif not tried:
-            self.widths[sites] = "not tried; the passes were spent"
-        elif left:
-            self.widths[sites] = f"no routing by negotiation; {len(left)} candidates not tried, the width's passes spent"
+            text = "not tried; the passes were spent"
+        elif refused == len(tried):
+            text = f"every try refused ({refused})"
         else:
-            self.widths[sites] = "no routing by negotiation"
+            text = "no routing by negotiation" + (f", {refused} tries refused" if refused else "")
+        if left and not found and tried:
+            text += f"; {len(left)} candidates not tried, the width's passes spent"
+        self.widths[sites] = text
         return found
 
     def _solve(self, sites):
@@ -151,7 +155,7 @@ class Search:
                 self.widths[sites] = "routed by the solver"
                 return True
         if not results:
-            self.widths[sites] += "; not solved, the conflicts were spent"
+            self.widths[sites] += "; not solved, " + ("the conflicts were spent" if waiting else "no try was left for the solver")
             return False
         proven = results.count("unroutable")
         text = f"no routing; the solver proved {proven} of {len(results)} tries unroutable"

@@ -3,7 +3,7 @@ Design review
 
 Each row below is a fault found in the plan before design work, shown with a failing case, with the
 fix that the plan took and the test or run that now covers it. Where the part is not built yet, the row
-names the part and the case stands on ``signoff/pending``. Rows S1 to S5 came from a second pass over
+names the part and the case stands on ``signoff/pending``. Rows P1 to P5 came from a second pass over
 the plan; they concern the flip-flops, none of which is built yet. Rows R1 to R7 came from the review of
 the router change, and R8 and R9 are faults of our own code found while adding candidate placements and
 negotiation.
@@ -125,7 +125,7 @@ Second pass
      - Severity
      - Rule for the part
      - Covered by
-   * - S1
+   * - P1
      - Both latches take CLK directly. On a falling CLK edge as slow as the largest table slew
        (2.5074 ns, a 4.18 ns ramp) both clocked devices conduct together for over a nanosecond, so
        data changed during the high phase can reach Q on the falling edge. No arc or bench looks.
@@ -134,7 +134,7 @@ Second pass
        and under mismatch; Q must hold. Either CLK is buffered in the cell, or the CLK pin's
        max_transition is set below the slowest slew that passes, with margin.
      - Not built yet; ``case:slow_clock_fall`` on ``signoff/pending``.
-   * - S2
+   * - P2
      - The capture bench changes D half a period before the rising edge, when the p-latch's clocked
        device is already on, so the state in which both clamp devices of SSTC2(P) are on and must be
        overcome is never entered.
@@ -142,21 +142,21 @@ Second pass
      - The capture bench also changes D early in the high phase, just after the hold time, before
        each capture; the present timing stays as a second case.
      - Not built yet; ``case:capture_after_hold`` on ``signoff/pending``.
-   * - S3
+   * - P3
      - While CLK is low, D pulses share the DSTC1(N) common node's charge with the floating low
        output, which climbs with each pulse; glitches before setup are legal.
      - medium
      - The retention bench adds repeated D pulses at every low-phase length, and the stated minimum
        clock rate names the pulse count tested.
      - Not built yet; ``case:retention_pulses`` on ``signoff/pending``.
-   * - S4
+   * - P4
      - The dynamic flip-flop's low node also floats during the high phase once D changes after the
        hold time, so the floating time is nearly a whole period, twice what the bench tests.
      - medium
      - The retention bench changes D at the hold limit after capture, sweeps both phases, and the
        minimum rate comes from the whole floating time up to the next rising edge.
      - Not built yet; ``case:retention_high_phase`` on ``signoff/pending``.
-   * - S5
+   * - P5
      - Nothing sets Q before the first capture, so a sample that starts at Q = 1 and can't write a 1
        still counts as captured.
      - high
@@ -250,3 +250,59 @@ Router change
      - Each candidate compacts its own copy of the columns.
      - ``tests/test_place.py``: the full adder's candidates share no column and every one builds its
        device shapes.
+
+Search and resource change
+--------------------------
+
+After the exact router landed, the full adder and the flip-flop cases still found no routing and each spent
+12 to 19 minutes of CI failing. The plan's placer, router and budget sections were changed (goal widths, a
+search that finds a routing before it proves anything, slack for P-to-N joins, offset gate contacts, an
+outer poly lane, thin Metal1, horizontal Metal2 of any length with stated goals) and reviewed again. Rows
+S1 to S5 are that review's; S4 belongs to the poly and thin Metal1 work and is added with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A sweep from the least width upward spends its budget before the goal width. The SSTC flip-flop
+       spans 19 to 27 sites and one negotiated try cost 5.7 to 8.2 s, so the goal width might never be
+       tried.
+     - high
+     - The search starts at the goal width, walks down from a routing and runs the solver last. Each
+       width has its own share of passes and conflicts, building a grid or model is charged to it, and a
+       width never tried is reported so. scipy.sparse.csgraph carries the negotiation.
+     - ``tests/test_search.py``: the goal width is tried first and the narrower ones after it, a goal one
+       site short of the first routing is built one site wider, and no routing within 4 sites past the
+       goal gives none; ``tests/test_solve.py``: the layout then fails naming its goal and the widths not
+       tried. ``make bench-layout`` gives each cell's time on one core.
+   * - S2
+     - Negotiating only the best-ranked candidates loses cells that route today (atsyn_maj3_1 routed on
+       candidate 5, the XNOR2 case on candidate 6 of 13).
+     - high
+     - Every candidate up to 8 a width is negotiated, in rank order, and none is skipped on rank alone.
+     - atsyn_xor2_1, atsyn_maj3_1 and the XNOR2 case at 8 sites, the majority case at 8 (goal 9), in
+       ``make`` and ``make cases``.
+   * - S3
+     - The growth for a P-to-N join was stated as 0.17 um a gap, the sum of both sides; and a join wire
+       walls off the tracks at its cut, so in the full adder the ``con`` join leaves A, B and CI only
+       Metal2 to cross on.
+     - high
+     - The growth is computed from the rule table (0.085 um a side with a minimum pad and a 0.16 um
+       wire), and a join takes slack only where the tracks left at its cut hold the nets that cross there,
+       most spare tracks first.
+     - ``tests/test_place.py``: the figure against the hand sum, slack for one of two joins given in both
+       orders, and the full adder's joins (S and CO take slack, ``con`` does not). The layout report names
+       the joins that took slack.
+   * - S5
+     - The budget table gave 6 minutes to generate 24 layouts at 60 s each on 2 cores, which is 12, and
+       had no row for the cases' DRC and LVS or the unit tests.
+     - medium
+     - Layout is bounded by counts sized so that each cell and case stays near a minute on one core, and
+       each stage of ``make test`` prints its wall time.
+     - Stage times of ``make test`` on 2 cores in ``reports/ci_times.md``.

@@ -75,9 +75,18 @@ shared, not contacted                 0.48 um  the poly contact pads, Cnt.a + 2 
 broken diffusion                      1.02 um  L + 2 (Cnt.f + Cnt.a + Cnt.c) + Act.b
 ====================================  =======  ==========================================
 
-The width is rounded up to whole 0.48 um sites, and the slack is spread evenly over the gaps. The layout
-step routes at most 8 candidates at the least width of any candidate, and only then the candidates that
-fit one and then two sites wider (see Routing).
+The width is rounded up to whole 0.48 um sites. The slack, from that rounding and from any sites added
+by the search, goes first to P-to-N joins: a net contacted on its P and its N diffusion between the same
+two columns (or at the same run end), which one vertical Metal1 wire through the channel can join. At
+the contacted pitch that wire comes within M1.b of the gate pads on either side. Each side must grow by
+the pad's narrow half plus M1.b plus the wire's half, less the distance from the gate to the contact,
+which is 0.08 + 0.18 + 0.08 - 0.255 = 0.085 um with today's rules (``Row.join_growth``). A shared
+diffusion's gap grows on both sides, and a run end is drawn longer so that its contact moves out. The
+wire also walls off every Metal1 track between its two contacts, so a join takes slack only where the
+tracks left at its cut are at least the signal nets that cross there, most spare tracks first
+(``place.joins`` and ``place.allot``). In the full adder the S and CO output joins at the run ends
+qualify, and the ``con`` join in the middle does not, because A, B and CI cross there. The rest of the
+slack is spread evenly over the gaps. The layout report names the joins that took slack.
 
 Routing
 -------
@@ -104,9 +113,22 @@ N diffusion track 2 and row 2.5. The poly pad is drawn only where the router put
 takes pads on two neighbouring tracks, whose gap would be a Gat.b notch. Channel poly lies on the rows
 where it keeps Gat.d from all Activ and Cnt.f from every diffusion contact. It joins the two gates directly, so a net may reach one gate through the other without Metal1.
 
-Gate contacts off track 4, the half-track rows and horizontal Metal2 are the rich resources. Horizontal
-Metal2 is an obstruction to the block router, so at each width every candidate is tried with the plain
-resources before any with the rich ones.
+A Metal1 wire is drawn at M1.a (0.16 um) where it runs vertically off the Metal2 grid, so that it can
+pass between gate pads, and as wide as a Via1 landing's short side (0.21 um) along the rows and on the
+Metal2 grid, where landings sit. With every wire at 0.16 um, a landing on a wire left a 25 nm step, and a
+feature of the same net within M1.b of that step is a notch. The majority case then stopped at 9 sites
+with only own faults of ``yn`` left, and with the mixed widths it routes at 8. Vertical wires run at
+every terminal, at every Metal2 column, and in the middle of every gap that a 0.16 um wire clears. A
+gate may also take an offset contact in the gap beside it, led there on a poly strip along a Metal1 row.
+The contact sits 0.34 um from the gate's centre, where its Metal1 pad, turned narrow side on, keeps M1.b
+from a 0.16 um wire up the gate's own column (``geometry.offset_reach``). Its 0.30 um poly pad must keep
+Gat.b from the gate beyond (0.395 um from that gate's centre, ``geometry.offset_room``), so a gap of at
+least 0.735 um takes one, and a contacted 0.51 um gap never does. The strip and pad also keep Gat.d from
+all Activ and Cnt.f from every place where a diffusion contact may go. A split half is led the same way,
+from its device's end along a row. Horizontal Metal2 runs along the tracks for any length, at twice its
+length in cost, since every Metal2 shape obstructs the block router. The report gives the longest
+horizontal piece in pitches and the Metal2 area as a share of the cell, against goals of at most 4
+pitches and 10 %.
 Pads and landings come in both turns. Every element carries the rectangles that the macro will draw, so
 what the solver checks is what is drawn, and nothing grows after the solve. A one-pitch Metal2 stub with
 its two pads is 5 nm short of M2.d at each end, so every stub is drawn that much longer. Metal1 stays
@@ -130,37 +152,56 @@ that no Metal2 of the cell, of any net and of the pin's own too, may come within
 whole Metal1 piece of its net under the label, so the block router can also reach it elsewhere.
 
 Before the solver searches, ``negotiate.py`` tries a negotiated-congestion routing (PathFinder) over the
-same elements. Each net is grown from its first terminal group by Dijkstra to the nearest group not yet
+same elements. Each net is grown from its first terminal group by Dijkstra (``scipy.sparse.csgraph``, on a
+graph built once a net, with its weights refreshed as numpy arrays) to the nearest group not yet
 reached. Nets may at first hold the same element or elements that clash under the spacing pairs, and every
 pass makes the clashing elements dearer and routes all nets again, in a fixed order and for at most 100
 passes, or until 30 passes go by without fewer clashes than the best so far. A missing wire under a pad, a whole Metal2 run and an own fault that no added wire mends make the
-elements involved dearer for that net. When no clash or fault is left, every Boolean of the model is fixed
-to the negotiated value and the solver only confirms it, which costs no conflicts. When a few nets are left
+elements involved dearer for that net. Own faults are looked for only on a net that stands clear of crowding, because a crowded net will be
+routed again. When no clash or fault is left, the routing is checked directly against every constraint of
+the model (``finish.broken``: elements usable by their net, no element or conflicting pair held by two
+nets, a wire beside every pad, one tree a net and one landing a pin) and against the drawn shapes, and
+then stands without the model. When a few nets are left
 crowded, the solver reroutes them and every net within 1 um of them, with the others held, for at most
 2,000 conflicts a round. Otherwise the negotiated routing goes in as a hint to the search below. A failed
 negotiation proves nothing, so only the search may call a cell unroutable. Building the CP-SAT model
 takes about a second for a small cell, more than most negotiations, so it is built only when a try
 reaches the solver or its check.
 
-The solver runs with one worker, a fixed seed and a count of conflicts, never a time limit. Each round
+The solver runs with one worker, a fixed seed and a count of conflicts, never a time limit, and without
+its LP relaxation, which made a conflict five times dearer on the full adder case. Each round
 asks for any routing; the answer is a routing, a proof that there is none, or undecided when the cell's
 budget is spent. The routing's shapes are then checked within each net for notches under M1.b or M2.b and
 pieces under M1.d or M2.d. Each such fault comes back as a cut: not all of the elements that make it
 without one of the unused elements that touch it. A clean routing is shortened for at most 200 more
-conflicts. A cell has 2,000 conflicts, shared by all its tries. A layout that finds no routing fails and
-prints each try with its result. Undecided is never taken as routed. Conflicts come several times slower
-in a large model than in a small one, so the same budget ends a cell that does not route after 12 to 19
-minutes of processor time (the full adder and the flip-flop cases).
+conflicts. A layout that finds no routing fails and prints each try with its result. Undecided is never
+taken as routed.
 
-At each width the layout step negotiates every candidate first and runs the solver only on the tries
-that negotiation left, those with the fewest nets still in trouble first, because one proof that a try
-has no routing costs more than negotiating all of them. A width short of the last may spend half of the
-conflicts left, so that one hard search does not starve the wider widths.
+Search
+------
 
-``build/layout/NAME.txt`` is the layout report: the processor time of the whole step, any placer notes,
-and each try with its width in sites, its candidate and channel density, its resources, its result and
-what found it, the negotiation passes, the conflicts and solves it took, its processor time and the Metal2
-area. Pre-routes (``--preroute``) name
+``atsyn/search.py`` decides which widths and candidates are tried. Every cell and case has a goal width in
+``cells/goals.toml``: the width of the nearest kit cell, read from the kit's LEF, or a stated number of
+sites with its reason. A cell with no goal, or a garbled entry, is an error that names it. The search
+starts at the goal (or at the least width, when that is wider), where the cell has the most room, and
+negotiates every candidate there, up to 8. From a routing it walks down a site at a time, negotiating
+again. Routability is not monotonic in width, so one width with no routing does not end the walk, but
+two in a row do. When nothing routes at the goal, the search goes up to 4 sites past it. The solver
+comes last, just below the narrowest routing (or at the widest width when nothing routed), on the tries
+that negotiation left, those with the fewest nets in trouble first.
+
+The search is bounded by counts. A cell has 2,000 negotiation passes and 400 solver conflicts. Each
+width may spend at most 500 passes and 200 conflicts, and building a try's grid is charged 15 passes and
+building its model 50 conflicts, so one hard width can't starve the next. A width that was never tried is
+reported as not tried, and one whose share ran out before every candidate says how many were left. A cell
+that routes only past its goal is built at that width and stands on an open list with its width.
+
+``build/layout/NAME.txt`` is the layout report: the goal and the width reached, the processor time of the
+whole step, the passes and conflicts used, the Metal2 figures, the joins that took slack, each missed goal,
+any placer notes, each width from the least with what became of it, and each try with its result.
+``build/layout/NAME.figures`` holds the same figures for ``atsyn report``, which ``make test`` runs to check
+that every missed goal stands on ``signoff/pending`` (``layout:CELL:ITEM``) or in
+``tests/cases/misses.txt``, and which ``make cells-report`` runs to write ``reports/cells.md``. Pre-routes (``--preroute``) name
 elements that a net must hold, as a path of ``[layer, x, y]`` points. A pre-routed pin with Metal2 of any
 net within M2.b of its landing is refused.
 
