@@ -116,6 +116,38 @@ views: library
 	cp $(LEFS) lef/
 	cp $(CDLS) cdl/
 
+# characterisation: netlists extracted with wire resistance, one Liberty file a corner, and the views read from them
+LIB_CORNERS := typ_1p20V_25C slow_1p08V_125C
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS := $(LIB_CORNERS:%=build/lib/atsyn_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+DATASHEETS := $(CELLS:%=build/datasheets/%.md)
+CHAR_SOURCES := $(wildcard atsyn/char/*.py) atsyn/spice.py atsyn/liberty.py atsyn/function.py cells/functions.toml
+
+.PHONY: lib lib-views
+
+lib: $(LIBS) $(VERILOG) $(DATASHEETS)
+
+build/extracted/%.spice: build/gds/%.gds cells/%.sp signoff/atsyn.toml | machine
+	$(SIGNOFF) extract signoff/atsyn.toml $*
+
+# every cell of a corner in one run, so that its decks share one pool of nproc workers
+build/lib/atsyn_%.lib: $(EXTRACTED) $(LEFS) $(CHAR_SOURCES) | $(READY)
+	$(ATSYN) char $(CELLS) --corner $* --out $@
+
+build/verilog/%.v: build/lib/atsyn_typ_1p20V_25C.lib cells/%.sp cells/functions.toml atsyn/views/verilog.py | $(READY)
+	$(ATSYN) verilog cells/$*.sp --liberty $< --out $@
+
+build/datasheets/%.md: $(LIBS) cells/%.sp cells/functions.toml atsyn/views/datasheet.py | $(READY)
+	$(ATSYN) datasheet cells/$*.sp --liberty $(LIBS) --out $@
+
+# copy the characterised views over the committed ones, after a change that moves them
+lib-views: lib
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
+	mkdir -p doc/datasheets
+	cp $(DATASHEETS) doc/datasheets/
+
 unit: | $(READY)
 	$(PYTHON) -m pytest -q tests
 
@@ -133,6 +165,7 @@ stage = @start=$$(date +%s); echo "== $(1)"; $(MAKE) --no-print-directory $(2); 
 test:
 	$(call stage,central cells,central)
 	$(call stage,library,library)
+	$(call stage,characterisation,lib)
 	$(call stage,planted layout cases,cases)
 	$(call stage,layout goals,layout-goals)
 	$(call stage,unit tests,unit)

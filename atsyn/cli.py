@@ -14,7 +14,10 @@ COMMANDS = {
     "draw": ("atsyn.draw", "draw a cell's GDS from its layout JSON"),
     "lef": ("atsyn.views.lef", "write a cell's LEF from its GDS"),
     "cdl": ("atsyn.views.cdl", "write a cell's CDL from its netlist"),
+    "verilog": ("atsyn.views.verilog", "write a cell's Verilog model from its function and the typical Liberty file"),
+    "datasheet": ("atsyn.views.datasheet", "write a cell's datasheet from the Liberty files of both corners"),
     "qa": ("atsyn.qa", "check a drawn cell against the kit's template figures"),
+    "char": ("atsyn.char.characterise", "characterise cells on their extracted netlists into a Liberty file"),
     "report": ("atsyn.cells_report", "write reports/cells.md from the layout figures and check that missed goals are listed"),
 }
 

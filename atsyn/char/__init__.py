@@ -1,0 +1,1 @@
+"""Characterisation of the cells on their extracted netlists, into Liberty."""

@@ -1,0 +1,125 @@
+"""Liberty text, and the Verilog models and datasheets read from it, on made-up tables."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from atsyn import liberty, netlist
+from atsyn.char import characterise, library
+from atsyn.errors import AtsynError
+from atsyn.views import datasheet, verilog
+
+ROOT = Path(__file__).resolve().parents[1]
+XOR2 = ROOT / "cells" / "atsyn_xor2_1.sp"
+SLEWS = np.array([0.0186, 0.0966, 0.174]) * 1e-9
+LOADS = np.array([0.001, 0.0234, 0.039]) * 1e-12
+COMMIT = "0123456789ab"
+
+
+def made_up(corner, slews=SLEWS, loads=LOADS, function="(A^B)"):
+    def plane(base):
+        """Flat in both axes but for 1 ns a ns of slew and 1 ns a pF, so that bilinear interpolation is exact."""
+        return base + slews[:, None] + 1e3 * loads[None, :]
+
+    def flat(value):
+        return np.full((len(slews), len(loads)), value)
+
+    arcs = [characterise.Arc("Y", pin, "non_unate",
+                             {"rise": plane(0.2e-9 + shift), "fall": plane(0.1e-9 + shift)},
+                             {"rise": plane(0.15e-9), "fall": plane(0.12e-9)},
+                             {"rise": flat(9e-15), "fall": flat(11e-15)})
+            for pin, shift in (("A", 0.0), ("B", 0.01e-9))]
+    result = characterise.Result("atsyn_xor2_1", 14.5152, ("A", "B"), ("Y",), {"Y": function},
+                                 {"A": {"rise": 4.6e-15, "fall": 4.5e-15}, "B": {"rise": 4.8e-15, "fall": 4.9e-15}},
+                                 [("!A&!B", 163e-12), ("!A&B", 129e-12), ("A&!B", 110e-12), ("A&B", 100e-12)], arcs)
+    supply = {"typ_1p20V_25C": 1.2, "slow_1p08V_125C": 1.08}[corner]
+    table_grid = characterise.Grid(corner, supply, slews, loads)
+    return library.text(table_grid, [result], f"atsyn char atsyn_xor2_1 --corner {corner}", COMMIT)
+
+
+@pytest.fixture
+def libs(tmp_path):
+    paths = []
+    for corner in ("typ_1p20V_25C", "slow_1p08V_125C"):
+        path = tmp_path / f"atsyn_{corner}.lib"
+        path.write_text(made_up(corner))
+        paths.append(path)
+    return paths
+
+
+def test_liberty_units(libs):
+    group = liberty.read(libs[0])
+    cell = group.one("cell", "atsyn_xor2_1")
+    assert cell.one("pin", "A").number("capacitance") == pytest.approx(0.00455)
+    assert cell.number("cell_leakage_power") == pytest.approx((163 + 129 + 110 + 100) / 4)
+    power = cell.one("pin", "Y").all("internal_power")[0]
+    energy = liberty.table(power.all("rise_power")[0], liberty.templates(group)["energy_7x7"])
+    assert energy.values[0, 0] == pytest.approx(0.009)
+    assert group.attributes["comment"] == f"made by atsyn char atsyn_xor2_1 --corner typ_1p20V_25C at commit {COMMIT}"
+
+
+def test_verilog_delays_at_a_grid_point(libs):
+    text = verilog.model(XOR2, libs[0])
+    # 0.2 ns + 0.0966 ns + 1 ns/pF * 0.0234 pF
+    assert "(A => Y) = (0.320, 0.220);" in text
+    assert "(B => Y) = (0.330, 0.230);" in text
+    assert "a point of its tables" in text
+    assert "assign Y = (A ^ B);" in text
+
+
+def test_verilog_delays_interpolated(tmp_path):
+    path = tmp_path / "atsyn_typ_1p20V_25C.lib"
+    path.write_text(made_up("typ_1p20V_25C", slews=SLEWS[[0, 2]], loads=LOADS[[0, 2]]))
+    text = verilog.model(XOR2, path)
+    assert "(A => Y) = (0.320, 0.220);" in text
+    assert "interpolated between points of its tables" in text
+
+
+def test_verilog_point_outside_tables_fails(tmp_path):
+    path = tmp_path / "atsyn_typ_1p20V_25C.lib"
+    path.write_text(made_up("typ_1p20V_25C", slews=SLEWS[[1, 2]], loads=LOADS[[0, 2]]))
+    group = liberty.read(path)
+    # still inside: 0.0966 is the first slew
+    verilog.arc_delays(group, "atsyn_xor2_1")
+    path.write_text(made_up("typ_1p20V_25C", slews=SLEWS[[1, 2]] * 1.01, loads=LOADS[[0, 2]]))
+    with pytest.raises(AtsynError, match="outside the table index"):
+        verilog.arc_delays(liberty.read(path), "atsyn_xor2_1")
+
+
+def test_verilog_refuses_a_stale_function(tmp_path):
+    path = tmp_path / "atsyn_typ_1p20V_25C.lib"
+    path.write_text(made_up("typ_1p20V_25C", function="(A&B)"))
+    with pytest.raises(AtsynError, match="characterise again"):
+        verilog.model(XOR2, path)
+
+
+def test_datasheet_names_every_run(libs):
+    text = datasheet.sheet(XOR2, libs)
+    for corner in ("typ_1p20V_25C", "slow_1p08V_125C"):
+        assert f"| `atsyn char atsyn_xor2_1 --corner {corner}` | `{COMMIT}` |" in text
+    assert "| A to Y | rise | 320.0 | 320.0 |" in text
+    assert "| A | input | 4.55 | 4.55 |" in text
+    assert "| !A !B | 163.0 | 163.0 |" in text
+
+
+def test_datasheet_needs_the_run(libs):
+    libs[1].write_text(libs[1].read_text().replace("  comment :", "  note :"))
+    with pytest.raises(AtsynError, match="does not name the run"):
+        datasheet.sheet(XOR2, libs)
+
+
+def test_datasheet_refuses_a_repeated_corner(libs):
+    with pytest.raises(AtsynError, match="repeat a corner"):
+        datasheet.sheet(XOR2, [libs[0], libs[0]])
+
+
+def test_garbled_liberty_fails(libs):
+    libs[0].write_text(libs[0].read_text().rsplit("}", 2)[0])
+    with pytest.raises(AtsynError, match="ends inside a group"):
+        verilog.model(XOR2, libs[0])
+
+
+def test_ports_in_schematic_order(libs):
+    text = verilog.model(XOR2, libs[0])
+    assert f"module atsyn_xor2_1 ({', '.join(p for p in netlist.read(XOR2).ports if p not in ('VDD', 'VSS'))});" in text

@@ -7,7 +7,8 @@ atsyn synthesises the layout of IHP SG13G2 standard cells from a sized SPICE sub
 | Command | What it does |
 |---|---|
 | `make` | builds the library into `build/`: layout source, GDS, LEF and CDL of every cell |
-| `make test` | runs the unit tests, rebuilds every cell from source, and runs `signoff run signoff/atsyn.toml` whole |
+| `make test` | runs the unit tests, rebuilds every cell from source, characterises it, and runs `signoff run signoff/atsyn.toml` whole |
+| `make lib` | extracts each cell with `signoff extract`, characterises it at both corners, and writes the Liberty files, Verilog models and datasheets into `build/` |
 
 These two commands do all the set-up. Both first check the machine (`scripts/check-machine`), then create the virtual environment `.venv` from `requirements.txt`, or refresh it when `requirements.txt` is newer, and run every Python step in it. A missing tool or a `PDK_ROOT` without the kit stops them with one line that names it.
 
@@ -34,11 +35,13 @@ The Python packages (`requirements.txt`, pinned) are installed into `.venv` from
 cells/NAME.sp -> atsyn layout -> build/layout/NAME.json -> atsyn draw -> build/gds/NAME.gds -> atsyn lef -> build/lef/NAME.lef
 build/gds/NAME.gds -> atsyn qa -> build/qa/NAME.ok (klayout/cell_qa.drc, the kit's template figures and pin access)
 cells/NAME.sp -> atsyn cdl -> build/cdl/NAME.cdl
+build/gds/NAME.gds -> signoff extract -> build/extracted/NAME.spice -> atsyn char -> build/lib/atsyn_CORNER.lib
+build/lib/atsyn_typ_1p20V_25C.lib -> atsyn verilog -> build/verilog/NAME.v; both Liberty files -> atsyn datasheet -> build/datasheets/NAME.md
 kit DRC decks -> atsyn rules -> rules/sg13g2_rules.json
 kit GDS and LEF -> atsyn measure -> template/kit_measures.json
 ```
 
-The committed views (`layout/`, `lef/`, `cdl/`) must equal the rebuilt ones; `make views` copies the rebuilt ones over them after a change that moves them. The rule table and the kit measures are generated too, and tests compare them with fresh runs.
+The committed views (`layout/`, `lef/`, `cdl/`, `lib/`, `verilog/`) must equal the rebuilt ones, Liberty figures within 1 % or 0.5 ps. `make views` copies the rebuilt layout views over them after a change that moves them, and `make lib-views` copies the Liberty files, Verilog models and datasheets (`doc/datasheets/`). The rule table and the kit measures are generated too, and tests compare them with fresh runs.
 
 ## Layout
 
@@ -46,9 +49,9 @@ The committed views (`layout/`, `lef/`, `cdl/`) must equal the rebuilt ones; `ma
 |---|---|
 | `atsyn/` | the Python package: netlist reader, placer, router, drawing driver, rule table and kit measures, views |
 | `klayout/` | `draw_cell.rb`, the drawing macro, and `cell_qa.drc`, the template QA deck |
-| `cells/` | one sized subcircuit per cell, also the LVS schematic |
+| `cells/` | one sized subcircuit per cell, also the LVS schematic, and `functions.toml`, the logic function of each cell |
 | `template/`, `rules/` | the row template, the kit's measured figures, the rule table |
-| `layout/`, `lef/`, `cdl/` | committed views |
+| `layout/`, `lef/`, `cdl/`, `lib/`, `verilog/` | committed views |
 | `signoff/` | `atsyn.toml`, the locked `atsyn.limits.toml`, `cases.toml` for the planted layout cases, and `pending` |
 | `tests/` | unit tests, `cases/` (inputs that we write), `faults/` (planted-fault patches) |
-| `doc/` | design notes and the design review |
+| `doc/` | design notes, the design review, and `datasheets/`, one page a cell |
