@@ -143,9 +143,9 @@ build/datasheets/%.md: $(LIBS) cells/%.sp cells/functions.toml atsyn/views/datas
 
 # copy the characterised views over the committed ones, after a change that moves them
 lib-views: lib
+	mkdir -p lib verilog doc/datasheets
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
-	mkdir -p doc/datasheets
 	cp $(DATASHEETS) doc/datasheets/
 
 unit: | $(READY)
