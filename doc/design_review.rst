@@ -71,7 +71,9 @@ Before design work
      - Characterisation by one ngspice run a point needs about 16,000 runs, 80 minutes on 2 cores.
      - high
      - Batched decks, at most 6 secant steps, both edges a transient, pairs searched once.
-     - Not built yet (``part:characteriser``).
+     - ``atsyn char`` runs a table row as one deck and both edges in one transient: 144 decks for the
+       XOR2 and MAJ3 at both corners, 2 to 3 minutes on 2 cores (``doc/characterisation.rst``). The
+       setup and hold searches come with the flip-flops.
    * - 8
      - The budget summed to 21 to 33 minutes on 8 cores, 42 to 132 minutes on the 2-core runner.
      - medium

@@ -1,0 +1,50 @@
+# atsyn_xor2_1
+
+atsyn_xor2_1 computes Y = (A ^ B). Its area is 14.5152 um2 (typ run).
+
+Every figure below was simulated by ngspice on the netlist that `signoff extract` writes with wire resistance and capacitance, and each column names the run that made it.
+
+## Runs
+
+| Run | Corner | Command | Commit |
+| --- | --- | --- | --- |
+| typ | typ_1p20V_25C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 --corner typ_1p20V_25C` | `08140e3bfe10` |
+| slow | slow_1p08V_125C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 --corner slow_1p08V_125C` | `08140e3bfe10` |
+
+## Pins
+
+| Pin | Direction | Capacitance, typ run (fF) | Capacitance, slow run (fF) |
+| --- | --- | --- | --- |
+| A | input | 4.56 | 4.38 |
+| B | input | 4.83 | 4.69 |
+| Y | output |  |  |
+
+## Function
+
+| A | B | Y |
+| --- | --- | --- |
+| 0 | 0 | 0 |
+| 0 | 1 | 1 |
+| 1 | 0 | 1 |
+| 1 | 1 | 0 |
+
+## Delay, slew and energy
+
+At a 0.0966 ns input slew (20 % to 80 %) and a 23.4 fF load, the slowest side state of each arc. Energy is internal, without the load's CV2 and leakage.
+
+| Arc | Output edge | Delay, typ run (ps) | Delay, slow run (ps) | Slew, typ run (ps) | Slew, slow run (ps) | Energy, typ run (fJ) | Energy, slow run (fJ) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| A to Y | rise | 238.9 | 357.6 | 222.8 | 344.2 | 9.2 | 7.4 |
+| A to Y | fall | 176.7 | 268.4 | 159.6 | 263.0 | 11.0 | 8.7 |
+| B to Y | rise | 240.9 | 361.5 | 222.9 | 344.4 | 7.2 | 5.8 |
+| B to Y | fall | 174.7 | 260.7 | 159.7 | 262.9 | 10.7 | 8.5 |
+
+## Leakage
+
+| Inputs | Leakage, typ run (pW) | Leakage, slow run (pW) |
+| --- | --- | --- |
+| !A !B | 163.1 | 622.9 |
+| !A B | 142.0 | 611.3 |
+| A !B | 145.3 | 737.7 |
+| A B | 171.4 | 1200.0 |
+| mean | 155.5 | 793.0 |
