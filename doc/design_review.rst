@@ -78,7 +78,7 @@ Before design work
      - The budget summed to 21 to 33 minutes on 8 cores, 42 to 132 minutes on the 2-core runner.
      - medium
      - Budgets are stated for 2 cores and measured per stage.
-     - ``make test`` prints each stage's wall time; the 2-core table comes with the characteriser.
+     - ``make test`` prints each stage's wall time; ``reports/ci_times.md`` holds the times on 2 cores.
    * - 9
      - A setup step or Monte Carlo sample whose latch never flips has no clock-to-Q, and the plan
        stopped the cell on any failed measure.
