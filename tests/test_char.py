@@ -187,10 +187,7 @@ def fabricated(cell, rows, delays):
 
 @pytest.mark.parametrize("delays", [(80e-12, 120e-12), (120e-12, 80e-12)])
 def test_worst_side_state_is_kept(delays):
-    source = CELLS / "atsyn_xor2_1.sp"
-    schematic = netlist.read(source)
-    cell = decks.Cell("atsyn_xor2_1", source, tuple(schematic.ports), tuple(schematic.inputs), tuple(schematic.outputs),
-                      function.read(schematic))
+    cell = xor2_cell()
     table_grid = characterise.Grid(CORNER, SUPPLY, SLEWS[:1], LOADS[:1])
     rows = characterise.plan(cell, table_grid)
     assert [row.name for row in rows] == ["A_B0_s0", "A_B1_s0", "B_A0_s0", "B_A1_s0"]
@@ -199,6 +196,60 @@ def test_worst_side_state_is_kept(delays):
     assert arc.delay["rise"][0, 0] == max(delays)
     assert arc.slew["rise"][0, 0] == 2 * max(delays)
     assert arc.sense == "non_unate"
+
+
+def xor2_cell():
+    source = CELLS / "atsyn_xor2_1.sp"
+    schematic = netlist.read(source)
+    return decks.Cell("atsyn_xor2_1", source, tuple(schematic.ports), tuple(schematic.inputs), tuple(schematic.outputs),
+                      function.read(schematic))
+
+
+@pytest.mark.parametrize("share, fails", [(0.0009, False), (0.0011, True)])
+def test_unsettled_output_stops(share, fails):
+    cell = xor2_cell()
+    table_grid = characterise.Grid(CORNER, SUPPLY, SLEWS[:1], LOADS[:1])
+    rows = characterise.plan(cell, table_grid)
+    results = fabricated(cell, rows, [80e-12] * len(rows))
+    results[2]["final_y_r_0"] = SUPPLY * (1 - share)
+    if fails:
+        with pytest.raises(AtsynError, match="deck B_A0_s0: Y of copy 0 ends its window"):
+            characterise.gather(cell, rows, results, table_grid)
+    else:
+        characterise.gather(cell, rows, results, table_grid)
+
+
+@pytest.mark.parametrize("margin, fails", [(-1e-12, False), (1e-12, True)])
+def test_crossing_past_its_window_stops(margin, fails):
+    cell = xor2_cell()
+    table_grid = characterise.Grid(CORNER, SUPPLY, SLEWS[:1], LOADS[:1])
+    rows = characterise.plan(cell, table_grid)
+    start, stop = rows[0].times[:2]
+    delay = stop - (start + rows[0].slew / 0.6 / 2) + margin
+    results = fabricated(cell, rows, [delay] + [80e-12] * (len(rows) - 1))
+    if fails:
+        with pytest.raises(AtsynError, match="deck A_B0_s0: Y of copy 0 crosses half swing only after its window"):
+            characterise.gather(cell, rows, results, table_grid)
+    else:
+        characterise.gather(cell, rows, results, table_grid)
+
+
+@pytest.mark.parametrize("level, fails", [(0.09, False), (0.11, True), (0.89, True), (0.91, False)])
+def test_output_level_at_rest(level, fails):
+    cell = xor2_cell()
+    # copy 1 is A low and B high, where Y is high; copy 0 has Y low
+    wanted = 1 if level > 0.5 else 0
+    copy = 1 if wanted else 0
+    values = {f"supply_{index}": -1e-10 for index in range(4)}
+    values.update({f"input_{pin}_{index}": 0.0 for index in range(4) for pin in "ab"})
+    values.update({f"level_y_{index}": SUPPLY * ((index in (1, 2)) * 1.0) for index in range(4)})
+    values[f"level_y_{copy}"] = level * SUPPLY
+    table_grid = characterise.Grid(CORNER, SUPPLY, SLEWS[:1], LOADS[:1])
+    if fails:
+        with pytest.raises(AtsynError, match="but its function gives"):
+            characterise.leakage(cell, values, table_grid)
+    else:
+        assert len(characterise.leakage(cell, values, table_grid)) == 4
 
 
 @pytest.mark.parametrize("first, second", [(1.0, 2.0), (2.0, 1.0)])
