@@ -1,6 +1,6 @@
 # atsyn_maj3_1
 
-atsyn_maj3_1 computes Y = (((A & B) | (B & C)) | (C & A)). Its area is 16.3296 um2 (typ run).
+atsyn_maj3_1 computes Y = (((A & B) | (B & C)) | (C & A)). Its area is 14.5152 um2 (typ run).
 
 Every figure below was simulated by ngspice on the netlist that `signoff extract` writes with wire resistance and capacitance, and each column names the run that made it.
 
@@ -8,16 +8,16 @@ Every figure below was simulated by ngspice on the netlist that `signoff extract
 
 | Run | Corner | Command | Commit |
 | --- | --- | --- | --- |
-| typ | typ_1p20V_25C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 --corner typ_1p20V_25C` | `08140e3bfe10` |
-| slow | slow_1p08V_125C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 --corner slow_1p08V_125C` | `08140e3bfe10` |
+| typ | typ_1p20V_25C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 --corner typ_1p20V_25C` | `1d466d16781d-dirty` |
+| slow | slow_1p08V_125C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 --corner slow_1p08V_125C` | `1d466d16781d-dirty` |
 
 ## Pins
 
 | Pin | Direction | Capacitance, typ run (fF) | Capacitance, slow run (fF) |
 | --- | --- | --- | --- |
-| A | input | 4.55 | 4.41 |
-| B | input | 4.29 | 4.15 |
-| C | input | 2.22 | 2.14 |
+| A | input | 4.63 | 4.48 |
+| B | input | 4.21 | 4.06 |
+| C | input | 2.20 | 2.12 |
 | Y | output |  |  |
 
 ## Function
@@ -39,12 +39,12 @@ At a 0.0966 ns input slew (20 % to 80 %) and a 23.4 fF load, the slowest side st
 
 | Arc | Output edge | Delay, typ run (ps) | Delay, slow run (ps) | Slew, typ run (ps) | Slew, slow run (ps) | Energy, typ run (fJ) | Energy, slow run (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| A to Y | rise | 211.5 | 322.1 | 123.7 | 192.5 | 4.4 | 3.8 |
-| A to Y | fall | 210.3 | 321.0 | 82.7 | 133.2 | 13.4 | 10.9 |
-| B to Y | rise | 207.8 | 315.1 | 123.9 | 192.4 | 4.9 | 4.2 |
-| B to Y | fall | 208.8 | 314.2 | 84.3 | 135.7 | 12.8 | 10.4 |
-| C to Y | rise | 198.6 | 298.2 | 124.1 | 192.6 | 5.2 | 4.4 |
-| C to Y | fall | 194.6 | 291.0 | 84.7 | 136.4 | 10.2 | 8.3 |
+| A to Y | rise | 206.9 | 314.3 | 122.4 | 189.9 | 4.0 | 3.5 |
+| A to Y | fall | 205.0 | 312.0 | 81.0 | 130.2 | 12.8 | 10.3 |
+| B to Y | rise | 203.6 | 307.2 | 122.4 | 189.9 | 4.5 | 3.9 |
+| B to Y | fall | 203.1 | 304.5 | 82.7 | 132.8 | 12.2 | 9.8 |
+| C to Y | rise | 194.5 | 291.0 | 122.6 | 189.7 | 4.8 | 4.0 |
+| C to Y | fall | 190.4 | 283.7 | 83.1 | 133.5 | 9.7 | 7.8 |
 
 ## Leakage
 

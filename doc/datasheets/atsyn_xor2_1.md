@@ -8,15 +8,15 @@ Every figure below was simulated by ngspice on the netlist that `signoff extract
 
 | Run | Corner | Command | Commit |
 | --- | --- | --- | --- |
-| typ | typ_1p20V_25C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 --corner typ_1p20V_25C` | `08140e3bfe10` |
-| slow | slow_1p08V_125C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 --corner slow_1p08V_125C` | `08140e3bfe10` |
+| typ | typ_1p20V_25C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 --corner typ_1p20V_25C` | `1d466d16781d-dirty` |
+| slow | slow_1p08V_125C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 --corner slow_1p08V_125C` | `1d466d16781d-dirty` |
 
 ## Pins
 
 | Pin | Direction | Capacitance, typ run (fF) | Capacitance, slow run (fF) |
 | --- | --- | --- | --- |
-| A | input | 4.56 | 4.38 |
-| B | input | 4.83 | 4.69 |
+| A | input | 4.45 | 4.27 |
+| B | input | 5.04 | 4.89 |
 | Y | output |  |  |
 
 ## Function
@@ -34,10 +34,10 @@ At a 0.0966 ns input slew (20 % to 80 %) and a 23.4 fF load, the slowest side st
 
 | Arc | Output edge | Delay, typ run (ps) | Delay, slow run (ps) | Slew, typ run (ps) | Slew, slow run (ps) | Energy, typ run (fJ) | Energy, slow run (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| A to Y | rise | 238.9 | 357.6 | 222.8 | 344.2 | 9.2 | 7.4 |
-| A to Y | fall | 176.7 | 268.4 | 159.6 | 263.0 | 11.0 | 8.7 |
-| B to Y | rise | 240.9 | 361.5 | 222.9 | 344.4 | 7.2 | 5.8 |
-| B to Y | fall | 174.7 | 260.7 | 159.7 | 262.9 | 10.7 | 8.5 |
+| A to Y | rise | 238.4 | 356.6 | 221.6 | 342.3 | 9.0 | 7.2 |
+| A to Y | fall | 178.1 | 270.5 | 159.0 | 262.0 | 10.7 | 8.5 |
+| B to Y | rise | 241.6 | 362.2 | 221.7 | 342.3 | 6.9 | 5.5 |
+| B to Y | fall | 178.2 | 266.5 | 159.0 | 261.9 | 10.5 | 8.4 |
 
 ## Leakage
 
