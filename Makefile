@@ -89,7 +89,7 @@ cases: | $(READY)
 
 # each cell and case laid out alone on one core, with its time, tries and Metal2 figures
 bench-layout: | $(READY)
-	@rm -rf build/bench
+	@rm -rf build/bench && mkdir -p build/bench
 	@for netlist in $(CELLS:%=cells/%.sp) $(CASES:%=tests/cases/%.sp); do \
 	  name=$$(basename $$netlist .sp); route=$${netlist%.sp}.route.json; \
 	  taskset -c 0 $(ATSYN) layout $$netlist --out build/bench/$$name.json \
