@@ -1,9 +1,12 @@
 from pathlib import Path
 
+import pytest
+
 from atsyn import geometry, netlist, place
 from atsyn.geometry import Rect
 
 NETLISTS = Path(__file__).resolve().parent / "cases" / "netlists"
+XOR2 = Path(__file__).resolve().parents[1] / "cells" / "atsyn_xor2_1.sp"
 
 NAND2 = """* nand2 with P devices {width} wide
 .subckt nand2 A B Y VDD VSS
@@ -155,3 +158,67 @@ def test_channel_poly_joins_neighbouring_fingers_of_one_gate(row):
         assert {grid.groups[node[1]].net for node in element.nodes} == {"A"}
         for rect in element.rects("GatPoly"):
             assert all(rect.gap(activ) >= row.rule("Gat.d") for activ in devices.activ)
+
+
+# offset gate contacts
+
+def test_offset_contact_figures_against_the_hand_sum(row):
+    # Metal1 pad turned narrow side on, M1.b and a 0.16 um wire: 0.08 + 0.18 + 0.08 = 0.34 um from the gate;
+    # the 0.30 um poly pad, Gat.b and half the next gate: 0.15 + 0.18 + 0.065 = 0.395 um to the next gate
+    assert geometry.offset_reach(row) == 340
+    assert geometry.offset_room(row, 130) == 395
+
+
+@pytest.mark.parametrize("gap, offered", [(735, True), (730, False)])
+def test_an_offset_contact_needs_a_gap_of_0_735_um(row, gap, offered):
+    x = 2000
+    own = [Rect(x - 65, 500, x + 65, 3300)]
+    others = [Rect(x + gap - 65, 500, x + gap + 65, 3300)]
+    found = geometry._offsets(row, 10000, x, own, others, [], [])
+    assert any(offset_x > x for offset_x, _, _ in found) is offered
+    # the other side is open, so it always has one
+    assert any(offset_x < x for offset_x, _, _ in found)
+
+
+def test_an_offset_contact_keeps_cnt_f_from_a_diffusion_contact(row):
+    x = 2000
+    own = [Rect(x - 65, 500, x + 65, 3300)]
+    free = [item for item in geometry._offsets(row, 10000, x, own, [], [], []) if item[0] > x]
+    offset_x, y, _ = free[0]
+    half = row.rule("Cnt.a") // 2
+    pad_half = half + row.rule("Cnt.d")
+    # a diffusion contact just Cnt.f beyond the pad's edge leaves the offset, one grid step nearer takes it
+    far = offset_x + pad_half + row.rule("Cnt.f") + half
+    for cut_x, kept in ((far, True), (far - row.rule("grid"), False)):
+        cuts = [Rect.around(cut_x, y, half, half)]
+        found = geometry._offsets(row, 10000, x, own, [], [], cuts)
+        assert ((offset_x, y) in {(item[0], item[1]) for item in found}) is kept
+
+
+# thin wires
+
+def test_thin_wires_meet_landings_and_pads_without_a_notch(row, tmp_path):
+    import klayout.db as db
+    from atsyn.route import Grid
+    cell = netlist.read(XOR2)
+    placement = place.place(cell, row)
+    grid = Grid(row, placement.width, geometry.devices(row, placement), cell.ports)
+    assert row.wire_half == row.rule("M1.a") // 2
+    m2 = grid.metal2_x[1]
+    thin = min(x for x in grid.xs if x not in grid.metal2_set and x > m2 + row.track_pitch)
+    y0 = grid.tracks[2]
+    y1 = grid.rows[grid.rows.index(y0) + 1]
+
+    def element(kind, nodes):
+        found = [number for number in grid.adjacent[nodes[0]] if grid.elements[number].kind == kind
+                 and set(nodes) <= set(grid.elements[number].nodes)]
+        assert found, (kind, nodes)
+        return [grid.elements[number] for number in found]
+
+    along = [("m1", x, y0) for x in grid.xs if m2 <= x <= thin]
+    wires = [element("m1", pair)[0] for pair in zip(along, along[1:])]
+    up = element("m1", [("m1", thin, y0), ("m1", thin, y1)])[0]
+    assert up.rects("Metal1")[0].x1 - up.rects("Metal1")[0].x0 == row.rule("M1.a")
+    for via in element("via", [("m1", m2, y0), ("m2", m2, y0)]):
+        region = db.Region([db.Box(*rect.list()) for item in wires + [up, via] for rect in item.rects("Metal1")]).merged()
+        assert region.space_check(row.rule("M1.b")).is_empty()
