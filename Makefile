@@ -98,7 +98,7 @@ bench-layout: | $(READY)
 	done
 
 # width and Metal2 of every cell and case against their goals; a missed goal must stand on an open list
-LAYOUT_FIGURES = $(wildcard build/layout/*.figures build/cases/layout/*.figures)
+LAYOUT_FIGURES = $(CELLS:%=build/layout/%.figures) $(CASES:%=build/cases/layout/%.figures)
 layout-goals: | $(READY)
 	$(ATSYN) report $(LAYOUT_FIGURES)
 

@@ -205,9 +205,8 @@ that every missed goal stands on ``signoff/pending`` (``layout:CELL:ITEM``) or i
 elements that a net must hold, as a path of ``[layer, x, y]`` points. A pre-routed pin with Metal2 of any
 net within M2.b of its landing is refused.
 
-``make bench-layout`` lays out every cell and case on one core and prints the reports. The reports
-below are those of ``make`` and ``make cases`` at the commit that adds candidate placements and
-negotiation, eight layouts side by side on the 8-core development machine, one process a core:
+``make bench-layout`` lays out every cell and case alone on one core and prints the head of each report.
+Its output at the commit that sized the search budgets for the faster router:
 
 .. include:: bench_layout.txt
    :literal:

@@ -53,3 +53,13 @@ def test_a_missing_open_list_fails(tmp_path):
     (tmp_path / "misses.txt").write_text("")
     with pytest.raises(AtsynError, match="can't read"):
         cells_report.listed(tmp_path / "none", tmp_path / "misses.txt")
+
+
+def test_a_layout_with_no_figures_must_be_listed(tmp_path):
+    (tmp_path / "atsyn_a.figures").write_text(json.dumps(figures("atsyn_a")))
+    paths = [tmp_path / "atsyn_a.figures", tmp_path / "atsyn_case_b.figures"]
+    keys = lists(tmp_path, misses="atsyn_case_b layout: no routing\n")
+    found, absent = cells_report.gather(paths, keys)
+    assert [item["cell"] for item in found] == ["atsyn_a"] and absent == ["atsyn_case_b"]
+    with pytest.raises(AtsynError, match="atsyn_case_b has no layout figures"):
+        cells_report.gather(paths, lists(tmp_path))
