@@ -46,6 +46,7 @@ class Terminal:
     high: int = 0
     side: str = ""
     cuts: dict = None  # split gate halves: row y -> (contact y, poly stem from the device)
+    riser: Rect = None  # poly from the P device's gate end up to the lane
     offsets: list = dataclasses.field(default_factory=list)   # offset gate contacts: (x, y, poly strip to the gate)
 
 
@@ -54,10 +55,12 @@ class Devices:
     activ: list
     poly: list
     terminals: list
+    lane: list = dataclasses.field(default_factory=list)   # runs of neighbouring gate x that the lane passes over
+    hang: str = "home"
 
 
-def device_span(row, finger):
-    return row.device_span(finger.kind, finger.w)
+def device_span(row, finger, hang="home"):
+    return row.device_span(finger.kind, finger.w, hang)
 
 
 def _region_x(row, columns, region):
@@ -94,7 +97,7 @@ def devices(row, placement):
     for column in columns:
         for finger in (column.p, column.n):
             if finger:
-                low, high = device_span(row, finger)
+                low, high = device_span(row, finger, placement.hang)
                 half = finger.l // 2
                 activ.append(Rect(column.x - half, low, column.x + half, high))
                 if column.split:
@@ -112,7 +115,8 @@ def devices(row, placement):
         x0, x1 = _region_x(row, columns, region)
         if x1 <= x0:
             raise AtsynError(f"the {region.kind} diffusion of {region.net} has no room between its gates")
-        spans = [device_span(row, columns[index].side(region.kind)) for index in (region.left, region.right) if index is not None]
+        spans = [device_span(row, columns[index].side(region.kind), placement.hang) for index in (region.left, region.right)
+                 if index is not None]
         narrow = min(spans, key=lambda span: span[1] - span[0])
         wide = max(spans, key=lambda span: span[1] - span[0])
         activ.append(Rect(x0, narrow[0], x1, narrow[1]))
@@ -137,7 +141,7 @@ def devices(row, placement):
     for index, (column, line) in enumerate(zip(columns, lines)):
         if column.split:
             for finger in (column.n, column.p):
-                terminals.append(_split_half(row, placement.width, column, finger, activ, cuts, poly))
+                terminals.append(_split_half(row, placement.width, column, finger, activ, cuts, poly, placement.hang))
             continue
         rows = []
         for y in row.route_rows:
@@ -152,7 +156,35 @@ def devices(row, placement):
         others = [rect for rect in poly if rect not in line]
         offsets = _offsets(row, placement.width, column.x, line, others, activ, cuts)
         terminals.append(Terminal(column.gate, "gate", column.x, rows, min(rows), max(rows), offsets=offsets))
-    return Devices(activ, poly, terminals)
+    return Devices(activ, poly, terminals, _lane(row, placement, terminals), placement.hang)
+
+
+def _lane(row, placement, terminals):
+    """Where the poly lane above the P devices may run: over every column whose poly ends Gat.b below it, in runs
+    of neighbouring columns. Each P gate under the lane gets a riser up to it."""
+    if placement.hang != "lane":
+        return []
+    bottom, top = row.lane
+    runs, run = [], []
+    for column in placement.columns:
+        if column.p:
+            end = device_span(row, column.p, placement.hang)[1] + row.rule("Gat.c")
+            passes = row.lane_passes(end)
+        else:
+            passes = True
+        if not passes:
+            runs.append(run)
+            run = []
+            continue
+        run.append(column.x)
+        if column.p:
+            half = column.p.l // 2
+            for terminal in terminals:
+                if terminal.kind == "gate" and terminal.x == column.x and terminal.net == column.p.gate \
+                        and terminal.side in ("", "p"):
+                    terminal.riser = Rect(column.x - half, end, column.x + half, top)
+    runs.append(run)
+    return [run for run in runs if len(run) > 1]
 
 
 def offset_reach(row):
@@ -207,13 +239,36 @@ def _clear(row, cut, pad, activ, cuts, stem=None):
     return not any(pad.gap(rect) < row.rule("Cnt.f") for rect in cuts)
 
 
-def _split_half(row, width, column, finger, activ, cuts, poly):
+def split_fits(row, p, n, hang="home"):
+    """Why a P and an N finger can't share a split column, or None when they can: each half must find a contact
+    as _split_half looks for one, with contacted diffusions on both sides of the column."""
+    import types
+    column = types.SimpleNamespace(x=0, p=p, n=n)
+    half = row.rule("Cnt.a") // 2
+    activ, poly, cuts = [], [], []
+    for finger in (p, n):
+        low, high = device_span(row, finger, hang)
+        reach = finger.l // 2 + row.rule("Cnt.f") + row.rule("Cnt.a") + row.rule("Cnt.c")
+        activ.append(Rect(-reach, low, reach, high))
+        poly.append(Rect(-finger.l // 2, low - row.rule("Gat.c"), finger.l // 2, high + row.rule("Gat.c")))
+        rows = [y for y in row.route_rows if low + row.contact_reach <= y <= high - row.contact_reach]
+        for x in (-(finger.l // 2 + row.rule("Cnt.f") + half), finger.l // 2 + row.rule("Cnt.f") + half):
+            cuts += [Rect.around(x, y, half, half) for y in rows]
+    try:
+        for finger in (n, p):
+            _split_half(row, 10 ** 6, column, finger, activ, cuts, poly, hang, offsets=False)
+    except AtsynError as error:
+        return str(error)
+    return None
+
+
+def _split_half(row, width, column, finger, activ, cuts, poly, hang="home", offsets=True):
     """One half of a split gate, contacted within a pitch of each Metal1 row. A contact off its row is joined to the
     row by a Metal1 stub, so the router still meets it on the row."""
     grid = row.rule("grid")
     half = row.rule("Cnt.a") // 2
     pad_half = half + row.rule("Cnt.d")
-    n_span, p_span = device_span(row, column.n), device_span(row, column.p)
+    n_span, p_span = device_span(row, column.n, hang), device_span(row, column.p, hang)
     low, high = row.split_window(finger.kind, p_span, n_span)
     low, high = -(-low // grid) * grid, high // grid * grid
     found = {}
@@ -237,6 +292,9 @@ def _split_half(row, width, column, finger, activ, cuts, poly):
         raise AtsynError(f"the split gate {finger.gate} of {finger.device} at x = {column.x} nm has no contact clear of the devices")
     rows = sorted(found)
 
+    if not offsets:
+        return Terminal(finger.gate, "gate", column.x, rows, min(rows), max(rows), finger.kind, found)
+
     # offset contacts, led from the device's end along a row into a gap
     end_cap = n_span[1] + row.rule("Gat.c") if finger.kind == "n" else p_span[0] - row.rule("Gat.c")
     own_span = n_span if finger.kind == "n" else p_span
@@ -252,4 +310,4 @@ def _split_half(row, width, column, finger, activ, cuts, poly):
         return None
 
     offsets = _offsets(row, width, column.x, own, others, activ, cuts, stem)
-    return Terminal(finger.gate, "gate", column.x, rows, min(rows), max(rows), finger.kind, found, offsets)
+    return Terminal(finger.gate, "gate", column.x, rows, min(rows), max(rows), finger.kind, found, offsets=offsets)

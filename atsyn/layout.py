@@ -68,6 +68,7 @@ def source(cell, row, placement, devices, routing, netlist_path):
         "pins": pins,
         "placement": {
             "candidate": placement.rank,
+            "hang": placement.hang,
             "columns": [{"x": column.x, "gate": column.gate, "split": column.split, "p": _finger(column.p), "n": _finger(column.n)}
                         for column in placement.columns],
             "diffusions": [{"side": region.kind, "net": region.net, "left": region.left, "right": region.right,

@@ -9,6 +9,7 @@ from functools import lru_cache
 import networkx
 
 from atsyn.errors import AtsynError
+from atsyn.geometry import devices, split_fits
 from atsyn.netlist import SUPPLIES
 
 EXHAUSTIVE_LIMIT = 8
@@ -78,6 +79,7 @@ class Placement:
     rank: int = 0        # place in the candidate list, from 1
     notes: list = dataclasses.field(default_factory=list)
     joins: list = dataclasses.field(default_factory=list)   # P-to-N joins whose gaps took slack
+    hang: str = "home"   # P devices from their home track, or one lower under the poly lane
 
 
 # folding
@@ -128,19 +130,19 @@ def breaks_ahead(fingers, end=None):
 
 # split columns
 
-def split_room(row, p, n):
+def split_room(row, p, n, hang="home"):
     """Why a P and an N finger with different gates can't share a column, or None when they can: each poly half
     needs a contact clear of both devices' Activ, and the two pads need Gat.b between them."""
-    p_span, n_span = row.device_span("p", p.w), row.device_span("n", n.w)
+    p_span, n_span = row.device_span("p", p.w, hang), row.device_span("n", n.w, hang)
     low, high = row.split_window("n", p_span, n_span)
     if low > high:
         room = p_span[0] - n_span[1]
         return (f"{p.device} ({p.w} nm) and {n.device} ({n.w} nm) leave {room} nm between their Activ, "
                 f"{room + low - high} nm needed for two poly contacts")
-    return None
+    return split_fits(row, p, n, hang)
 
 
-def _splits(row, fingers):
+def _splits(row, fingers, hang="home"):
     """Finger pairs that may share a split column, and why each pair of unpaired gates can't."""
     allowed, refused = set(), []
     gates = {kind: {finger.gate for finger in fingers if finger.kind == kind} for kind in ("p", "n")}
@@ -148,7 +150,7 @@ def _splits(row, fingers):
         for n in (finger for finger in fingers if finger.kind == "n"):
             if p.gate == n.gate:
                 continue
-            reason = split_room(row, p, n)
+            reason = split_room(row, p, n, hang)
             if reason is None:
                 allowed.add((p, n))
             elif p.gate not in gates["n"] and n.gate not in gates["p"]:
@@ -607,15 +609,15 @@ class Join:
         return self.rows_left - self.crossing
 
 
-def _contact_rows(row, columns, region):
-    spans = [row.device_span(region.kind, columns[index].side(region.kind).w) for index in (region.left, region.right)
-             if index is not None]
+def _contact_rows(row, columns, region, hang="home"):
+    spans = [row.device_span(region.kind, columns[index].side(region.kind).w, hang)
+             for index in (region.left, region.right) if index is not None]
     low = max(span[0] for span in spans) + row.contact_reach
     high = min(span[1] for span in spans) - row.contact_reach
     return [y for y in row.route_rows if low <= y <= high]
 
 
-def joins(row, columns, regions):
+def joins(row, columns, regions, hang="home"):
     """P-to-N joins of a placement, with the Metal1 tracks that a join wire leaves at its cut and the nets that
     must cross there."""
     shared = {}
@@ -629,7 +631,7 @@ def joins(row, columns, regions):
     for (left, right, net), sides in sorted(shared.items(), key=repr):
         if len(sides) != 2:
             continue
-        n_rows, p_rows = _contact_rows(row, columns, sides["n"]), _contact_rows(row, columns, sides["p"])
+        n_rows, p_rows = _contact_rows(row, columns, sides["n"], hang), _contact_rows(row, columns, sides["p"], hang)
         if not n_rows or not p_rows:
             continue
         low, high = max(n_rows), min(p_rows)
@@ -652,7 +654,7 @@ def allot(needs, slack):
     return taken
 
 
-def compact(row, columns, regions, extra_sites=0, taken=None):
+def compact(row, columns, regions, extra_sites=0, taken=None, hang="home"):
     """Gate x positions, least first, on a 10 nm grid so that every midpoint is on the 5 nm grid; then the width.
 
     Slack goes first to the gaps beside P-to-N joins whose cuts keep enough tracks for the nets that cross
@@ -694,7 +696,7 @@ def compact(row, columns, regions, extra_sites=0, taken=None):
     for region in regions:
         region.extend = 0
     needs = []
-    for join in joins(row, columns, regions) if slack else []:
+    for join in joins(row, columns, regions, hang) if slack else []:
         if join.left is not None and join.right is not None:
             distance = (positions[join.right] - positions[join.left]) // 2
             needs.append((join, -(-2 * row.join_growth(distance) // step) * step))
@@ -729,10 +731,10 @@ def _key(columns):
                   column.n and (column.n.device, column.n.index, column.n.left)) for column in columns)
 
 
-def candidates(cell, row, count=CANDIDATES):
+def candidates(cell, row, count=CANDIDATES, hang="home"):
     """Placements ranked by width, then channel density, breaks and wire span; a mirror image counts once."""
     fingers = fold(cell, row)
-    splits, refused = _splits(row, fingers)
+    splits, refused = _splits(row, fingers, hang)
     p_edges = [finger for finger in fingers if finger.kind == "p"]
     n_edges = [finger for finger in fingers if finger.kind == "n"]
     orders = []
@@ -742,7 +744,7 @@ def candidates(cell, row, count=CANDIDATES):
         orders += _sequences(stages(fingers), splits)
         orders.append(_columns(p_edges, n_edges, _greedy(p_edges, n_edges, splits)))
 
-    found, seen = [], set()
+    found, seen, dropped = [], set(), []
     for columns in orders:
         key = _key(columns)
         if key in seen:
@@ -751,12 +753,23 @@ def candidates(cell, row, count=CANDIDATES):
         # stage orders share their column objects, and compaction writes x into them
         columns = [dataclasses.replace(column) for column in columns]
         regions = diffusions(cell, columns)
-        width = compact(row, columns, regions)
+        width = compact(row, columns, regions, hang=hang)
         moves = _as_moves(columns)
-        found.append(Placement(cell.name, columns, regions, width, _density(moves), _span(moves)))
+        placement = Placement(cell.name, columns, regions, width, _density(moves), _span(moves), hang=hang)
+        # A split column's contacts depend on its neighbours' Activ too, so each order is drawn once here and
+        # one that can't be is left out.
+        try:
+            devices(row, placement)
+        except AtsynError as error:
+            dropped.append(str(error))
+            continue
+        found.append(placement)
     found = ranked(found)[:count]
+    notes = list(refused) + ([f"{len(dropped)} orders left out, for example: {dropped[0]}"] if dropped else [])
     for placement in found:
-        placement.notes = list(refused)
+        placement.notes = notes
+    if not found:
+        raise AtsynError(f"{cell.name} has no placement with the {hang} hanging: {dropped[0] if dropped else 'no order'}")
     return found
 
 
@@ -769,14 +782,15 @@ def ranked(placements):
     return order
 
 
-def widen(row, placement, width):
-    """The same columns spread over a wider cell."""
+def widen(row, placement, width, hang=None):
+    """The same columns spread over a wider cell, with the given hanging or the placement's own."""
     columns = [dataclasses.replace(column) for column in placement.columns]
     regions = [dataclasses.replace(region) for region in placement.diffusions]
     extra = (width - placement.width) // row.site
     taken = []
-    compact(row, columns, regions, extra, taken)
-    return dataclasses.replace(placement, columns=columns, diffusions=regions, width=width, joins=taken)
+    hang = hang or placement.hang
+    compact(row, columns, regions, extra, taken, hang)
+    return dataclasses.replace(placement, columns=columns, diffusions=regions, width=width, joins=taken, hang=hang)
 
 
 def place(cell, row, extra_sites=0):

@@ -132,8 +132,16 @@ class Row:
             raise AtsynError(f"expected one gate-contact track between the bands, found {found}")
         return found[0]
 
-    def device_span(self, kind, width):
-        """Activ y range of a device: from its home contact row toward the channel, or pinned at the band edge."""
+    # hangings: P devices from the home track, or one track lower to open the poly lane above them
+    HANGINGS = ("home", "lane")
+
+    def p_hang_track(self, hang):
+        if hang not in self.HANGINGS:
+            raise AtsynError(f"unknown hanging {hang!r}")
+        return self.p_home - (hang == "lane")
+
+    def device_span(self, kind, width, hang="home"):
+        """Activ y range of a device: from its hanging contact row toward the channel, or pinned at the band edge."""
         reach = self.contact_reach
         if kind == "n":
             low, high = self.n_band
@@ -143,13 +151,27 @@ class Row:
             span = (bottom, bottom + width)
         else:
             low, high = self.p_band
-            top = self.track_y(self.p_home) + reach
+            top = self.track_y(self.p_hang_track(hang)) + reach
             if top - width < low:
                 top = low + width
             span = (top - width, top)
         if span[0] < low or span[1] > high:
             raise AtsynError(f"a {kind}-device {width} nm wide does not fit its band {low}..{high}")
         return span
+
+    def hangs_from(self, width, hang):
+        """Whether a P device of this width hangs from its track, not pinned at the band's lower edge."""
+        return self.device_span("p", width, hang)[1] == self.track_y(self.p_hang_track(hang)) + self.contact_reach
+
+    @property
+    def lane(self):
+        """y range of the poly lane above the P devices: Gat.d below the well tie's Activ, Gat.a tall."""
+        top = self.measures["well_tie"]["activ"]["y_low"] - self.rule("Gat.d")
+        return top - self.rule("Gat.a"), top
+
+    def lane_passes(self, gate_end):
+        """Whether the lane may pass over a gate whose poly ends at gate_end: Gat.b between them."""
+        return gate_end + self.rule("Gat.b") <= self.lane[0]
 
     def max_width(self, kind):
         low, high = self.n_band if kind == "n" else self.p_band

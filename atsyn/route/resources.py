@@ -109,7 +109,7 @@ class Grid:
         for terminal in self.devices.terminals:
             if terminal.net not in SUPPLIES or terminal.kind != "diffusion":
                 continue
-            home = row.track_y(row.n_home if terminal.side == "n" else row.p_home)
+            home = row.track_y(row.n_home if terminal.side == "n" else row.p_hang_track(self.devices.hang))
             if not terminal.low <= home <= terminal.high:
                 raise AtsynError(f"the {terminal.net} diffusion at x = {terminal.x} nm can't be contacted on its home track")
             cap = self.contact_half + rule("M1.c1")
@@ -223,9 +223,21 @@ class Grid:
                         members.append(number)
             if not members:
                 raise AtsynError(f"the {terminal.kind} of {terminal.net} at x = {terminal.x} nm holds no contact on a track")
+            if terminal.riser:
+                riser = terminal.riser
+                self._add("poly", (("group", group), ("lane", terminal.x)), [("GatPoly", riser)],
+                          (riser.y1 - riser.y0) * POLY_FACTOR, group, (terminal.x, riser.y1))
             self.groups.append(Group(terminal.net, terminal.kind, members))
 
         self._channel_poly(signal)
+
+        # the poly lane above the P devices, one piece between neighbouring columns that it passes over
+        bottom, top = self.row.lane
+        for run in self.devices.lane:
+            for x0, x1 in zip(run, run[1:]):
+                half = self.row.rule("Gat.a") // 2
+                self._add("poly", (("lane", x0), ("lane", x1)), [("GatPoly", Rect(x0 - half, bottom, x1 + half, top))],
+                          (x1 - x0) * POLY_FACTOR, -1, (x0, (bottom + top) // 2))
 
         # pin landings: the block router's Via1 in either turn, its Metal2 pad kept clear
         nets = {group.net for group in self.groups}
