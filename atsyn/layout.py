@@ -12,6 +12,7 @@ from atsyn.errors import AtsynError
 from atsyn.route import SUPPLIES
 from atsyn.route.model import cp_model
 from atsyn.route.solve import OffGrid
+from atsyn.search import TRIED
 
 def _finger(finger):
     if finger is None:
@@ -140,14 +141,16 @@ class Trier:
 
     def __init__(self, cell, row, ranked, preroutes):
         self.cell, self.row, self.ranked, self.preroutes = cell, row, ranked, preroutes
-        self.least = ranked[0].width // row.site
-        self.refused = []
+        self.least = min(found[0].width for found in ranked.values()) // row.site
 
     def candidates(self, sites):
-        return [candidate.rank for candidate in self.ranked if candidate.width <= sites * self.row.site]
+        """(rank, hanging) of the candidates that fit, up to TRIED of each hanging, the home hanging first."""
+        return [(candidate.rank, hang) for hang, found in self.ranked.items()
+                for candidate in [candidate for candidate in found if candidate.width <= sites * self.row.site][:TRIED]]
 
-    def negotiate(self, sites, rank, passes):
-        candidate = self.ranked[rank - 1]
+    def negotiate(self, sites, choice, passes):
+        rank, hang = choice
+        candidate = self.ranked[hang][rank - 1]
         width = sites * self.row.site
         placement = place.widen(self.row, candidate, width)
         try:
@@ -182,6 +185,18 @@ class Tried:
     result: object = None
 
 
+def hangings(cell, row):
+    """Candidates of each hanging that the cell's devices allow: always the home hanging, and the lane hanging
+    when some P device hangs from the lower track and the placer finds an order that can be drawn there."""
+    ranked = {"home": place.candidates(cell, row)}
+    if any(device.kind == "p" and row.hangs_from(min(device.w, row.max_width("p")), "lane") for device in cell.devices):
+        try:
+            ranked["lane"] = place.candidates(cell, row, hang="lane")
+        except AtsynError as error:
+            ranked["home"][0].notes.append(f"no lane hanging: {error}")
+    return ranked
+
+
 def build(netlist_path, out_path, row=None, preroutes=None, goal=None, passes=search.PASSES,
           conflicts=search.CONFLICTS, goals_table=goals.TABLE):
     """Place and route a cell from its goal width and write its layout source and report."""
@@ -189,13 +204,13 @@ def build(netlist_path, out_path, row=None, preroutes=None, goal=None, passes=se
     cp_model()
     cell = netlist.read(netlist_path)
     row = row or row_module.load()
-    ranked = place.candidates(cell, row)
+    ranked = hangings(cell, row)
     goal = goal or goals.goal(cell.name, row.site, goals_table)
     trier = Trier(cell, row, ranked, preroutes)
     finder = search.Search(trier, goal.sites, passes, conflicts)
     sites, attempt = finder.run()
 
-    report = Report(cell.name, goal, finder, len(ranked), ranked[0].notes)
+    report = Report(cell.name, goal, finder, sum(len(found) for found in ranked.values()), ranked["home"][0].notes)
     if attempt is None:
         report.total = time.process_time() - start
         raise route.Unroutable(f"{cell.name} has no routing up to {finder.top} sites (goal {goal.sites} sites):\n"
@@ -204,6 +219,7 @@ def build(netlist_path, out_path, row=None, preroutes=None, goal=None, passes=se
     routing = route.finish(tried.grid, tried.result.routes)
     report.sites = sites
     report.candidate = tried.placement.rank
+    report.hang = tried.placement.hang
     report.joins = [join.net for join in tried.placement.joins]
     report.metal2 = metal2_figures(tried.grid, tried.result.routes, routing)
     report.found_by = tried.result.found_by
@@ -226,6 +242,7 @@ class Report:
     notes: list
     sites: int = 0
     candidate: int = 0
+    hang: str = ""
     found_by: str = ""
     joins: list = dataclasses.field(default_factory=list)
     metal2: Metal2 = None
@@ -245,7 +262,7 @@ class Report:
     def figures(self):
         """The report's figures for reports/cells.md."""
         return {"cell": self.cell, "sites": self.sites, "goal": self.goal.sites, "goal_source": self.goal.source,
-                "candidate": self.candidate, "found_by": self.found_by, "seconds": round(self.total, 1),
+                "candidate": self.candidate, "hang": self.hang, "found_by": self.found_by, "seconds": round(self.total, 1),
                 "passes": self.search.passes_used, "conflicts": self.search.conflicts_used,
                 "metal2_pieces": self.metal2.pieces, "metal2_longest": self.metal2.longest,
                 "metal2_share": round(self.metal2.share, 4), "joins": self.joins,
@@ -254,7 +271,8 @@ class Report:
     def text(self):
         finder = self.search
         head = (f"{self.cell}: goal {self.goal.sites} sites ({self.goal.source}); "
-                + (f"routed at {self.sites} sites, candidate {self.candidate} of {self.candidates}, by {self.found_by}"
+                + (f"routed at {self.sites} sites, candidate {self.candidate} of {self.candidates} with the {self.hang} "
+                   f"hanging, by {self.found_by}"
                    if self.sites else "no routing"))
         lines = [head,
                  f"  {self.total:.1f} s of processor time; {finder.passes_used} of {finder.passes} passes and "
@@ -271,7 +289,8 @@ class Report:
             attempt = line.attempt
             handle = attempt.handle
             why = f" ({handle.reason})" if handle and handle.reason else ""
-            lines.append(f"  try: {line.sites} sites, candidate {line.candidate}, {line.stage}: {attempt.status}{why}, "
+            label = f"{line.candidate[0]}, {line.candidate[1]} hanging" if isinstance(line.candidate, tuple) else line.candidate
+            lines.append(f"  try: {line.sites} sites, candidate {label}, {line.stage}: {attempt.status}{why}, "
                          f"{attempt.passes} passes, {attempt.conflicts} conflicts, {attempt.troubled} nets in trouble")
         return "\n".join(lines) + "\n"
 

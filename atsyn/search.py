@@ -8,7 +8,7 @@ grid or model is charged to that share, so one hard width can't starve the next.
 
 import dataclasses
 
-# candidates negotiated at each width, in rank order
+# candidates negotiated at each width and hanging, in rank order
 TRIED = 8
 # sites past the goal that the search may go when nothing routes at the goal
 PAST_GOAL = 4
@@ -48,7 +48,7 @@ class Search:
     """Runs the search over a trier, which must offer:
 
     least: the narrowest width of any candidate, in sites
-    candidates(sites): candidate numbers that fit that width, best first
+    candidates(sites): the candidates that fit that width, in the order to try them
     negotiate(sites, candidate, passes): an Attempt, with its grid already charged by the search
     solve(attempt, conflicts): the same try decided by the solver within that many conflicts"""
 
@@ -108,7 +108,7 @@ class Search:
         share = min(WIDTH_PASSES, self.passes_left)
         waiting = self.waiting.setdefault(sites, [])
         found = False
-        left = list(self.trier.candidates(sites))[:TRIED]
+        left = list(self.trier.candidates(sites))
         while left and share >= GRID_PASSES + START_PASSES:
             candidate = left.pop(0)
             share -= GRID_PASSES

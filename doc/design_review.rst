@@ -260,7 +260,7 @@ After the exact router landed, the full adder and the flip-flop cases still foun
 12 to 19 minutes of CI failing. The plan's placer, router and budget sections were changed (goal widths, a
 search that finds a routing before it proves anything, slack for P-to-N joins, offset gate contacts, an
 outer poly lane, thin Metal1, horizontal Metal2 of any length with stated goals) and reviewed again. Rows
-S1 to S5 are that review's; S4 belongs to the poly and thin Metal1 work and is added with it.
+S1 to S5 are that review's.
 
 .. list-table::
    :header-rows: 1
@@ -301,6 +301,19 @@ S1 to S5 are that review's; S4 belongs to the poly and thin Metal1 work and is a
      - ``tests/test_place.py``: the figure against the hand sum, slack for one of two joins given in both
        orders, and the full adder's joins (S and CO take slack, ``con`` does not). The layout report names
        the joins that took slack.
+   * - S4
+     - Neither new poly resource fits the row as planned. With P devices hung from track 7 a gate ends at
+       3.27 um, a lane Gat.b above it needs a top of 3.58 um, and the well tie allows 3.56 um. An offset
+       contact's 0.30 um pad plus Gat.b to the far gate needs a gap of 0.735 um, never a contacted 0.51 um
+       gap.
+     - high
+     - Offset contacts only in gaps of at least 0.735 um, from the rule table. A cell that wants the lane
+       hangs its P devices from track 6 (up to 0.61 um; wider ones sit at the band's lower edge), and the
+       lane lies Gat.d under the well tie, Gat.a tall, over every column whose poly ends Gat.b below it.
+     - ``tests/test_geometry.py``: the offset figures against the hand sums and a gap 5 nm short of
+       0.735 um with no offset contact; the lane 5 nm short of Gat.b refused; a 0.61 um P device hangs
+       from track 6 and a 0.62 um one does not. No routed cell has used the lane yet
+       (``check:lane_drawn`` on ``signoff/pending``).
    * - S5
      - The budget table gave 6 minutes to generate 24 layouts at 60 s each on 2 cores, which is 12, and
        had no row for the cases' DRC and LVS or the unit tests.

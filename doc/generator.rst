@@ -125,7 +125,12 @@ from a 0.16 um wire up the gate's own column (``geometry.offset_reach``). Its 0.
 Gat.b from the gate beyond (0.395 um from that gate's centre, ``geometry.offset_room``), so a gap of at
 least 0.735 um takes one, and a contacted 0.51 um gap never does. The strip and pad also keep Gat.d from
 all Activ and Cnt.f from every place where a diffusion contact may go. A split half is led the same way,
-from its device's end along a row. Horizontal Metal2 runs along the tracks for any length, at twice its
+from its device's end along a row. A cell may also hang its P devices one track lower, from track 6 (up to
+0.61 um; a wider one sits at the band's lower edge), which opens a poly lane above them: Gat.a tall, Gat.d
+under the well tie's Activ, over every column whose poly ends Gat.b below it. Each P gate under the lane
+may rise into it, and lane pieces join neighbouring columns, so a gate net can cross other columns on poly
+as the kit's flip-flops do. The placer offers candidates of both hangings, the home hanging first, and the
+layout report says which one routed. Horizontal Metal2 runs along the tracks for any length, at twice its
 length in cost, since every Metal2 shape obstructs the block router. The report gives the longest
 horizontal piece in pitches and the Metal2 area as a share of the cell, against goals of at most 4
 pitches and 10 %.

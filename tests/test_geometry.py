@@ -222,3 +222,37 @@ def test_thin_wires_meet_landings_and_pads_without_a_notch(row, tmp_path):
     for via in element("via", [("m1", m2, y0), ("m2", m2, y0)]):
         region = db.Region([db.Box(*rect.list()) for item in wires + [up, via] for rect in item.rects("Metal1")]).merged()
         assert region.space_check(row.rule("M1.b")).is_empty()
+
+
+# the poly lane and the hanging under it
+
+def test_a_p_device_of_0_61_um_hangs_from_track_6_and_0_62_um_does_not(row):
+    # track 6 plus a contact's reach, down to the P band's lower edge: 2.52 + 0.15 - 2.06 = 0.61 um
+    track6 = row.track_y(row.p_hang_track("lane"))
+    assert track6 + row.contact_reach - row.p_band[0] == 610
+    assert row.hangs_from(610, "lane")
+    assert not row.hangs_from(620, "lane")
+    assert row.device_span("p", 620, "lane")[0] == row.p_band[0]
+
+
+def test_the_lane_needs_gat_b_below_it_and_gat_d_above(row):
+    bottom, top = row.lane
+    assert top == row.measures["well_tie"]["activ"]["y_low"] - row.rule("Gat.d")
+    assert top - bottom == row.rule("Gat.a")
+    assert row.lane_passes(bottom - row.rule("Gat.b"))
+    assert not row.lane_passes(bottom - row.rule("Gat.b") + 5)
+    # a P gate hung from track 7 ends 0.18 um above its device and is 20 nm too high for the lane
+    home_end = row.device_span("p", 500)[1] + row.rule("Gat.c")
+    assert not row.lane_passes(home_end)
+    assert row.lane_passes(row.device_span("p", 500, "lane")[1] + row.rule("Gat.c"))
+
+
+def test_under_the_lane_each_p_gate_has_a_riser_into_it(row):
+    cell = netlist.read(NETLISTS / "nand2.sp")
+    placement = place.candidates(cell, row, hang="lane")[0]
+    found = geometry.devices(row, placement)
+    assert found.lane and all(len(run) > 1 for run in found.lane)
+    risers = [terminal.riser for terminal in found.terminals if terminal.kind == "gate"]
+    assert risers and all(riser.y1 == row.lane[1] for riser in risers)
+    home = geometry.devices(row, place.candidates(cell, row)[0])
+    assert home.lane == [] and not any(terminal.riser for terminal in home.terminals)
