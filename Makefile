@@ -148,6 +148,32 @@ lib-views: lib
 	cp $(VERILOG) verilog/
 	cp $(DATASHEETS) doc/datasheets/
 
+# Monte Carlo with our own draws (atsyn mc) on a cell's extracted netlist, at both corners.
+# It needs only the cell and its capture bench; the SSTC flip-flop has neither yet, so both are empty.
+MC_CELL :=
+MC_BENCH :=
+MC_MAY_FAIL := clk_to_q_ps
+MC_SAMPLES ?= 200
+MC_CORNERS := typ_1p20V_25C slow_1p08V_125C
+MC_SOURCES := $(wildcard atsyn/mc/*.py) atsyn/spice.py
+
+.PHONY: mc matched-pair
+
+ifneq ($(and $(MC_CELL),$(MC_BENCH)),)
+mc: $(MC_CORNERS:%=build/mc/$(MC_CELL)_%_$(MC_SAMPLES).json)
+
+build/mc/$(MC_CELL)_%_$(MC_SAMPLES).json: build/extracted/$(MC_CELL).spice $(MC_BENCH) $(MC_SOURCES) | $(READY)
+	$(ATSYN) mc $(MC_BENCH) $< --corner $* --first 1 --count $(MC_SAMPLES) --pass captured \
+	  $(MC_MAY_FAIL:%=--may-fail %) --folder build/mc/$(MC_CELL)_$*_$(MC_SAMPLES) --out $@
+else
+mc:
+	@echo "make mc needs MC_CELL and MC_BENCH, the cell and its capture bench" >&2; exit 1
+endif
+
+# the matched-pair test alone, which the fault shared_mismatch_draw runs
+matched-pair: | $(READY)
+	$(PYTHON) -m pytest -q tests/test_mc.py -k matched_pair
+
 unit: | $(READY)
 	$(PYTHON) -m pytest -q tests
 

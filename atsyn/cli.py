@@ -18,6 +18,7 @@ COMMANDS = {
     "datasheet": ("atsyn.views.datasheet", "write a cell's datasheet from the Liberty files of both corners"),
     "qa": ("atsyn.qa", "check a drawn cell against the kit's template figures"),
     "char": ("atsyn.char.characterise", "characterise cells on their extracted netlists into a Liberty file"),
+    "mc": ("atsyn.mc.run", "run a bench on a netlist for a range of mismatch samples with our own draws"),
     "report": ("atsyn.cells_report", "write reports/cells.md from the layout figures and check that missed goals are listed"),
 }
 

@@ -85,7 +85,9 @@ Before design work
      - high
      - A step that never switches is a failing step, capture is read from voltages at fixed times,
        and the clock-to-Q measures are in ``may_fail``.
-     - Not built yet (``cell:atsyn_dfsstc_1``, ``part:characteriser``).
+     - Monte Carlo: ``tests/test_mc.py`` shifts one input device of a small clocked latch by 0.8 V in
+       sample 3 of 4; that sample is one miss that names the device, and the other three capture.
+       The setup search is not built yet (``cell:atsyn_dfsstc_1``, ``part:characteriser``).
    * - 10
      - The capture bench printed a flag per edge and two clock-to-Q values, so signoff judged 100 flags
        for 50 samples and mixed the edges.
@@ -97,7 +99,8 @@ Before design work
        200 of ``make mc`` were not the rest of CI's 50.
      - medium
      - Both engines are kept and named, and compared at one point.
-     - Not built yet (``part:monte_carlo``).
+     - Our driver is built (``atsyn mc``, ``doc/monte_carlo.rst``). The comparison at one point waits
+       for the SSTC flip-flop and its capture bench (``part:monte_carlo``).
    * - 12
      - At a true fail rate of 2 %, a 50-sample count row passes 74 % of the time.
      - medium

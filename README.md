@@ -36,6 +36,7 @@ cells/NAME.sp -> atsyn layout -> build/layout/NAME.json -> atsyn draw -> build/g
 build/gds/NAME.gds -> atsyn qa -> build/qa/NAME.ok (klayout/cell_qa.drc, the kit's template figures and pin access)
 cells/NAME.sp -> atsyn cdl -> build/cdl/NAME.cdl
 build/gds/NAME.gds -> signoff extract -> build/extracted/NAME.spice -> atsyn char -> build/lib/atsyn_CORNER.lib
+build/extracted/NAME.spice and a bench -> atsyn mc -> build/mc/NAME_CORNER_COUNT.json (mismatch samples with our own draws)
 build/lib/atsyn_typ_1p20V_25C.lib -> atsyn verilog -> build/verilog/NAME.v; both Liberty files -> atsyn datasheet -> build/datasheets/NAME.md
 kit DRC decks -> atsyn rules -> rules/sg13g2_rules.json
 kit GDS and LEF -> atsyn measure -> template/kit_measures.json
