@@ -1,5 +1,6 @@
 """Batch ngspice runs against the kit's low-voltage MOS models."""
 
+import multiprocessing
 import os
 import re
 import subprocess
@@ -150,3 +151,13 @@ def parse_measures(text, folder, may_fail=frozenset()):
             raise AtsynError(f"unreadable measure line in {folder}: {stripped}")
         values[found.group(1).lower()] = float(found.group(2))
     return values
+
+
+def in_pool(function, jobs, count):
+    """function over jobs on a pool of count processes, each result in the order of jobs as soon as it and those
+    before it are done. The first failure stops the run."""
+    if count <= 1 or len(jobs) <= 1:
+        yield from map(function, jobs)
+        return
+    with multiprocessing.get_context("fork").Pool(count) as pool:
+        yield from pool.imap(function, jobs)

@@ -1,7 +1,6 @@
 """Characterisation runs: a deck for each arc's side state and slew, run on a pool, gathered into tables."""
 
 import dataclasses
-import multiprocessing
 import os
 import re
 import shlex
@@ -106,12 +105,7 @@ def run_deck(job):
 
 
 def run_each(jobs, count):
-    """Results in the order of jobs, each as soon as it and those before it are done. The first failure stops the run."""
-    if count <= 1 or len(jobs) <= 1:
-        yield from map(run_deck, jobs)
-        return
-    with multiprocessing.get_context("fork").Pool(count) as pool:
-        yield from pool.imap(run_deck, jobs)
+    return spice.in_pool(run_deck, jobs, count)
 
 
 def worst(tables):

@@ -2,7 +2,6 @@
 
 import dataclasses
 import json
-import multiprocessing
 import shlex
 import shutil
 import time
@@ -79,11 +78,7 @@ def run_job(job):
 
 
 def run_each(jobs, count):
-    if count <= 1 or len(jobs) <= 1:
-        yield from map(run_job, jobs)
-        return
-    with multiprocessing.get_context("fork").Pool(count) as pool:
-        yield from pool.imap(run_job, jobs)
+    return spice.in_pool(run_job, jobs, count)
 
 
 def judge(figures, error, names, must_pass, may_fail):
