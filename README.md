@@ -9,6 +9,9 @@ atsyn synthesises the layout of IHP SG13G2 standard cells from a sized SPICE sub
 | `make` | builds the library into `build/`: layout source, GDS, LEF and CDL of every cell |
 | `make test` | runs the unit tests, rebuilds every cell from source, characterises it, and runs `signoff run signoff/atsyn.toml` whole |
 | `make lib` | extracts each cell with `signoff extract`, characterises it at both corners, and writes the Liberty files, Verilog models and datasheets into `build/` |
+| `make cases` | lays out the planted layout cases of `tests/cases` and runs signoff's DRC and LVS on them |
+| `make cells-report` | writes `reports/cells.md`, each cell's and case's width against its goal and its Metal2 figures |
+| `make bench-layout` | lays out every cell and case alone on one core and prints the head of each layout report |
 
 These two commands do all the set-up. Both first check the machine (`scripts/check-machine`), then create the virtual environment `.venv` from `requirements.txt`, or refresh it when `requirements.txt` is newer, and run every Python step in it. A missing tool or a `PDK_ROOT` without the kit stops them with one line that names it.
 
@@ -50,9 +53,10 @@ The committed views (`layout/`, `lef/`, `cdl/`, `lib/`, `verilog/`) must equal t
 |---|---|
 | `atsyn/` | the Python package: netlist reader, placer, router, drawing driver, rule table and kit measures, views |
 | `klayout/` | `draw_cell.rb`, the drawing macro, and `cell_qa.drc`, the template QA deck |
-| `cells/` | one sized subcircuit per cell, also the LVS schematic, and `functions.toml`, the logic function of each cell |
+| `cells/` | one sized subcircuit per cell, also the LVS schematic; `functions.toml`, the logic function of each cell; `goals.toml`, the width goal of each cell and layout case |
 | `template/`, `rules/` | the row template, the kit's measured figures, the rule table |
 | `layout/`, `lef/`, `cdl/`, `lib/`, `verilog/` | committed views |
 | `signoff/` | `atsyn.toml`, the locked `atsyn.limits.toml`, `cases.toml` for the planted layout cases, and `pending` |
 | `tests/` | unit tests, `cases/` (inputs that we write), `faults/` (planted-fault patches) |
 | `doc/` | design notes, the design review, and `datasheets/`, one page a cell |
+| `reports/` | short generated reports, each naming the command and commit that made it |
