@@ -4,9 +4,9 @@ Design review
 Each row below is a fault found in the plan before design work, shown with a failing case, with the
 fix that the plan took and the test or run that now covers it. Where the part is not built yet, the row
 names the part and the case stands on ``signoff/pending``. Rows P1 to P5 came from a second pass over
-the plan; they concern the flip-flops, none of which is built yet. Rows R1 to R7 came from the review of
-the router change, and R8 and R9 are faults of our own code found while adding candidate placements and
-negotiation.
+the plan; they concern the flip-flops, of which only the SSTC flip-flop exists so far, as a schematic.
+Rows R1 to R7 came from the review of the router change, and R8 and R9 are faults of our own code found
+while adding candidate placements and negotiation.
 
 Before design work
 ------------------
@@ -85,13 +85,18 @@ Before design work
      - high
      - A step that never switches is a failing step, capture is read from voltages at fixed times,
        and the clock-to-Q measures are in ``may_fail``.
-     - Not built yet (``cell:atsyn_dfsstc_1``, ``part:characteriser``).
+     - ``benches/capture_dfsstc.sp`` reads capture at fixed times and lists its clock-to-Q measures in
+       ``may_fail``. ``tests/test_dfsstc.py``: a stand-in whose Q misses one edge gives captured = 0, and
+       the slower-edge figure then has no value. The setup search waits for the sequential
+       characteriser (``cell:atsyn_dfsstc_1``).
    * - 10
      - The capture bench printed a flag per edge and two clock-to-Q values, so signoff judged 100 flags
        for 50 samples and mixed the edges.
      - medium
      - One ``captured`` a run, one ``clk_to_q_ps`` (the slower edge), each edge under its own name.
-     - Not built yet (``atsyn:spec:dfsstc_capture``).
+     - ``tests/test_dfsstc.py``: ``signoff sim signoff/atsyn.toml capture_dfsstc --schematic --samples 0``
+       prints each figure once at both corners, and a copy of the bench with D tied low prints
+       captured = 0. The rows wait for the layout (``atsyn:spec:dfsstc_capture``).
    * - 11
      - signoff's 50 samples use the kit's statistical sections and our driver draws its own, so the
        200 of ``make mc`` were not the rest of CI's 50.
@@ -102,7 +107,8 @@ Before design work
      - At a true fail rate of 2 %, a 50-sample count row passes 74 % of the time.
      - medium
      - A continuous figure gates too: clock-to-Q mean plus three sigma at most 400 ps.
-     - The locked row ``dfsstc_clk_to_q_3sigma``; its bench is not built yet.
+     - The locked row ``dfsstc_clk_to_q_3sigma``, met on the schematic (386.9 ps at the slow corner,
+       50 samples, ``doc/cells/dfsstc.rst``); it waits for the layout.
    * - 13
      - The dynamic flip-flop's floating node was read half a period after the edge, when it had only
        begun to float.
@@ -135,7 +141,10 @@ Second pass
      - A bench changes D during the high phase and lets CLK fall at each table slew, at both corners
        and under mismatch; Q must hold. Either CLK is buffered in the cell, or the CLK pin's
        max_transition is set below the slowest slew that passes, with margin.
-     - Not built yet; ``case:slow_clock_fall`` on ``signoff/pending``.
+     - ``benches/slow_clock_fall_dfsstc.sp``: on the schematic of the SSTC flip-flop Q holds at every
+       table slew at both corners and in 50 samples a corner at 2.5074 ns (``doc/cells/dfsstc.rst``), and
+       ``tests/test_dfsstc.py`` runs 2.5074 ns at both corners. The extracted cell is not run yet
+       (``case:slow_clock_fall``).
    * - P2
      - The capture bench changes D half a period before the rising edge, when the p-latch's clocked
        device is already on, so the state in which both clamp devices of SSTC2(P) are on and must be
@@ -143,7 +152,8 @@ Second pass
      - high
      - The capture bench also changes D early in the high phase, just after the hold time, before
        each capture; the present timing stays as a second case.
-     - Not built yet; ``case:capture_after_hold`` on ``signoff/pending``.
+     - ``benches/capture_dfsstc.sp`` changes D 0.2 ns after the edges at 5 and 7 ns, which enters that
+       state, and reports those two captures under their own names.
    * - P3
      - While CLK is low, D pulses share the DSTC1(N) common node's charge with the floating low
        output, which climbs with each pulse; glitches before setup are legal.
@@ -164,7 +174,9 @@ Second pass
      - high
      - The bench captures 0, then 1, then 0, and ``captured`` is 1 only if Q and QN were at the
        opposite levels just before each of the last two edges and right after them.
-     - Not built yet; ``case:capture_from_opposite`` on ``signoff/pending``.
+     - ``benches/capture_dfsstc.sp`` captures 0, 1, 0, 1 and 0 and checks the opposite levels before each
+       edge from the second on. ``tests/test_dfsstc.py``: a stand-in whose Q already stands at the new
+       level before an edge gives captured = 0.
 
 Router change
 -------------
