@@ -148,6 +148,28 @@ lib-views: lib
 	cp $(VERILOG) verilog/
 	cp $(DATASHEETS) doc/datasheets/
 
+# routed test block
+# Each run starts from an empty folder, so that no stage of an older run is reused.
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_DESIGN := atsyn_adder
+BLOCK_WORK := build/block
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/$(BLOCK_DESIGN)/base
+
+.PHONY: block flow-home
+
+block: flow-home $(BLOCK_WORK)/6_final.odb $(BLOCK_WORK)/6_final.gds
+
+flow-home:
+	@test -f $(FLOW_HOME)/Makefile || { echo "atsyn: FLOW_HOME=$(FLOW_HOME) holds no OpenROAD flow scripts" >&2; exit 1; }
+
+$(BLOCK_WORK)/6_final.odb $(BLOCK_WORK)/6_final.gds &: block/config.mk block/$(BLOCK_DESIGN).v block/$(BLOCK_DESIGN).sdc $(GDS) $(LEFS) $(LIBS)
+	rm -rf $(BLOCK_WORK)
+	mkdir -p $(BLOCK_WORK)
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	  WORK_HOME=$(CURDIR)/$(BLOCK_WORK) LIBRARY_CELLS="$(CELLS)" LIBRARY_VIEWS=$(CURDIR)/build \
+	  NUM_CORES=$$(nproc) > $(BLOCK_WORK)/flow.log 2>&1 || (tail -40 $(BLOCK_WORK)/flow.log; exit 1)
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_WORK)/
+
 # Monte Carlo with our own draws (atsyn mc) on a cell's extracted netlist, at both corners.
 # It needs only the cell and its capture bench; the SSTC flip-flop has neither yet, so both are empty.
 MC_CELL :=
@@ -192,6 +214,7 @@ test:
 	$(call stage,central cells,central)
 	$(call stage,library,library)
 	$(call stage,characterisation,lib)
+	$(call stage,routed block,block)
 	$(call stage,planted layout cases,cases)
 	$(call stage,layout goals,layout-goals)
 	$(call stage,unit tests,unit)

@@ -44,3 +44,11 @@ def test_missing_tool_stops_make(tmp_path, tool):
 def test_the_check_passes_here():
     done = subprocess.run([str(ROOT / "scripts" / "check-machine")], capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
+
+
+def test_block_without_the_flow_scripts_stops_make(tmp_path):
+    done = subprocess.run([shutil.which("make"), "--no-print-directory", "-C", str(ROOT), "block",
+                           f"FLOW_HOME={tmp_path}"], capture_output=True, text=True, timeout=60)
+    lines = [line for line in done.stderr.splitlines() if line.startswith("atsyn:")]
+    assert done.returncode != 0
+    assert len(lines) == 1 and "FLOW_HOME" in lines[0]

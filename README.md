@@ -7,8 +7,9 @@ atsyn synthesises the layout of IHP SG13G2 standard cells from a sized SPICE sub
 | Command | What it does |
 |---|---|
 | `make` | builds the library into `build/`: layout source, GDS, LEF and CDL of every cell |
-| `make test` | runs the unit tests, rebuilds every cell from source, characterises it, and runs `signoff run signoff/atsyn.toml` whole |
+| `make test` | runs the unit tests, rebuilds every cell from source, characterises it, routes the test block, and runs `signoff run signoff/atsyn.toml` whole |
 | `make lib` | extracts each cell with `signoff extract`, characterises it at both corners, and writes the Liberty files, Verilog models and datasheets into `build/` |
+| `make block` | places and routes the test block in `block/` with the OpenROAD flow scripts and copies `6_final.odb` and `6_final.gds` to `build/block/` (see `block/README.md`) |
 
 These two commands do all the set-up. Both first check the machine (`scripts/check-machine`), then create the virtual environment `.venv` from `requirements.txt`, or refresh it when `requirements.txt` is newer, and run every Python step in it. A missing tool or a `PDK_ROOT` without the kit stops them with one line that names it.
 
@@ -24,6 +25,7 @@ These must already be on the machine:
 - KLayout 0.30 (`klayout -b` runs the drawing macro)
 - ngspice 45
 - Magic and Netgen, which `signoff` runs for extraction and LVS
+- the OpenROAD flow scripts in `$FLOW_HOME`, with `openroad` and `yosys` on the path, for `make block`
 - `signoff`
 - the IHP SG13G2 kit, in `$PDK_ROOT/ihp-sg13g2`
 
@@ -38,6 +40,7 @@ cells/NAME.sp -> atsyn cdl -> build/cdl/NAME.cdl
 build/gds/NAME.gds -> signoff extract -> build/extracted/NAME.spice -> atsyn char -> build/lib/atsyn_CORNER.lib
 build/extracted/NAME.spice and a bench -> atsyn mc -> build/mc/NAME_CORNER_COUNT.json (mismatch samples with our own draws)
 build/lib/atsyn_typ_1p20V_25C.lib -> atsyn verilog -> build/verilog/NAME.v; both Liberty files -> atsyn datasheet -> build/datasheets/NAME.md
+block/ with the cells' GDS, LEF and Liberty -> OpenROAD flow scripts -> build/block/6_final.{odb,gds}
 kit DRC decks -> atsyn rules -> rules/sg13g2_rules.json
 kit GDS and LEF -> atsyn measure -> template/kit_measures.json
 ```
@@ -53,6 +56,7 @@ The committed views (`layout/`, `lef/`, `cdl/`, `lib/`, `verilog/`) must equal t
 | `cells/` | one sized subcircuit per cell, also the LVS schematic, and `functions.toml`, the logic function of each cell |
 | `template/`, `rules/` | the row template, the kit's measured figures, the rule table |
 | `layout/`, `lef/`, `cdl/`, `lib/`, `verilog/` | committed views |
+| `block/` | the routed test block: RTL, SDC and the flow's settings |
 | `signoff/` | `atsyn.toml`, the locked `atsyn.limits.toml`, `cases.toml` for the planted layout cases, and `pending` |
 | `tests/` | unit tests, `cases/` (inputs that we write), `faults/` (planted-fault patches) |
 | `doc/` | design notes, the design review, and `datasheets/`, one page a cell |
