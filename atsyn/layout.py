@@ -144,7 +144,10 @@ class Trier:
         self.refused = []
 
     def candidates(self, sites):
-        return [candidate.rank for candidate in self.ranked if candidate.width <= sites * self.row.site]
+        """Those that fit, fewest split columns first, then least channel density. Where the width leaves room, the
+        narrowest order has no use for its saving, and a split column walls off the channel."""
+        fitting = [candidate for candidate in self.ranked if candidate.width <= sites * self.row.site]
+        return [candidate.rank for candidate in sorted(fitting, key=lambda found: (found.splits, found.density, found.rank))]
 
     def negotiate(self, sites, rank, passes):
         candidate = self.ranked[rank - 1]

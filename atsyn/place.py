@@ -21,6 +21,9 @@ SEARCH_LIMIT = 20000
 # orders kept for each stage, and partial stage sequences kept in the beam
 VARIANTS = 16
 BEAM = 48
+# best sequences of each beam whose stages are then moved, and the moves made on one sequence
+MOVED = 8
+MOVES = 12
 # candidate placements returned, best first
 CANDIDATES = 24
 
@@ -80,6 +83,10 @@ class Placement:
     notes: list = dataclasses.field(default_factory=list)
     joins: list = dataclasses.field(default_factory=list)   # P-to-N joins whose gaps took slack
     hang: str = "home"   # P devices from their home track, or one lower under the poly lane
+
+    @property
+    def splits(self):
+        return sum(1 for column in self.columns if column.split)
 
 
 # folding
@@ -515,7 +522,8 @@ def _extended(run, index, left, variants, nets_of, tails):
 
 
 def _sequences(groups, splits):
-    """Stage orders and flips by two beam searches, one that puts fewest breaks first and one least density."""
+    """Stage orders and flips by two beam searches, one that puts fewest breaks first and one least density. The
+    best sequences of each beam are then improved by moving whole stages (_moved) and kept beside the originals."""
     variants = []
     for group in groups:
         found = []
@@ -526,10 +534,10 @@ def _sequences(groups, splits):
 
     found, tails = [], {}
     for density_first in (False, True):
-        beam = [((), _Run([], {}, 0, {}))]
+        beam = [((), _Run([], {}, 0, {}), ())]
         for _ in groups:
             grown = []
-            for number, (chosen, run) in enumerate(beam):
+            for number, (chosen, run, picks) in enumerate(beam):
                 left = [index for index in range(len(groups)) if index not in chosen]
                 for index in left:
                     measures = _extended(run, index, left, variants, nets_of, tails)
@@ -537,10 +545,57 @@ def _sequences(groups, splits):
                         key = (density, breaks) if density_first else (breaks, density)
                         grown.append((key + (span,), chosen + (index,), number, choice))
             grown.sort(key=lambda item: (item[0], item[1]))
-            beam = [(chosen, beam[number][1] + variants[chosen[-1]][choice])
+            beam = [(chosen, beam[number][1] + variants[chosen[-1]][choice], beam[number][2] + (choice,))
                     for key, chosen, number, choice in grown[:BEAM]]
-        found += [run.columns for chosen, run in beam]
+        found += [run.columns for chosen, run, picks in beam]
+        for chosen, run, picks in beam[:MOVED]:
+            runs = [variants[index][choice] for index, choice in zip(chosen, picks)]
+            found.append(_joined(_moved(runs, density_first)).columns)
     return found
+
+
+def _joined(runs):
+    joined = _Run([], {}, 0, {})
+    for run in runs:
+        joined = joined + run
+    return joined
+
+
+def _order_key(joined, density_first):
+    """The beam's key of a joined run: density, breaks and span as _density, _breaks and _span measure them."""
+    density = _most(joined.extents.values(), 2 * len(joined.columns) + 1)
+    return (density, joined.breaks, joined.span // 2) if density_first else (joined.breaks, density, joined.span // 2)
+
+
+def _moved(runs, density_first, limit=MOVES):
+    """The stage runs after at most limit moves, each the one that lowers the beam's key most: one stage taken out
+    and put back elsewhere, flipped or not. The beam grows sequences from their left end and favours small stages
+    there, so a small stage that serves a large one (an output inverter beside its latch) can be left far from
+    it; a move puts it back."""
+    if not runs:
+        raise ValueError("no stages to move")
+    best = _order_key(_joined(runs), density_first)
+    for _ in range(limit):
+        trials = []
+        for index, run in enumerate(runs):
+            rest = runs[:index] + runs[index + 1:]
+            # joins of every head and tail of the rest, so that each trial is two joins
+            heads = [_Run([], {}, 0, {})]
+            for other in rest:
+                heads.append(heads[-1] + other)
+            tails = [_Run([], {}, 0, {})]
+            for other in reversed(rest):
+                tails.append(other + tails[-1])
+            tails.reverse()
+            for flip, turned in enumerate((run, _Run.of(_flipped(run.columns)))):
+                for at in range(len(rest) + 1):
+                    key = _order_key(heads[at] + turned + tails[at], density_first)
+                    trials.append((key, index, flip, at, rest[:at] + [turned] + rest[at:]))
+        key, *_, trial = min(trials, key=lambda item: item[:4])
+        if key >= best:
+            break
+        best, runs = key, trial
+    return runs
 
 
 # trail to columns
@@ -732,17 +787,21 @@ def _key(columns):
 
 
 def candidates(cell, row, count=CANDIDATES, hang="home"):
-    """Placements ranked by width, then channel density, breaks and wire span; a mirror image counts once."""
+    """Placements ranked by width, then channel density, breaks and wire span; a mirror image counts once. Orders
+    with split columns and orders without are kept up to count each."""
     fingers = fold(cell, row)
     splits, refused = _splits(row, fingers, hang)
     p_edges = [finger for finger in fingers if finger.kind == "p"]
     n_edges = [finger for finger in fingers if finger.kind == "n"]
+    # A split column saves half a column but walls off the channel, so a cell that may split is also searched
+    # without, and each family keeps its own count of candidates.
     orders = []
-    if max(len(p_edges), len(n_edges)) <= EXHAUSTIVE_LIMIT:
-        orders += _orders(fingers, splits, count)
-    else:
-        orders += _sequences(stages(fingers), splits)
-        orders.append(_columns(p_edges, n_edges, _greedy(p_edges, n_edges, splits)))
+    for allowed in (splits, set()) if splits else (splits,):
+        if max(len(p_edges), len(n_edges)) <= EXHAUSTIVE_LIMIT:
+            orders += _orders(fingers, allowed, count)
+        else:
+            orders += _sequences(stages(fingers), allowed)
+            orders.append(_columns(p_edges, n_edges, _greedy(p_edges, n_edges, allowed)))
 
     found, seen, dropped = [], set(), []
     for columns in orders:
@@ -764,7 +823,8 @@ def candidates(cell, row, count=CANDIDATES, hang="home"):
             dropped.append(str(error))
             continue
         found.append(placement)
-    found = ranked(found)[:count]
+    found = ranked(ranked([placement for placement in found if placement.splits])[:count]
+                   + ranked([placement for placement in found if not placement.splits])[:count])
     notes = list(refused) + ([f"{len(dropped)} orders left out, for example: {dropped[0]}"] if dropped else [])
     for placement in found:
         placement.notes = notes

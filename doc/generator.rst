@@ -47,6 +47,14 @@ it to the track. The placer offers a split only to devices whose gates have no u
 other side. When two such devices leave too little room, the layout report gives the reason as a note,
 for example ``MP0 (845 nm) and MN0 (640 nm) leave 915 nm between their Activ, 920 nm needed``.
 
+A split column saves half a column, but its two contacts fill the channel. A horizontal wire on a row must
+stay 0.365 um (the pad's narrow half, M1.b and the wire's half) from the centre of each pad, so with the
+halves contacted at their lowest and highest (1.33 and 2.37 um over 0.42 um N and 0.50 um P devices) only
+row 4.5 passes the column, where a paired gate contacted on track 4 leaves tracks 3, 5 and 6 open. Three
+split columns side by side in the SSTC flip-flop's master latch left its nets crowded on every candidate.
+A cell that may split is therefore searched twice, with split columns and without, and each family keeps
+its own candidates.
+
 Up to 8 devices a side the least cost is found exactly by dynamic programming. A larger cell is first
 cut into stages, the groups of devices joined through diffusion nets other than the supplies (the mirror
 full adder has four: carry, sum and two inverters). Each stage is searched exactly, and the 16 best of
@@ -55,11 +63,20 @@ gate still has a partner on the other side is not placed alone, which keeps a mi
 search. Two beam searches, 48 wide, then put the stages in sequence, one with the fewest breaks first and
 one with the least channel density first, and the greedy order of the whole cell is added.
 
-The placer returns at most 24 candidates ranked by width, then by channel density, then by breaks and
-wire span, and a mirror image counts once. Channel density is the most signal nets that must cross one
-cut between neighbouring terminals. An internal diffusion that is not contacted needs no wire and is not
-counted. There are six Metal1 tracks, so for example the mirror full adder's best orders cross five nets
-at one cut, and the SSTC flip-flop's seven.
+A beam grows its sequences from the left and compares them before the large stages are in, so small
+stages tend to go first. An output inverter can then end up at the far end from the latch that drives it,
+and its input crosses every stage between. The 8 best sequences of each beam are therefore improved by
+moving whole stages. Each move takes one stage out and puts it back where the beam's own measure drops
+most, turned round or not, and at most 12 moves are made. In the SSTC flip-flop this puts both output
+inverters beside the slave latch, and its best orders without split columns cross four nets at one cut
+instead of six. Both the sequences from the beam and the improved ones are kept.
+
+The placer returns at most 24 candidates with split columns and 24 without, ranked together by width, then
+by channel density, then by breaks and wire span, and a mirror image counts once. Channel density is the
+most signal nets that must cross one cut between neighbouring terminals. An internal diffusion that is not
+contacted needs no wire and is not counted. There are six Metal1 tracks, so for example the mirror full
+adder's best orders cross five nets at one cut, and the SSTC flip-flop's six with split columns and four
+without.
 
 Two neighbouring devices of a side share a diffusion exactly where their facing nets agree, and the
 placer keeps no second check of it, because that check is LVS's. A shared diffusion is contacted unless
@@ -112,6 +129,8 @@ devices up to 0.77 um wide, row 4.5 above P devices up to 0.98 um, and track 3 b
 N diffusion track 2 and row 2.5. The poly pad is drawn only where the router puts the contact, and no gate
 takes pads on two neighbouring tracks, whose gap would be a Gat.b notch. Channel poly lies on the rows
 where it keeps Gat.d from all Activ and Cnt.f from every diffusion contact. It joins the two gates directly, so a net may reach one gate through the other without Metal1.
+The strip covers both gate lines across their width. A strip that stopped at a gate's centre met a line
+ending at its row corner to corner, a 92 nm neck that the kit's DRC flagged under Gat.a.
 
 A Metal1 wire is drawn at M1.a (0.16 um) where it runs vertically off the Metal2 grid, so that it can
 pass between gate pads, and as wide as a Via1 landing's short side (0.21 um) along the rows and on the
@@ -184,11 +203,13 @@ Search
 ``cells/goals.toml``: the width of the nearest kit cell, read from the kit's LEF, or a stated number of
 sites with its reason. A cell with no goal, or a garbled entry, is an error that names it. The search
 starts at the goal (or at the least width, when that is wider), where the cell has the most room, and
-negotiates every candidate there, up to 8. From a routing it walks down a site at a time, negotiating
-again. Routability is not monotonic in width, so one width with no routing does not end the walk, but
-two in a row do. When nothing routes at the goal, the search goes up to 4 sites past it. The solver
-comes last, just below the narrowest routing (or at the widest width when nothing routed), on the tries
-that negotiation left, those with the fewest nets in trouble first.
+negotiates every candidate there, up to 8. At each width the candidates that fit are tried with the fewest
+split columns first, then the least channel density, and only then by rank, because the saving of the
+narrowest order is of no use where the width leaves room. From a routing it walks down a site at a time,
+negotiating again. Routability is not monotonic in width, so one width with no routing does not end the
+walk, but two in a row do. When nothing routes at the goal, the search goes up to 4 sites past it. The
+solver comes last, just below the narrowest routing (or at the widest width when nothing routed), on the
+tries that negotiation left, those with the fewest nets in trouble first.
 
 The search is bounded by counts. A cell has 2,000 negotiation passes and 400 solver conflicts. Each
 width may spend at most 500 passes and 200 conflicts, and building a try's grid is charged 15 passes and
@@ -206,7 +227,7 @@ elements that a net must hold, as a path of ``[layer, x, y]`` points. A pre-rout
 net within M2.b of its landing is refused.
 
 ``make bench-layout`` lays out every cell and case alone on one core and prints the head of each report.
-Its output at the commit that sized the search budgets for the faster router:
+Its output after the placer gained split-free candidates and stage moves:
 
 .. include:: bench_layout.txt
    :literal:

@@ -222,3 +222,23 @@ def test_thin_wires_meet_landings_and_pads_without_a_notch(row, tmp_path):
     for via in element("via", [("m1", m2, y0), ("m2", m2, y0)]):
         region = db.Region([db.Box(*rect.list()) for item in wires + [up, via] for rect in item.rects("Metal1")]).merged()
         assert region.space_check(row.rule("M1.b")).is_empty()
+
+
+def test_channel_poly_meets_a_gate_line_that_ends_at_its_row_without_a_neck(row):
+    import klayout.db as db
+
+    from atsyn.route import Grid
+
+    cell = netlist.read(NETLISTS / "wide_pmos.sp")
+    placement = place.place(cell, row)
+    devices = geometry.devices(row, placement)
+    grid = Grid(row, placement.width, devices, cell.ports)
+    strips = [element for element in grid.elements if element.kind == "poly" and element.group >= 0]
+    ending = [element for element in strips
+              if any(line.y0 == element.at[1] or line.y1 == element.at[1] for line in devices.poly)]
+    assert ending
+    for element in strips:
+        poly = db.Region()
+        for rect in element.rects("GatPoly") + devices.poly:
+            poly.insert(db.Box(*rect.list()))
+        assert poly.merged().width_check(row.rule("Gat.a")).is_empty()

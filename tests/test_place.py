@@ -387,3 +387,90 @@ def test_most_counts_half_open_intervals():
         place._most([(0, 6)], 5)
     with pytest.raises(ValueError, match=r"interval \[3, 1\)"):
         place._most([(3, 1)], 5)
+
+
+# stage moves after the beam
+
+def _inverter(name, gate, out):
+    return place.Column(place.Finger(f"MP{name}", 0, 1, "p", gate, out, "VDD", 640, 130),
+                        place.Finger(f"MN{name}", 0, 1, "n", gate, out, "VSS", 420, 130))
+
+
+def _stages():
+    """Two output inverters on s and t, a stage of other nets, and the latch that drives s and t."""
+    first, second = _inverter("1", "s", "y1"), _inverter("2", "t", "y2")
+    other = [_inverter("3", "u", "v"), _inverter("4", "v", "w")]
+    latch = [place.Column(place.Finger("MP5", 0, 1, "p", "s", "VDD", "t", 640, 130),
+                          place.Finger("MN5", 0, 1, "n", "s", "VSS", "t", 420, 130))]
+    return [place._Run.of(columns) for columns in ([first], [second], other, latch)]
+
+
+def _measured(runs):
+    columns = place._joined(runs).columns
+    moves = place._as_moves(columns)
+    return place._density(moves), place._breaks(columns), place._span(moves)
+
+
+def _latch_neighbours(runs):
+    devices = [column.p.device for run in runs for column in run.columns]
+    at = devices.index("MP5")
+    return {devices[index] for index in (at - 1, at + 1) if 0 <= index < len(devices)}
+
+
+@pytest.mark.parametrize("density_first", [False, True])
+def test_order_key_matches_the_joined_columns(density_first):
+    runs = _stages()
+    for order in ([0, 1, 2, 3], [3, 2, 1, 0], [1, 3, 0, 2]):
+        chosen = [runs[index] for index in order]
+        density, breaks, span = _measured(chosen)
+        expected = (density, breaks, span) if density_first else (breaks, density, span)
+        assert place._order_key(place._joined(chosen), density_first) == expected
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_moves_put_both_inverters_beside_their_latch(first):
+    runs = _stages()
+    start = [runs[first], runs[1 - first], runs[2], runs[3]]
+    assert _measured(start)[0] == 3
+    moved = place._moved(start, True)
+    assert _measured(moved)[0] == 1
+    assert _latch_neighbours(moved) == {"MP1", "MP2"}
+
+
+def test_moves_stop_at_their_limit():
+    start = _stages()
+    assert place._moved(start, True, limit=0) == start
+    # the latch goes between its inverters first, and the other stage turns round second
+    assert _measured(place._moved(start, True, limit=1)) == (1, 6, 3)
+    assert _measured(place._moved(start, True, limit=2)) == (1, 4, 3)
+    assert _measured(place._moved(start, True, limit=3)) == (1, 4, 3)
+
+
+def test_moves_need_stages():
+    with pytest.raises(ValueError, match="no stages"):
+        place._moved([], True)
+
+
+# split-free candidates
+
+def test_a_cell_that_may_split_keeps_candidates_without_splits(row):
+    found = place.candidates(netlist.read(CASES / "atsyn_case_split.sp"), row, 1)
+    assert [placement.splits for placement in found] == [1, 0]
+    assert found[0].width < found[1].width
+
+
+def test_a_cell_with_no_split_pair_keeps_one_family(xor2, row):
+    found = place.candidates(xor2, row, 1)
+    assert len(found) == 1 and found[0].splits == 0
+
+
+def test_sstc_flip_flop_has_a_split_free_order_with_its_inverters_beside_the_slave(row):
+    cell = netlist.read(CASES / "atsyn_case_dfsstc.sp")
+    found = place.candidates(cell, row)
+    best = min((placement for placement in found if not placement.splits), key=lambda placement: placement.density)
+    assert best.density == 4 < min(placement.density for placement in found if placement.splits)
+    devices = [{finger.device for finger in (column.p, column.n) if finger} for column in best.columns]
+    inverters = [index for index, names in enumerate(devices) if names & {"MP7", "MP8"}]
+    assert inverters in ([0, 1], [len(devices) - 2, len(devices) - 1])
+    beside = devices[2] if inverters == [0, 1] else devices[-3]
+    assert beside & {"MN6", "MN7", "MN8", "MN9", "MN10", "MP5", "MP6"}

@@ -155,3 +155,22 @@ def test_every_cell_and_case_has_a_goal(row):
     (4, 0.10, 0), (5, 0.10, 1), (4, 0.1001, 1), (5, 0.2, 2)])
 def test_metal2_goals_hold_at_four_pitches_and_ten_percent(longest, share, misses):
     assert len(layout.Metal2(longest, 0, share).misses()) == misses
+
+
+# the trier's order of candidates at a width
+
+def test_trier_tries_fewest_splits_then_least_density(row):
+    from types import SimpleNamespace
+
+    site = row.site
+    given = [SimpleNamespace(rank=1, width=19 * site, density=6, splits=3),
+             SimpleNamespace(rank=2, width=19 * site, density=7, splits=1),
+             SimpleNamespace(rank=3, width=22 * site, density=6, splits=0),
+             SimpleNamespace(rank=4, width=22 * site, density=4, splits=0),
+             SimpleNamespace(rank=5, width=23 * site, density=4, splits=0)]
+    for ranked in (given, given[::-1]):
+        trier = layout.Trier(None, row, ranked, None)
+        assert trier.candidates(22) == [4, 3, 2, 1]
+        assert trier.candidates(21) == [2, 1]
+        assert trier.candidates(23) == [4, 5, 3, 2, 1]
+        assert trier.candidates(18) == []

@@ -292,10 +292,13 @@ class Grid:
             if self.groups[first].net != self.groups[second].net:
                 continue
             for y in self.tracks:
-                strip = Rect(x0, y - half, x1, y + half)
-                lines = [any(line.x0 <= x <= line.x1 and line.y0 <= y <= line.y1 for line in self.devices.poly) for x in (x0, x1)]
+                lines = [[line for line in self.devices.poly if line.x0 <= x <= line.x1 and line.y0 <= y <= line.y1]
+                         for x in (x0, x1)]
                 if not all(lines):
                     continue
+                # The strip covers both gate lines across their width. Stopped at a gate's centre, on a line that
+                # ends at this row, it met the line corner to corner and left a neck under Gat.a.
+                strip = Rect(min(line.x0 for line in lines[0]), y - half, max(line.x1 for line in lines[1]), y + half)
                 if any(strip.gap(rect) < rule("Gat.d") for rect in self.devices.activ):
                     continue
                 if any(strip.gap(rect) < rule("Cnt.f") for rect in cuts):
