@@ -144,9 +144,15 @@ class Trier:
         self.least = min(found[0].width for found in ranked.values()) // row.site
 
     def candidates(self, sites):
-        """(rank, hanging) of the candidates that fit, up to TRIED of each hanging, the home hanging first."""
-        return [(candidate.rank, hang) for hang, found in self.ranked.items()
-                for candidate in [candidate for candidate in found if candidate.width <= sites * self.row.site][:TRIED]]
+        """(rank, hanging) of the candidates that fit, up to TRIED of each hanging, the home hanging first. Within
+        a hanging, fewest split columns first, then least channel density: where the width leaves room, the
+        narrowest order has no use for its saving, and a split column walls off the channel."""
+        found = []
+        for hang, ranked in self.ranked.items():
+            fitting = [candidate for candidate in ranked if candidate.width <= sites * self.row.site]
+            fitting.sort(key=lambda candidate: (candidate.splits, candidate.density, candidate.rank))
+            found += [(candidate.rank, hang) for candidate in fitting[:TRIED]]
+        return found
 
     def negotiate(self, sites, choice, passes):
         rank, hang = choice

@@ -256,3 +256,23 @@ def test_under_the_lane_each_p_gate_has_a_riser_into_it(row):
     assert risers and all(riser.y1 == row.lane[1] for riser in risers)
     home = geometry.devices(row, place.candidates(cell, row)[0])
     assert home.lane == [] and not any(terminal.riser for terminal in home.terminals)
+
+
+def test_channel_poly_meets_a_gate_line_that_ends_at_its_row_without_a_neck(row):
+    import klayout.db as db
+
+    from atsyn.route import Grid
+
+    cell = netlist.read(NETLISTS / "wide_pmos.sp")
+    placement = place.place(cell, row)
+    devices = geometry.devices(row, placement)
+    grid = Grid(row, placement.width, devices, cell.ports)
+    strips = [element for element in grid.elements if element.kind == "poly" and element.group >= 0]
+    ending = [element for element in strips
+              if any(line.y0 == element.at[1] or line.y1 == element.at[1] for line in devices.poly)]
+    assert ending
+    for element in strips:
+        poly = db.Region()
+        for rect in element.rects("GatPoly") + devices.poly:
+            poly.insert(db.Box(*rect.list()))
+        assert poly.merged().width_check(row.rule("Gat.a")).is_empty()

@@ -158,3 +158,15 @@ def test_of_two_equal_paths_the_one_through_the_lower_numbered_element_is_taken(
     taken = {order[number] for number in outcome.routes["V"] if grid.elements[number].kind == "m1"}
     assert outcome.clean
     assert taken == ({"bottom", "right"} if first == "bottom" else {"left", "top"})
+
+
+def test_present_cost_stops_growing_after_the_last_pass_of_a_normal_try(row, monkeypatch):
+    monkeypatch.setattr(negotiate, "STALL", 10 ** 6)
+    grid = Cross(row, metal2=False)
+    router = Router(grid, Cell())
+    before = Negotiator(grid, router.usable)
+    before.run(negotiate.ITERATIONS - 2)
+    assert before.present < negotiate.PRESENT_CAP
+    after = Negotiator(grid, router.usable)
+    outcome = after.run(negotiate.ITERATIONS + 5)
+    assert after.present == negotiate.PRESENT_CAP and not outcome.clean

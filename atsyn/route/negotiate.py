@@ -16,6 +16,9 @@ ITERATIONS = 100
 FLOOR = 50
 PRESENT = 1.0
 GROWTH = 1.3
+# Present cost stops growing at its value in the last of ITERATIONS passes. Past that a cheap element's weight
+# is lost in rounding against the path costs, and the walk back over tied arcs can find no arc into a node.
+PRESENT_CAP = PRESENT * GROWTH ** (ITERATIONS - 1)
 HISTORY = 300
 # cost added for one net on each element of a fault that it can't mend in place
 FAULT = 500
@@ -249,7 +252,11 @@ class Negotiator:
         if not np.isfinite(nearest):
             return None
         ends = [node for node, cost in zip(goal, reach) if cost == nearest]
-        path = self._trace(search, set(sources), ends, distance.tolist(), weights.tolist())
+        try:
+            path = self._trace(search, set(sources), ends, distance.tolist(), weights.tolist())
+        except (ValueError, RecursionError):
+            # no arc left into a node once rounding has eaten a weight; the net counts as unfinished
+            return None
         return search.numbers[path].tolist()
 
     def _trace(self, search, sources, ends, distance, weights):
@@ -393,7 +400,7 @@ class Negotiator:
                 least, least_at = clashes, iteration
             elif iteration - least_at >= STALL:
                 return Outcome(self.routes(), {}, False, iteration, f"{reason}, no progress", troubled)
-            self.present *= GROWTH
+            self.present = min(self.present * GROWTH, PRESENT_CAP)
         return Outcome(self.routes(), {}, False, iterations, reason, troubled)
 
     def _tidy(self, order):
