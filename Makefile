@@ -172,27 +172,43 @@ $(BLOCK_WORK)/6_final.odb $(BLOCK_WORK)/6_final.gds &: block/config.mk block/$(B
 	  NUM_CORES=$$(nproc) > $(BLOCK_WORK)/flow.log 2>&1 || (tail -40 $(BLOCK_WORK)/flow.log; exit 1)
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_WORK)/
 
-# Monte Carlo with our own draws (atsyn mc) on a cell's extracted netlist, at both corners.
-# It needs only the cell and its capture bench; the SSTC flip-flop has neither yet, so both are empty.
-MC_CELL :=
-MC_BENCH :=
-MC_MAY_FAIL := clk_to_q_ps
+# Monte Carlo with our own draws (atsyn mc) on a cell's extracted netlist, at both corners
+MC_CELL := atsyn_dfsstc_1
+MC_BENCH := benches/capture_dfsstc.sp
+# the clock-to-Q measures, which a latch that never flips lacks, as in the bench's entry in signoff/atsyn.toml
+MC_MAY_FAIL := rise_delay fall_delay rise_after_hold_delay fall_after_hold_delay clk_to_q_rise_ps clk_to_q_fall_ps \
+	clk_to_q_rise_after_hold_ps clk_to_q_fall_after_hold_ps clk_to_q_ps
+MC_FIGURE := clk_to_q_ps
 MC_SAMPLES ?= 200
+# CI's samples, which are also the ones compared with signoff's
+MC_CI_SAMPLES := 50
 MC_CORNERS := typ_1p20V_25C slow_1p08V_125C
 MC_SOURCES := $(wildcard atsyn/mc/*.py) atsyn/spice.py
+# signoff's spec row on the same bench, and the files that its run must have read as they are now
+MC_ROW := dfsstc_clk_to_q_3sigma
+SIGNOFF_RUN := build/signoff/atsyn
+MC_SIGNOFF := --signoff $(SIGNOFF_RUN) --row $(MC_ROW) --input $(MC_BENCH) --input build/gds/$(MC_CELL).gds
 
-.PHONY: mc matched-pair
+.PHONY: mc mc-ci mc-compare matched-pair
 
-ifneq ($(and $(MC_CELL),$(MC_BENCH)),)
-mc: $(MC_CORNERS:%=build/mc/$(MC_CELL)_%_$(MC_SAMPLES).json)
+define mc_run
+build/mc/$(MC_CELL)_$(1)_$(2).json: build/extracted/$(MC_CELL).spice $(MC_BENCH) $(MC_SOURCES) | $(READY)
+	$(ATSYN) mc $(MC_BENCH) $$< --corner $(1) --first 1 --count $(2) --pass captured \
+	  $(MC_MAY_FAIL:%=--may-fail %) --folder build/mc/$(MC_CELL)_$(1)_$(2) --out $$@
+endef
+$(foreach corner,$(MC_CORNERS),$(foreach count,$(sort $(MC_SAMPLES) $(MC_CI_SAMPLES)),$(eval $(call mc_run,$(corner),$(count)))))
 
-build/mc/$(MC_CELL)_%_$(MC_SAMPLES).json: build/extracted/$(MC_CELL).spice $(MC_BENCH) $(MC_SOURCES) | $(READY)
-	$(ATSYN) mc $(MC_BENCH) $< --corner $* --first 1 --count $(MC_SAMPLES) --pass captured \
-	  $(MC_MAY_FAIL:%=--may-fail %) --folder build/mc/$(MC_CELL)_$*_$(MC_SAMPLES) --out $@
-else
-mc:
-	@echo "make mc needs MC_CELL and MC_BENCH, the cell and its capture bench" >&2; exit 1
-endif
+# the report needs signoff's spec samples of the same layout: signoff run signoff/atsyn.toml --only spec
+mc: $(MC_CORNERS:%=build/mc/$(MC_CELL)_%_$(MC_SAMPLES).json) | $(READY)
+	$(ATSYN) mc-report $^ --figure $(MC_FIGURE) $(MC_SIGNOFF) --count $(MC_CI_SAMPLES) --command "make mc" \
+	  --out reports/monte_carlo.md
+
+mc-ci: $(MC_CORNERS:%=build/mc/$(MC_CELL)_%_$(MC_CI_SAMPLES).json) | $(READY)
+	$(ATSYN) mc-report $^ --figure $(MC_FIGURE) --command "make mc-ci"
+
+# our clock-to-Q sigma against signoff's at the typical corner, after a signoff run that held the spec rows
+mc-compare: build/mc/$(MC_CELL)_typ_1p20V_25C_$(MC_CI_SAMPLES).json | $(READY)
+	$(ATSYN) mc-compare $< $(MC_SIGNOFF) --figure $(MC_FIGURE) --count $(MC_CI_SAMPLES)
 
 # the matched-pair test alone, which the fault shared_mismatch_draw runs
 matched-pair: | $(READY)
@@ -220,8 +236,10 @@ test:
 	$(call stage,planted layout cases,cases)
 	$(call stage,layout goals,layout-goals)
 	$(call stage,unit tests,unit)
+	$(call stage,Monte Carlo samples 1 to $(MC_CI_SAMPLES),mc-ci)
 	@$(MAKE) --no-print-directory pending
 	$(call stage,signoff,signoff)
+	$(call stage,engine comparison,mc-compare)
 
 clean:
 	rm -rf build

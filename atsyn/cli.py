@@ -19,6 +19,8 @@ COMMANDS = {
     "qa": ("atsyn.qa", "check a drawn cell against the kit's template figures"),
     "char": ("atsyn.char.characterise", "characterise cells on their extracted netlists into a Liberty file"),
     "mc": ("atsyn.mc.run", "run a bench on a netlist for a range of mismatch samples with our own draws"),
+    "mc-report": ("atsyn.mc.report", "write the Monte Carlo report from run records of atsyn mc"),
+    "mc-compare": ("atsyn.mc.compare", "compare a figure's sigma from atsyn mc with signoff's spec samples"),
     "report": ("atsyn.cells_report", "write reports/cells.md from the layout figures and check that missed goals are listed"),
 }
 

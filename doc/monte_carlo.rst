@@ -58,8 +58,11 @@ deviations on its device lines, and ``.ic``, ``.nodeset`` and ``.meas`` lines ar
 copy's node paths and measure names. Each deck runs in one ngspice process with one thread, and
 ``--workers`` processes run at once.
 
-The driver supplies the models and the temperature, so a bench's ``.lib`` lines are dropped, and it
-refuses ``.include``, ``.temp``, a ``.param`` of vdd or supply, ``.control`` blocks, ``.print`` and
+The driver supplies the models, the temperature and the supply, so a bench's ``.lib`` lines are
+dropped. A ``.param`` line that sets only vdd or only supply to a number (``.param vdd=1.2``) is a
+default for runs by hand and is dropped as well, as signoff's corner overrides it. A line that sets
+vdd or supply together with other parameters, or to an expression, is refused, so that nothing else
+is lost with it. The driver also refuses ``.include``, ``.temp``, ``.control`` blocks, ``.print`` and
 ``.save``. Netlists must be flat subcircuits, as the extracted ones are.
 
 Misses
@@ -91,3 +94,49 @@ Pelgrom figure sqrt(2) 3.9 mV um / sqrt(0.065 um2) is 21.63 mV. The test asks fo
 
 The kit's section has to be seeded with ``.option seed``. The ``rndseed`` of ``.spiceinit`` is set
 too late for its ``agauss`` calls, which then differ from one run to the next.
+
+SSTC flip-flop
+--------------
+
+The Makefile runs the capture bench ``benches/capture_dfsstc.sp`` on the extracted
+``atsyn_dfsstc_1`` (``build/extracted/atsyn_dfsstc_1.spice``) at both corners. A sample fails when
+``captured`` is 0 or a figure has no value, except the clock-to-Q measures, which may fail as in the
+bench's entry in ``signoff/atsyn.toml``.
+
+=====================  ===================================================================
+Target                 What it does
+=====================  ===================================================================
+``make mc``            samples 1 to 200 at each corner, then ``reports/monte_carlo.md``
+``make mc-ci``         samples 1 to 50 at each corner, with the same summary printed
+``make mc-compare``    our clock-to-Q sigma at the typical corner against signoff's
+=====================  ===================================================================
+
+``make test`` runs ``mc-ci`` as its own stage after the unit tests and ``mc-compare`` after the
+signoff stage, whose spec rows it reads. Since every sample has its own seed, the first 50 of the
+200 samples are CI's 50.
+
+The report (``atsyn mc-report``) gives the fail count, the clock-to-Q mean, sigma (the sample
+standard deviation) and range at each corner, every failed sample with its five largest deviations,
+and the command and commit of each run. Extracted devices have Magic's names (``Xdut.X19``), so each
+deviation is printed with the device's type, W/L and gate net. The goal is at most 1 failed sample
+in 200 at each corner. A run of 200 or more samples that misses it makes the report step fail,
+unless ``figure:capture_goal:CELL`` stands on ``signoff/pending`` with the figure.
+
+Against signoff
+---------------
+
+signoff's spec row ``dfsstc_clk_to_q_3sigma`` runs the same bench for 50 samples with the kit's
+``mos_*_mismatch`` sections, seeded 1 to 50. For a ``3sigma`` row, signoff writes two values at each
+corner to ``spec/values.csv`` in its run folder, the mean minus and plus three sigma, so we take
+signoff's mean as their midpoint and its sigma as a sixth of their distance. We checked this against
+the ``clk_to_q_ps`` printed in the run log of each of its 50 samples, and it is the sample standard
+deviation there as well. ``atsyn mc-compare`` takes our samples 1 to 50 at the typical corner and
+fails when our sigma differs from signoff's by more than 35 % of signoff's. The slow corner is
+printed in the report but not gated.
+
+The step reads only what signoff wrote: ``report.json`` must hold the spec check, the row and its
+figure, and its list of inputs must give the bench and the cell's GDS with the hashes that the files
+have now, so a stale signoff run is refused. A missing file, row or value fails the step with what
+was missing named. Note that ``signoff run`` empties its folder first, so a later run with
+``--only drc`` leaves nothing to compare with, and ``signoff run signoff/atsyn.toml --only spec``
+must be run again.

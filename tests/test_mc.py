@@ -173,7 +173,8 @@ def test_bench_and_netlist_forms_that_the_driver_cannot_copy_are_refused(tmp_pat
     cases = [
         (bench.replace(".tran", ".control\nrun\n.endc\n.tran"), ".control is not supported"),
         (bench.replace(".tran", ".include other.sp\n.tran"), "includes nothing"),
-        (bench.replace(".tran", ".param vdd=1.0\n.tran"), "sets vdd"),
+        (bench.replace(".tran", ".param vdd=1.0 settle=2n\n.tran"), "sets vdd"),
+        (bench.replace(".tran", ".param supply={2*vdd}\n.tran"), "sets vdd"),
         (bench.replace("q_first", "at"), "may not be called at"),
         (bench.replace("mc_latch\n", "other_latch\n"), "instantiates none"),
         (re.sub(r"(?m)^\.meas.*\n", "", bench), "no .meas line"),
@@ -191,6 +192,14 @@ def test_bench_and_netlist_forms_that_the_driver_cannot_copy_are_refused(tmp_pat
     ]):
         with pytest.raises(AtsynError, match=re.escape(said)):
             deck.read_cells(write(tmp_path / f"netlist{number}.sp", text))
+
+
+def test_a_supply_default_of_the_bench_gives_way_to_the_corner(tmp_path):
+    bench = write(tmp_path / "bench.sp", LATCH_BENCH.read_text().replace(".tran", ".param vdd=0.6\n.tran"))
+    assert not any("0.6" in line for line in deck.read_bench(bench, deck.read_cells(LATCH)).settings)
+    result = run.simulate(bench, LATCH, CORNER, 1, 1, tmp_path / "runs", count_workers=1, must_pass="captured",
+                          may_fail=["clk_to_q"])
+    assert not result.misses and result.samples[0].figures["q_second"] > 0.9 * SUPPLY
 
 
 def test_a_copy_renames_nodes_sources_and_measures_but_not_ground_or_parameters():

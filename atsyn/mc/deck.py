@@ -14,6 +14,8 @@ GLOBAL = (".param", ".option", ".options", ".tran", ".dc", ".ac", ".op", ".noise
 # .meas words that a measure may not be called, because renaming it would rename them too
 MEASURE_WORDS = {"trig", "targ", "val", "rise", "fall", "cross", "td", "at", "find", "when", "from", "to", "param", "par",
                  "last", "avg", "rms", "min", "max", "pp", "integ", "integral", "deriv", "derivative", "goal", "weight"}
+# a .param line that sets only vdd or supply to a plain number
+SUPPLY_DEFAULT = re.compile(r"(?i)^\.param\s+(vdd|supply)\s*=\s*[-+]?[\d.]+(e[-+]?\d+)?\s*$")
 REFERENCE = re.compile(r"(?<![\w.])([vi])\(\s*([^()]*?)\s*\)|(?<![\w.])([a-z_][\w.]*)", re.IGNORECASE)
 
 
@@ -187,7 +189,12 @@ def read_bench(path, cells):
             raise AtsynError(f"{where}: the corner sets the temperature")
         elif keyword in GLOBAL:
             if keyword == ".param" and re.search(r"(?i)(^|\s)(vdd|supply)\s*=", line[len(words[0]):]):
-                raise AtsynError(f"{where}: the corner sets vdd and supply")
+                # A bench may keep a supply default for other runs, as signoff's corner overrides it too. It is
+                # dropped only when the line sets nothing else, so that no other parameter is lost with it.
+                if not SUPPLY_DEFAULT.match(line):
+                    raise AtsynError(f"{where}: the corner sets vdd and supply; keep a default for them on a "
+                                     f".param line of its own")
+                continue
             settings.append(line)
         elif keyword in (".ic", ".nodeset"):
             initial.append(line)

@@ -7,8 +7,9 @@ atsyn synthesises the layout of IHP SG13G2 standard cells from a sized SPICE sub
 | Command | What it does |
 |---|---|
 | `make` | builds the library into `build/`: layout source, GDS, LEF and CDL of every cell |
-| `make test` | runs the unit tests, rebuilds every cell from source, characterises it, routes the test block, and runs `signoff run signoff/atsyn.toml` whole |
+| `make test` | runs the unit tests, rebuilds every cell from source, characterises it, routes the test block, runs samples 1 to 50 of `make mc` (`make mc-ci`), runs `signoff run signoff/atsyn.toml` whole, and then compares our clock-to-Q sigma with signoff's (`make mc-compare`) |
 | `make lib` | extracts each cell with `signoff extract`, characterises it at both corners, and writes the Liberty files, Verilog models and datasheets into `build/` |
+| `make mc` | runs our Monte Carlo driver's samples 1 to 200 of the SSTC flip-flop's capture bench at both corners and writes `reports/monte_carlo.md`, with signoff's spec samples beside ours (run `signoff run signoff/atsyn.toml --only spec` first) |
 | `make cases` | lays out the planted layout cases of `tests/cases` and runs signoff's DRC and LVS on them |
 | `make cells-report` | writes `reports/cells.md`, each cell's and case's width against its goal and its Metal2 figures |
 | `make bench-layout` | lays out every cell and case alone on one core and prints the head of each layout report |
