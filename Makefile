@@ -183,7 +183,8 @@ MC_SAMPLES ?= 200
 # CI's samples, which are also the ones compared with signoff's
 MC_CI_SAMPLES := 50
 MC_CORNERS := typ_1p20V_25C slow_1p08V_125C
-MC_SOURCES := $(wildcard atsyn/mc/*.py) atsyn/spice.py
+# the driver's own sources; the report and the comparison read its records and change no run
+MC_SOURCES := $(filter-out atsyn/mc/report.py atsyn/mc/compare.py,$(wildcard atsyn/mc/*.py)) atsyn/spice.py
 # signoff's spec row on the same bench, and the files that its run must have read as they are now
 MC_ROW := dfsstc_clk_to_q_3sigma
 SIGNOFF_RUN := build/signoff/atsyn
