@@ -136,7 +136,9 @@ printed in the report but not gated.
 
 The step reads only what signoff wrote: ``report.json`` must hold the spec check, the row and its
 figure, and its list of inputs must give the bench and the cell's GDS with the hashes that the files
-have now, so a stale signoff run is refused. A missing file, row or value fails the step with what
-was missing named. Note that ``signoff run`` empties its folder first, so a later run with
+have now, so a stale signoff run is refused. Two builds of the same layout gave GDS files with
+different hashes, so after any rebuild of the cell signoff's spec rows must run again before ``make
+mc`` or ``make mc-compare``. In ``make test`` the signoff stage reads the GDS of the same build. A
+missing file, row or value fails the step with what was missing named. Note that ``signoff run`` empties its folder first, so a later run with
 ``--only drc`` leaves nothing to compare with, and ``signoff run signoff/atsyn.toml --only spec``
 must be run again.
