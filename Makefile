@@ -150,6 +150,15 @@ lib-views: lib
 	cp $(VERILOG) verilog/
 	cp $(DATASHEETS) doc/datasheets/
 
+# kit comparison: each central cell and its nearest kit cell, both extracted, in the same benches at both corners
+COMPARED := $(CENTRAL)
+COMPARE_REPORT ?= reports/kit_comparison.md
+
+.PHONY: compare
+
+compare: $(COMPARED:%=build/extracted/%.spice) $(COMPARED:%=build/lef/%.lef) | $(READY)
+	$(ATSYN) compare $(COMPARED) --out $(COMPARE_REPORT)
+
 # routed test block
 # Each run starts from an empty folder, so that no stage of an older run is reused.
 FLOW_HOME ?= /opt/orfs/flow
@@ -216,6 +225,7 @@ test:
 	$(call stage,central cells,central)
 	$(call stage,library,library)
 	$(call stage,characterisation,lib)
+	$(call stage,kit comparison,compare COMPARE_REPORT=build/compare/kit_comparison.md)
 	$(call stage,routed block,block)
 	$(call stage,planted layout cases,cases)
 	$(call stage,layout goals,layout-goals)

@@ -19,6 +19,7 @@ COMMANDS = {
     "qa": ("atsyn.qa", "check a drawn cell against the kit's template figures"),
     "char": ("atsyn.char.characterise", "characterise cells on their extracted netlists into a Liberty file"),
     "mc": ("atsyn.mc.run", "run a bench on a netlist for a range of mismatch samples with our own draws"),
+    "compare": ("atsyn.study.compare", "set each central cell against its nearest kit cell, both extracted"),
     "report": ("atsyn.cells_report", "write reports/cells.md from the layout figures and check that missed goals are listed"),
 }
 

@@ -17,8 +17,8 @@ class Goal:
     source: str      # the kit cell, or the stated reason
 
 
-def kit_sites(name, site, lef_path=None):
-    """Width of a kit cell in sites, from the SIZE line of its MACRO in the kit's LEF."""
+def kit_size(name, lef_path=None):
+    """Width and height of a kit cell in um, from the SIZE line of its MACRO in the kit's LEF."""
     text = Path(lef_path or kit.stdcell_lef()).read_text()
     found = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$", text, re.M | re.S)
     if not found:
@@ -26,7 +26,12 @@ def kit_sites(name, site, lef_path=None):
     size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", found.group(1), re.M)
     if not size:
         raise AtsynError(f"the kit's LEF gives no SIZE for {name}")
-    width = round(float(size.group(1)) * 1000)
+    return float(size.group(1)), float(size.group(2))
+
+
+def kit_sites(name, site, lef_path=None):
+    """Width of a kit cell in sites."""
+    width = round(kit_size(name, lef_path)[0] * 1000)
     if width % site:
         raise AtsynError(f"{name} is {width} nm wide, not a whole number of {site} nm sites")
     return width // site

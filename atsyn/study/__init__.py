@@ -1,0 +1,1 @@
+"""Studies that set our cells against the kit and against each other."""

@@ -7,11 +7,12 @@ atsyn synthesises the layout of IHP SG13G2 standard cells from a sized SPICE sub
 | Command | What it does |
 |---|---|
 | `make` | builds the library into `build/`: layout source, GDS, LEF and CDL of every cell |
-| `make test` | runs the unit tests, rebuilds every cell from source, characterises it, routes the test block, and runs `signoff run signoff/atsyn.toml` whole |
+| `make test` | runs the unit tests, rebuilds every cell from source, characterises it, compares the central cells with the kit, routes the test block, and runs `signoff run signoff/atsyn.toml` whole |
 | `make lib` | extracts each cell with `signoff extract`, characterises it at both corners, and writes the Liberty files, Verilog models and datasheets into `build/` |
 | `make cases` | lays out the planted layout cases of `tests/cases` and runs signoff's DRC and LVS on them |
 | `make cells-report` | writes `reports/cells.md`, each cell's and case's width against its goal and its Metal2 figures |
 | `make bench-layout` | lays out every cell and case alone on one core and prints the head of each layout report |
+| `make compare` | extracts each central cell and its nearest kit cell, runs both through the same benches at both corners, checks the kit cells against the kit's own Liberty, and writes `reports/kit_comparison.md`; `make test` runs it into `build/compare/` |
 | `make block` | places and routes the test block in `block/` with the OpenROAD flow scripts and copies `6_final.odb` and `6_final.gds` to `build/block/` (see `block/README.md`) |
 
 These two commands do all the set-up. Both first check the machine (`scripts/check-machine`), then create the virtual environment `.venv` from `requirements.txt`, or refresh it when `requirements.txt` is newer, and run every Python step in it. A missing tool or a `PDK_ROOT` without the kit stops them with one line that names it.
@@ -43,6 +44,7 @@ cells/NAME.sp -> atsyn cdl -> build/cdl/NAME.cdl
 build/gds/NAME.gds -> signoff extract -> build/extracted/NAME.spice -> atsyn char -> build/lib/atsyn_CORNER.lib
 build/extracted/NAME.spice and a bench -> atsyn mc -> build/mc/NAME_CORNER_COUNT.json (mismatch samples with our own draws)
 build/lib/atsyn_typ_1p20V_25C.lib -> atsyn verilog -> build/verilog/NAME.v; both Liberty files -> atsyn datasheet -> build/datasheets/NAME.md
+build/extracted/NAME.spice, the kit cells (named, or mapped by Yosys) -> atsyn compare -> reports/kit_comparison.md
 block/ with the cells' GDS, LEF and Liberty -> OpenROAD flow scripts -> build/block/6_final.{odb,gds}
 kit DRC decks -> atsyn rules -> rules/sg13g2_rules.json
 kit GDS and LEF -> atsyn measure -> template/kit_measures.json
