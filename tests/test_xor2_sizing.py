@@ -10,28 +10,19 @@ from string import Template
 import pytest
 
 from atsyn import kit, netlist, spice
+from atsyn import liberty as atsyn_liberty
 from atsyn.errors import AtsynError
+from tests import sizing
+from tests.sizing import AGREEMENT, EDGE_WINDOWS, EDGES, LENGTH, LOAD, SLEW, WIDTH_GRID, WIDTHS
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "xor2_delay.sp"
 SCHEMATIC = ROOT / "cells" / "atsyn_xor2_1.sp"
 
-SLEW = 0.0966  # ns, 20-80 %
-LOAD = 0.0234  # pF
 KIT_CELL = "sg13g2_xor2_1"
-AGREEMENT = 0.15
-
-# row template, nm
-WIDTHS = {"n": (300, 1080), "p": (300, 1360)}
-WIDTH_GRID = 5
-LENGTH = 130
 
 PINS = ("A", "B")
 SIDES = (0, 1)
-EDGES = ("rise", "fall")
-
-# the input rises at 1 ns and falls at 3 ns
-EDGE_WINDOWS = {"rise": (0.5e-9, 2.5e-9), "fall": (2.5e-9, 4.5e-9)}
 
 
 @dataclass(frozen=True)
@@ -48,7 +39,7 @@ def ours():
 
 
 def kit_cell():
-    netlist = kit.path("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    netlist = kit.path(sizing.KIT_NETLIST)
     return Cell("kit", KIT_CELL, ("X", "A", "B", "VDD", "VSS"), "X", netlist)
 
 
@@ -130,9 +121,7 @@ def simulate(cells, corner, folder):
                     wanted += [delay_name(cell, pin, side, edge), charge_name(cell, pin, side, edge)]
             values = spice.run(deck(cells, pin, side), Path(folder) / f"{pin.lower()}{side}", corner, measures=wanted)
 
-            # a template edit that bends the ramp would shift every delay
-            if abs(values["input_slew"] * 1e9 - SLEW) > 1e-3 * SLEW:
-                raise AtsynError(f"the bench ramp has a 20-80 % time of {values['input_slew'] * 1e9:.4f} ns, not {SLEW} ns")
+            sizing.check_ramp(values["input_slew"])
 
             for cell in cells:
                 for edge in EDGES:
@@ -153,117 +142,30 @@ def mean_capacitances(capacitances):
 
 # liberty
 
-TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|([^\s{}();:,"]+))', re.S)
-
-
-def tokens(text):
-    position = 0
-    while position < len(text):
-        found = TOKEN.match(text, position)
-        if not found or found.end() == position:
-            if text[position:].strip():
-                raise AtsynError(f"Liberty text not understood near {text[position:position + 40]!r}")
-            return
-        position = found.end()
-        _comment, string, punctuation, word = found.groups()
-        if string is not None:
-            yield string[1:-1]
-        elif punctuation is not None:
-            yield punctuation
-        elif word is not None:
-            yield word
-
-
-def parse_group(stream):
-    """Read a group body up to its closing brace into (attributes, children)."""
-    attributes = {}
-    children = []
-    for token in stream:
-        if token == "}":
-            return attributes, children
-        name = token
-        following = next(stream)
-        if following == ":":
-            value = next(stream)
-            if next(stream) != ";":
-                raise AtsynError(f"Liberty attribute {name} does not end with ';'")
-            attributes[name] = value
-        elif following == "(":
-            arguments = []
-            for item in stream:
-                if item == ")":
-                    break
-                if item != ",":
-                    arguments.append(item)
-            after = next(stream)
-            if after == "{":
-                body, groups = parse_group(stream)
-                children.append((name, arguments, body, groups))
-            elif after == ";":
-                attributes.setdefault(name, []).append(arguments)
-            else:
-                raise AtsynError(f"Liberty statement {name} ends with {after!r}")
-        else:
-            raise AtsynError(f"Liberty statement {name} is followed by {following!r}")
-    raise AtsynError("Liberty text ends inside a group")
-
-
-def numbers(text):
-    return [float(value) for value in text.split(",")]
-
-
-def interpolate(table, slew, load):
-    """Bilinear within the table; a point outside it is an error."""
-    attributes = table[2]
-    slews = numbers(attributes["index_1"][0][0])
-    loads = numbers(attributes["index_2"][0][0])
-    rows = [numbers(row) for row in attributes["values"][0]]
-
-    def bracket(axis, value):
-        for low in range(len(axis) - 1):
-            if axis[low] <= value <= axis[low + 1]:
-                return low, (value - axis[low]) / (axis[low + 1] - axis[low])
-        raise AtsynError(f"{value} lies outside the Liberty index {axis}")
-
-    row, across = bracket(slews, slew)
-    column, down = bracket(loads, load)
-    first = rows[row][column] + down * (rows[row][column + 1] - rows[row][column])
-    second = rows[row + 1][column] + down * (rows[row + 1][column + 1] - rows[row + 1][column])
-    return first + across * (second - first)
-
-
 def liberty(corner, slew=SLEW, load=LOAD):
     """The kit cell's cell_rise and cell_fall at one point, and its pin capacitances."""
-    text = re.sub(r"\\[ \t]*\n", " ", kit.stdcell_lib(corner).read_text())
-    stream = tokens(text)
-    if next(stream) != "library":
-        raise AtsynError("the kit Liberty file does not start with a library group")
-    while next(stream) != "{":
-        pass
-    _library, cells = parse_group(stream)
-    found = [group for group in cells if group[0] == "cell" and group[1] == [KIT_CELL]]
-    if len(found) != 1:
-        raise AtsynError(f"the kit Liberty file for {corner} has {len(found)} {KIT_CELL} cells")
-    pins = {group[1][0]: group for group in found[0][3] if group[0] == "pin"}
+    library = sizing.library(corner)
+    cell = library.one("cell", KIT_CELL)
+    templates = atsyn_liberty.templates(library)
 
     delays = {}
-    for timing in (group for group in pins["X"][3] if group[0] == "timing"):
-        condition = timing[2].get("when")
+    for timing in cell.one("pin", "X").all("timing"):
+        condition = timing.attributes.get("when")
         if condition is None:
             continue
-        pin = timing[2]["related_pin"]
+        pin = timing.attributes["related_pin"]
         sides = {f"!{other(pin)}": 0, other(pin): 1}
         if condition not in sides:
             raise AtsynError(f"the kit Liberty file for {corner} has an arc from {pin} when {condition!r}")
         side = sides[condition]
-        for table in timing[3]:
-            if table[0] in ("cell_rise", "cell_fall"):
-                edge = table[0].removeprefix("cell_")
-                delays[(pin, side, edge)] = interpolate(table, slew, load)
+        for table in timing.groups:
+            if table.kind in ("cell_rise", "cell_fall"):
+                edge = table.kind.removeprefix("cell_")
+                delays[(pin, side, edge)] = atsyn_liberty.table(table, templates.get(table.names[0])).at(slew, load)
     if sorted(delays) != sorted(arcs()):
         raise AtsynError(f"the kit Liberty file for {corner} has arcs {sorted(delays)}")
 
-    capacitances = {pin: float(pins[pin][2]["capacitance"]) * 1e3 for pin in PINS}
+    capacitances = {pin: cell.one("pin", pin).number("capacitance") * 1e3 for pin in PINS}
     return delays, capacitances
 
 
