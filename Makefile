@@ -9,10 +9,10 @@ ATSYN := $(PYTHON) -m atsyn
 SIGNOFF ?= signoff
 
 # central cells first
-CENTRAL := atsyn_xor2_1 atsyn_maj3_1 atsyn_dfsstc_1
+CENTRAL := atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1
 CELLS := $(CENTRAL)
 # cells that the characteriser takes; sequential cells wait for its clocked arcs
-COMBINATIONAL := atsyn_xor2_1 atsyn_maj3_1
+COMBINATIONAL := atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1
 
 SOURCES := $(wildcard atsyn/*.py atsyn/route/*.py atsyn/views/*.py) rules/sg13g2_rules.json template/sg13g2_9t.json template/kit_measures.json
 
@@ -25,7 +25,7 @@ QA := $(CELLS:%=build/qa/%.ok)
 # planted layout cases from the design review; tests/cases/README gives each one's purpose and width goal
 # The slowest go first, so that on two cores the short ones fill in beside them.
 CASES := atsyn_case_dfrn atsyn_case_fa atsyn_case_dfsstc atsyn_case_dlatch atsyn_case_maj3 atsyn_case_chain16 \
-	atsyn_case_xnor2 atsyn_case_split atsyn_case_hop atsyn_case_pins2 atsyn_case_share
+	atsyn_case_xnor2 atsyn_case_split atsyn_case_hop atsyn_case_pins2 atsyn_case_share atsyn_case_fold
 CASE_VIEWS := $(CASES:%=build/cases/gds/%.gds) $(CASES:%=build/cases/lef/%.lef)
 # one layout a core
 JOBS ?= $(shell nproc)

@@ -1,7 +1,7 @@
 // Ripple-carry adder made only of the library's row cells, our routed test block.
-// Each bit takes its sum from two XOR2 cells and its carry from one MAJ3 cell.
-// We have no registers until the SSTC flip-flop is in the library, so the SDC
-// times the paths from the input pins to the output pins.
+// Even bits are one full adder cell; odd bits take their sum from two XOR2 cells and
+// their carry from one MAJ3 cell. We have no registers until the SSTC flip-flop has a
+// Liberty file, so the SDC times the paths from the input pins to the output pins.
 
 module atsyn_adder #(
   parameter WIDTH = 32
@@ -21,13 +21,17 @@ module atsyn_adder #(
   genvar i;
   generate
     for (i = 0; i < WIDTH; i = i + 1) begin : slice
-      atsyn_adder_bit stage (
-        .a (a[i]),
-        .b (b[i]),
-        .ci(carry[i]),
-        .s (s[i]),
-        .co(carry[i+1])
-      );
+      if (i % 2 == 0) begin : full
+        atsyn_fa_1 stage (.A(a[i]), .B(b[i]), .CI(carry[i]), .S(s[i]), .CO(carry[i+1]));
+      end else begin : split
+        atsyn_adder_bit stage (
+          .a (a[i]),
+          .b (b[i]),
+          .ci(carry[i]),
+          .s (s[i]),
+          .co(carry[i+1])
+        );
+      end
     end
   endgenerate
 

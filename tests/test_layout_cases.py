@@ -146,3 +146,35 @@ def test_metal2_figures_agree_with_the_drawn_rectangles(tmp_path, row):
     assert figures.longest == longest
     assert figures.area == area
     assert figures.share == pytest.approx(area / (data["width"] * data["height"]), rel=1e-9)
+
+
+def test_the_layout_does_not_depend_on_the_order_of_the_netlist(tmp_path, row):
+    source = (ROOT / "cells" / "atsyn_xor2_1.sp").read_text().splitlines()
+    devices = [line for line in source if line.startswith("X")]
+    assert len(devices) > 2
+    shuffled = [line for line in source if not line.startswith("X")]
+    at = shuffled.index(next(line for line in shuffled if line.startswith(".ends")))
+    shuffled[at:at] = devices[::2][::-1] + devices[1::2]
+    assert shuffled != source
+    (tmp_path / "in_order").mkdir()
+    (tmp_path / "shuffled").mkdir()
+    (tmp_path / "in_order" / "atsyn_xor2_1.sp").write_text("\n".join(source) + "\n")
+    (tmp_path / "shuffled" / "atsyn_xor2_1.sp").write_text("\n".join(shuffled) + "\n")
+    first, _ = layout.build(tmp_path / "in_order" / "atsyn_xor2_1.sp", tmp_path / "a.json", row)
+    second, _ = layout.build(tmp_path / "shuffled" / "atsyn_xor2_1.sp", tmp_path / "b.json", row)
+    first.pop("generated")
+    second.pop("generated")
+    assert first == second
+
+
+def test_a_device_wider_than_its_band_folds_into_equal_fingers(tmp_path, row):
+    data = built_or_fresh("atsyn_case_fold", tmp_path, row)
+    fingers = {}
+    for column in data["placement"]["columns"]:
+        for kind in ("p", "n"):
+            finger = column[kind]
+            fingers.setdefault(finger["device"], []).append((finger["fingers"], finger["w"]))
+    for device, found in fingers.items():
+        count, width = found[0]
+        assert count == len(found) > 1 and all(item == (count, width) for item in found), device
+        assert width <= row.max_width("p" if device.startswith("MP") else "n")

@@ -69,6 +69,7 @@ STUDIES = {study.cell: study for study in (
     Study("atsyn_xor2_1", "benches/xor2_delay.sp", kit=("sg13g2_xor2_1",), renamed=(("X", "Y"),),
           sides=("side", "side")),
     Study("atsyn_maj3_1", "benches/maj3_delay.sp"),
+    Study("atsyn_fa_1", "benches/fa_delay.sp"),
     Study("atsyn_dfsstc_1", "benches/capture_dfsstc.sp", kit=("sg13g2_dfrbpq_1",), tied=(("RESET_B", "VDD"),),
           complements=(("QN", "Q"),), clocked=True),
 )}
