@@ -1,15 +1,14 @@
 # Routed test block
 
-The block is `atsyn_adder`, a 32-bit ripple-carry adder made only of the library's row cells. Each bit
-takes its sum from two `atsyn_xor2_1` cells and its carry from one `atsyn_maj3_1`, so the block holds
-64 XOR2 and 32 MAJ3 instances. The kit's cells come in only as port buffers, which the flow adds, and
+The block is `atsyn_adder`, a 32-bit ripple-carry adder made only of the library's row cells. Each even
+bit is one `atsyn_fa_1`; each odd bit takes its sum from two `atsyn_xor2_1` cells and its carry from
+one `atsyn_maj3_1`, so the block holds 16 full adders, 32 XOR2 and 16 MAJ3 instances. The kit's cells come in only as port buffers, which the flow adds, and
 as fill. `make block` places and routes it with the OpenROAD flow scripts on the ihp-sg13g2 platform,
 and `signoff run signoff/atsyn.toml --only routed` judges the result: DRC and LVS of the final GDS, and
 every row cell used as it is now drawn.
 
-The block has no registers yet. Once the SSTC flip-flop `atsyn_dfsstc_1` is in the library, it will
-register the inputs and outputs, and the full adder `atsyn_fa_1` will take over some of the bits. Until
-then the SDC times the combinational paths from the input pins to the output pins against a virtual
+The block has no registers yet. Once the SSTC flip-flop `atsyn_dfsstc_1` has a Liberty file, it will
+register the inputs and outputs. Until then the SDC times the combinational paths from the input pins to the output pins against a virtual
 clock. This stands on `signoff/pending` as `part:block_registers`.
 
 ## Ports
@@ -52,7 +51,10 @@ place each cell at all seven.
 
 ## Results
 
-Measured with `taskset -c 2,3 make test` on two cores.
+Measured with `taskset -c 2,3 make test` on two cores, when the block held XOR2 and MAJ3 cells only (64
+and 32). With the full adders on the even bits, `make block` at cc29d12 on four cores (`taskset -c 4-7`) took
+232 s, and `signoff run --only routed` found DRC clean and LVS matched, with every row cell used as drawn
+but the flip-flop.
 
 | Figure | Value |
 |---|---|
