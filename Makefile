@@ -9,10 +9,10 @@ ATSYN := $(PYTHON) -m atsyn
 SIGNOFF ?= signoff
 
 # central cells first
-CENTRAL := atsyn_xor2_1 atsyn_maj3_1 atsyn_dfsstc_1
+CENTRAL := atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1
 CELLS := $(CENTRAL)
 # cells that the characteriser takes; sequential cells wait for its clocked arcs
-COMBINATIONAL := atsyn_xor2_1 atsyn_maj3_1
+COMBINATIONAL := atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1
 
 SOURCES := $(wildcard atsyn/*.py atsyn/route/*.py atsyn/views/*.py) rules/sg13g2_rules.json template/sg13g2_9t.json template/kit_measures.json
 
@@ -25,7 +25,7 @@ QA := $(CELLS:%=build/qa/%.ok)
 # planted layout cases from the design review; tests/cases/README gives each one's purpose and width goal
 # The slowest go first, so that on two cores the short ones fill in beside them.
 CASES := atsyn_case_dfrn atsyn_case_fa atsyn_case_dfsstc atsyn_case_dlatch atsyn_case_maj3 atsyn_case_chain16 \
-	atsyn_case_xnor2 atsyn_case_split atsyn_case_hop atsyn_case_pins2 atsyn_case_share
+	atsyn_case_xnor2 atsyn_case_split atsyn_case_hop atsyn_case_pins2 atsyn_case_share atsyn_case_fold
 CASE_VIEWS := $(CASES:%=build/cases/gds/%.gds) $(CASES:%=build/cases/lef/%.lef)
 # one layout a core
 JOBS ?= $(shell nproc)
@@ -150,6 +150,16 @@ lib-views: lib
 	cp $(VERILOG) verilog/
 	cp $(DATASHEETS) doc/datasheets/
 
+# kit comparison: each central cell and its nearest kit cell, both extracted, in the same benches at both corners
+# The full adder's kit mapping does not settle in the bench's 2 ns window at the slow corner (part:fa_comparison).
+COMPARED := $(filter-out atsyn_fa_1,$(CENTRAL))
+COMPARE_REPORT ?= reports/kit_comparison.md
+
+.PHONY: compare
+
+compare: $(COMPARED:%=build/extracted/%.spice) $(COMPARED:%=build/lef/%.lef) | $(READY)
+	$(ATSYN) compare $(COMPARED) --out $(COMPARE_REPORT)
+
 # routed test block
 # Each run starts from an empty folder, so that no stage of an older run is reused.
 FLOW_HOME ?= /opt/orfs/flow
@@ -233,6 +243,7 @@ test:
 	$(call stage,central cells,central)
 	$(call stage,library,library)
 	$(call stage,characterisation,lib)
+	$(call stage,kit comparison,compare COMPARE_REPORT=build/compare/kit_comparison.md)
 	$(call stage,routed block,block)
 	$(call stage,planted layout cases,cases)
 	$(call stage,layout goals,layout-goals)

@@ -21,6 +21,7 @@ COMMANDS = {
     "mc": ("atsyn.mc.run", "run a bench on a netlist for a range of mismatch samples with our own draws"),
     "mc-report": ("atsyn.mc.report", "write the Monte Carlo report from run records of atsyn mc"),
     "mc-compare": ("atsyn.mc.compare", "compare a figure's sigma from atsyn mc with signoff's spec samples"),
+    "compare": ("atsyn.study.compare", "set each central cell against its nearest kit cell, both extracted"),
     "report": ("atsyn.cells_report", "write reports/cells.md from the layout figures and check that missed goals are listed"),
 }
 
