@@ -143,6 +143,11 @@ def test_signoff_report_must_hold_the_row_and_be_of_todays_inputs(tmp_path):
         compare.signoff_report(folder, "other", [])
     with pytest.raises(AtsynError, match="lists no input"):
         compare.signoff_report(folder, ROW, [str(LATCH)])
+    gone = str(tmp_path / "gone.sp")
+    found = json.loads((folder / "report.json").read_text())
+    write_json(folder / "report.json", found | {"inputs": found["inputs"] | {gone: "0" * 64}})
+    with pytest.raises(AtsynError, match="can't read .*gone.sp"):
+        compare.signoff_report(folder, ROW, [gone])
     bench.write_text("* bench, changed\n")
     with pytest.raises(AtsynError, match="has changed since signoff's run"):
         compare.signoff_report(folder, ROW, [str(bench)])

@@ -66,7 +66,10 @@ def ours(record, figure, count):
 
 
 def digest(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    try:
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    except OSError as error:
+        raise AtsynError(f"can't read {path}: {error}") from None
 
 
 def signoff_report(folder, row, inputs=()):
