@@ -11,8 +11,10 @@ SIGNOFF ?= signoff
 # central cells first
 CENTRAL := atsyn_xor2_1 atsyn_maj3_1 atsyn_dfsstc_1
 CELLS := $(CENTRAL)
-# cells that the characteriser takes; sequential cells wait for its clocked arcs
-COMBINATIONAL := atsyn_xor2_1 atsyn_maj3_1
+# cells that the characteriser takes
+CHARACTERISED := atsyn_xor2_1 atsyn_maj3_1 atsyn_dfsstc_1
+# cells of the routed test block, which has no registers yet
+BLOCK_CELLS := atsyn_xor2_1 atsyn_maj3_1
 
 SOURCES := $(wildcard atsyn/*.py atsyn/route/*.py atsyn/views/*.py) rules/sg13g2_rules.json template/sg13g2_9t.json template/kit_measures.json
 
@@ -120,10 +122,10 @@ views: library
 
 # characterisation: netlists extracted with wire resistance, one Liberty file a corner, and the views read from them
 LIB_CORNERS := typ_1p20V_25C slow_1p08V_125C
-EXTRACTED := $(COMBINATIONAL:%=build/extracted/%.spice)
+EXTRACTED := $(CHARACTERISED:%=build/extracted/%.spice)
 LIBS := $(LIB_CORNERS:%=build/lib/atsyn_%.lib)
-VERILOG := $(COMBINATIONAL:%=build/verilog/%.v)
-DATASHEETS := $(COMBINATIONAL:%=build/datasheets/%.md)
+VERILOG := $(CHARACTERISED:%=build/verilog/%.v)
+DATASHEETS := $(CHARACTERISED:%=build/datasheets/%.md)
 CHAR_SOURCES := $(wildcard atsyn/char/*.py) atsyn/spice.py atsyn/liberty.py atsyn/function.py cells/functions.toml
 
 .PHONY: lib lib-views
@@ -135,7 +137,7 @@ build/extracted/%.spice: build/gds/%.gds cells/%.sp signoff/atsyn.toml | machine
 
 # every cell of a corner in one run, so that its decks share one pool of nproc workers
 build/lib/atsyn_%.lib: $(EXTRACTED) $(LEFS) $(CHAR_SOURCES) | $(READY)
-	$(ATSYN) char $(COMBINATIONAL) --corner $* --out $@
+	$(ATSYN) char $(CHARACTERISED) --corner $* --out $@
 
 build/verilog/%.v: build/lib/atsyn_typ_1p20V_25C.lib cells/%.sp cells/functions.toml atsyn/views/verilog.py | $(READY)
 	$(ATSYN) verilog cells/$*.sp --liberty $< --out $@
@@ -168,7 +170,7 @@ $(BLOCK_WORK)/6_final.odb $(BLOCK_WORK)/6_final.gds &: block/config.mk block/$(B
 	rm -rf $(BLOCK_WORK)
 	mkdir -p $(BLOCK_WORK)
 	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
-	  WORK_HOME=$(CURDIR)/$(BLOCK_WORK) LIBRARY_CELLS="$(COMBINATIONAL)" LIBRARY_VIEWS=$(CURDIR)/build \
+	  WORK_HOME=$(CURDIR)/$(BLOCK_WORK) LIBRARY_CELLS="$(BLOCK_CELLS)" LIBRARY_VIEWS=$(CURDIR)/build \
 	  NUM_CORES=$$(nproc) > $(BLOCK_WORK)/flow.log 2>&1 || (tail -40 $(BLOCK_WORK)/flow.log; exit 1)
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_WORK)/
 

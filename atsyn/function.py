@@ -1,5 +1,6 @@
 """Cell functions from cells/functions.toml, and the input states and arcs that follow from them."""
 
+import dataclasses
 import itertools
 import re
 import tomllib
@@ -85,8 +86,25 @@ def spell(tree, style):
     return f"({spell(tree[1], style)}{joiner}{spell(tree[2], style)})"
 
 
-def read(cell, path=None):
-    """{output: tree} for one cell, from functions.toml beside its netlist, checked against its inputs and outputs."""
+@dataclasses.dataclass(frozen=True)
+class Storage:
+    """A clocked state: its name, the clock pin and the edge that loads it, and the next state."""
+    name: str
+    clock: str
+    edge: str  # "rise" or "fall"
+    next: tuple  # tree of the inputs
+
+    @property
+    def inverse(self):
+        return f"{self.name}N"
+
+    @property
+    def data(self):
+        """The pins of the next state, in a fixed order."""
+        return sorted(pins(self.next))
+
+
+def _entry(cell, path):
     path = Path(path) if path else Path(cell.path).parent / FUNCTIONS
     if not path.is_file():
         raise AtsynError(f"no function file {path}")
@@ -96,15 +114,56 @@ def read(cell, path=None):
         raise AtsynError(f"{path}: {error}") from None
     if cell.name not in table:
         raise AtsynError(f"{path} gives no function for {cell.name}")
-    given = table[cell.name]
+    return path, dict(table[cell.name])
+
+
+def storage(cell, path=None):
+    """The cell's clocked state, or None for a combinational cell."""
+    path, given = _entry(cell, path)
+    state = given.get("state")
+    if state is None:
+        return None
+    if not isinstance(state, dict) or sorted(state) != ["clock", "edge", "name", "next"]:
+        raise AtsynError(f"{path}: the state of {cell.name} needs exactly name, clock, edge and next")
+    name, clock, edge = state["name"], state["clock"], state["edge"]
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", str(name)) or name in cell.ports:
+        raise AtsynError(f"{path}: the state of {cell.name} is named {name!r}, which is no new name")
+    if clock not in cell.inputs:
+        raise AtsynError(f"{path}: the clock {clock!r} of {cell.name} is no input")
+    if edge not in ("rise", "fall"):
+        raise AtsynError(f"{path}: the clock edge of {cell.name} is {edge!r}, not rise or fall")
+    tree = parse(str(state["next"]))
+    stray = pins(tree) - set(cell.inputs)
+    if stray:
+        raise AtsynError(f"{path}: the next state of {cell.name} names {', '.join(sorted(stray))}, which are no inputs")
+    if clock in pins(tree):
+        raise AtsynError(f"{path}: the next state of {cell.name} names its own clock")
+    return Storage(name, clock, edge, tree)
+
+
+def liberty(tree, storage=None):
+    """The Liberty spelling of an output, where the complement of a state is its own variable."""
+    if storage and tree == ("not", ("pin", storage.name)):
+        return storage.inverse
+    return spell(tree, "liberty")
+
+
+def read(cell, path=None):
+    """{output: tree} for one cell, from functions.toml beside its netlist, checked against its inputs and outputs.
+    A clocked cell's outputs are functions of its state."""
+    path, given = _entry(cell, path)
+    found = storage(cell, path)
+    given.pop("state", None)
     if sorted(given) != sorted(cell.outputs):
         raise AtsynError(f"{path}: {cell.name} has outputs {', '.join(cell.outputs)}, but functions for {', '.join(given)}")
+    known = {found.name} if found else set(cell.inputs)
     trees = {}
     for output in cell.outputs:
         tree = parse(given[output])
-        stray = pins(tree) - set(cell.inputs)
+        stray = pins(tree) - known
         if stray:
-            raise AtsynError(f"{path}: the function of {cell.name} {output} names {', '.join(sorted(stray))}, which are no inputs")
+            what = f"which are not its state {found.name}" if found else "which are no inputs"
+            raise AtsynError(f"{path}: the function of {cell.name} {output} names {', '.join(sorted(stray))}, {what}")
         trees[output] = tree
     return trees
 

@@ -53,6 +53,17 @@ class Table:
         return bool(np.isclose(self.slews, slew, rtol=0, atol=1e-9).any() and np.isclose(self.loads, load, rtol=0, atol=1e-9).any())
 
 
+@dataclasses.dataclass(frozen=True)
+class Vector:
+    index: np.ndarray  # ns
+    values: np.ndarray
+
+    def at(self, slew):
+        """Linear inside the index; a point outside it is an error."""
+        low, across = _bracket(self.index, slew, "slew")
+        return float(self.values[low] + across * (self.values[low + 1] - self.values[low]))
+
+
 def _bracket(axis, value, name):
     if not axis[0] - 1e-12 <= value <= axis[-1] + 1e-12:
         raise AtsynError(f"{name} {value:g} lies outside the table index {axis[0]:g} to {axis[-1]:g}")
@@ -154,6 +165,18 @@ def table(group, template):
     return Table(indices[0], indices[1], values)
 
 
+def vector(group, template):
+    """A 1-D table group, with its own index or else its template's."""
+    source = group if "index_1" in group.complex else template
+    if source is None or "index_1" not in source.complex:
+        raise AtsynError(f"{group.kind} has no index_1 and its template none either")
+    index = numbers(source.complex["index_1"][0][0])
+    values = numbers(group.complex.get("values", [[""]])[0][0])
+    if values.shape != index.shape:
+        raise AtsynError(f"{group.kind} holds {len(values)} values for an index of {len(index)}")
+    return Vector(index, values)
+
+
 def templates(library):
     return {group.names[0]: group for group in library.groups if group.kind.endswith("_template")}
 
@@ -176,3 +199,23 @@ def delay_indices(library, where):
         if (np.diff(axis) <= 0).any() or axis[0] <= 0:
             raise AtsynError(f"{where}: the {name} index {list(axis)} is not positive and rising")
     return slews, loads
+
+
+def constraint_indices(library, where):
+    """Constrained and related pin slew indices of the library's one 4 by 4 constraint template."""
+    found = []
+    for group in library.groups:
+        if group.kind != "lu_table_template":
+            continue
+        if (group.attributes.get("variable_1"), group.attributes.get("variable_2")) != ("constrained_pin_transition", "related_pin_transition"):
+            continue
+        constrained, related = (numbers(group.complex[key][0][0]) for key in ("index_1", "index_2"))
+        if len(constrained) == 4 and len(related) == 4:
+            found.append((constrained, related))
+    if len(found) != 1:
+        raise AtsynError(f"{where} has {len(found)} 4 by 4 constraint templates of constrained by related pin slew, not one")
+    constrained, related = found[0]
+    for name, axis in (("constrained pin", constrained), ("related pin", related)):
+        if (np.diff(axis) <= 0).any() or axis[0] <= 0:
+            raise AtsynError(f"{where}: the {name} index {list(axis)} is not positive and rising")
+    return constrained, related

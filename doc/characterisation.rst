@@ -59,6 +59,119 @@ plus C V2 came within 2 % of a hand figure (C V2 of the load plus V times the ch
 for itself, simulated apart). Pin capacitance came within 8 % of a second figure from the time constant
 of the pin behind 100 kOhm, and leakage within 5 % of a DC operating point.
 
+Clocked cells
+-------------
+
+A clocked cell names its state in ``cells/functions.toml``: the state's name, the clock pin, the edge that
+loads it and the next state, and its outputs are functions of the state. For the SSTC flip-flop:
+
+.. code-block:: toml
+
+   [atsyn_dfsstc_1]
+   Q = "IQ"
+   QN = "!IQ"
+
+   [atsyn_dfsstc_1.state]
+   name = "IQ"
+   clock = "CLK"
+   edge = "rise"
+   next = "D"
+
+The Liberty writer turns this into an ``ff (IQ, IQN)`` group with ``clocked_on`` and ``next_state``, and the
+Verilog writer into a register loaded in an ``always`` block. The characteriser takes clocked cells with one
+data pin and no other input, and stops with that said for any other.
+
+A clock row is one deck, one clock slew on both CLK and D, and seven copies of the cell, one for each load,
+driven by the same two sources. The cell first loads 0, then the clock goes through a cycle that stores
+nothing new and D rises with CLK low. The next rising edge stores 1, the clock goes through a quiet cycle
+again, D falls with CLK low and the next edge stores 0. Last, after a quiet cycle, D rises while CLK is high,
+CLK falls, the cell stores 1, D falls while CLK is high and CLK falls. Every edge has a window of its own,
+the ramp plus 1 ns, and an edge that can move an output gets another 50 ns a pF of the heaviest load.
+Clock-to-output delays and slews come from the two stores, with the same settling and window checks as the
+combinational rows.
+
+The quiet cycles are there because the slave's write couples the master's floating high output down by
+about 0.3 V, and the next falling clock edge charges it back (2.2 fJ at the typical corner). That charge
+belongs to the store, so the store's energy takes in the falling edge after it, less that edge's energy
+with the data held, and the held clock edges are taken only after a cycle that stored nothing.
+
+The deck at rest loads each stored level with one clock edge and then sets D and CLK to each of their four
+states, eight copies in all. The transient only reaches the state. ngspice writes its node voltages
+(``wrnodev``), and a second deck finds every state's DC operating point from them (``.nodeset``), which gives
+the leakage. This matters for the SSTC flip-flop, because with CLK held high its master's high output floats,
+and it drifts to mid-rail over microseconds. A transient a few nanoseconds long would miss most of that
+current.
+
+Setup and hold
+~~~~~~~~~~~~~~
+
+Setup and hold are searched on the kit's 4 by 4 constraint grid, which ``atsyn char`` reads from the kit's
+Liberty file (data pin slew by clock slew, 0.0186 to 2.5074 ns on both). The limit is the data time at which
+clock-to-output has grown by 10 % over the bracket's passing end. Setup counts the data edge's half-swing
+crossing before the clock's, and hold after it, so in both a larger time passes.
+
+One deck holds the 16 points of a table as 16 copies, each with its own clock and data source. Each copy
+loads the opposite level, meets the rising-data test at its second clock edge, loads the opposite level
+again and meets the falling-data test at its fourth, so both data edges are searched in the same deck. A
+test passes when every output crosses half swing before the next idle clock edge, ends within 10 % of the
+right rail, and has grown by at most 10 %. Where the outputs differ, the worse one decides.
+
+The bracket's ends are two decks. At the passing end the data edge ends 1 ns before the clock edge starts
+(setup) or starts 1 ns after it ends (hold). At the failing end the two edges abut (setup), or the data edge
+ends 1 ns before the clock edge starts (hold). A passing end that fails, or a failing end that passes, is an
+error that names the deck, the data edge and the point. Then come at most 6 steps, each one deck. A step in
+which an output never switches is a failing step. Each step is a secant step on the inverse of the push-out,
+which grows about in proportion to the time from the point where the cell stops switching. With one
+measured push-out it is false position against the failing end, and where none is measured yet, or the last
+step did not halve the bracket, the bracket is halved. Push-outs under 0.5 % are noise of the time step and
+are not used. The table holds each point's passing end, so each value is a time at which the cell was seen
+to pass.
+
+Most of a bracket gives no information, because the cell behaves the same for every time well clear of its
+limit, so the first steps mostly halve it. The widest bracket left after 6 steps is printed by ``atsyn
+char``. On the SSTC flip-flop it was WIDTH_TEXT. A table point can therefore be pessimistic by up to its
+bracket, which is widest at the slowest slews.
+
+The searches leave the time step to ngspice's error control, with a largest step of 0.5 ns, because they
+compare delays of one copy with each other. On a search deck of the flip-flop this kept delays within 1 ps of
+the table decks' settings, in under a third of the time. ngspice's KLU solver ran past 5 minutes on a clock
+row that takes 15 s without it, so it is not used.
+
+Figures of a clocked cell
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+==========================  =============================================================================
+Figure                      How it is taken
+==========================  =============================================================================
+Clock-to-output             CLK half swing to output half swing, from the two stores of each clock row;
+                            ``timing_type : rising_edge``, ``timing_sense : non_unate``.
+Store energy                The supply energy of the store's window and of the falling edge after it, less
+                            that edge's held energy, leakage and C V2 of the rising output's load. Q and QN
+                            share it equally in their ``internal_power`` from CLK.
+Held clock energy           CLK rising and falling after a cycle that stored nothing, in CLK's
+                            ``internal_power`` groups ``when : "D&Q"`` and ``"!D&!Q"``.
+Release energy              CLK falling after D changed while CLK was high, when the master takes the new
+                            level: ``when : "D&!Q"`` and ``"!D&Q"``, falling edge only.
+Data energy                 D rising and falling, ``when : "!CLK"`` (master transparent) and ``"CLK"``.
+Pin capacitance             Charge over swing at the fastest slew and lightest load, the mean over every
+                            edge of the pin in the clock row.
+Leakage                     Each of the eight states of D, CLK and Q at its DC operating point, power from
+                            the supply and from the inputs held high.
+==========================  =============================================================================
+
+With these groups a timing tool adds up a cycle as follows. An edge that stores a new level costs the two
+output tables, an edge with the data steady costs the held group, a D edge costs its own group, and the
+falling edge after a D change in the high phase costs the release group. The datasheet gives three figures
+per clock edge at 0.0966 ns and 23.4 fF. With D held it is the mean of the held groups' rise and fall, which
+on the SSTC flip-flop is below 0.01 fJ, since only the clock's own gates switch. With D toggling, D changes
+once a cycle, and two cycles (both D edges, both stores and four clock edges) are divided by four edges. D
+changes either while CLK is low or just after the rising edge, as it does behind another flip-flop. In the
+second case the master is discharged by the D change anyway, so the recharge booked with each store is
+counted twice, about 6 % too much on this cell.
+
+A test holds these sums against the supply charge of two clock cycles simulated apart, for D held at each
+level and toggling in each phase, within 10 % (15 % or 0.1 fJ held).
+
 Runs
 ----
 
@@ -84,6 +197,11 @@ The Verilog model of each cell holds its function and a specify block with the r
 every arc, read from the typical Liberty file at a 0.0966 ns slew and a 0.0234 pF load. Both are
 points of the kit's indices, so no interpolation is needed, and the model says so. Delays are written
 to 1 ps, and the file carries no run stamp, so that the rebuilt model equals the committed one.
+
+A clocked cell's model holds its state in a register loaded by an ``always`` block on the clock edge, and its
+outputs are assigned from it. The clock-to-output paths are edge-sensitive, such as ``(posedge CLK => (Q +:
+D))``, and each data edge has a ``$setuphold`` whose setup and hold are read at a 0.0966 ns slew on both pins.
+That slew is not a point of the constraint grid, so these two are interpolated in the tables.
 
 The Liberty file names its run (the command and the commit) in its ``comment``, which signoff's rebuilt
 comparison leaves out. The datasheet reads both Liberty files and labels every column with the run that

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from atsyn import function, kit, liberty, netlist, spice
-from atsyn.char import decks
+from atsyn.char import clocked, decks
 from atsyn.char.decks import EDGES
 from atsyn.errors import AtsynError
 
@@ -28,6 +28,16 @@ class Arc:
     delay: dict  # output edge: slews by loads, s
     slew: dict  # s
     energy: dict  # J, without the load's CV2 and leakage
+    kind: str = "combinational"  # or the clock edge, rising_edge or falling_edge
+
+
+@dataclasses.dataclass
+class Constraint:
+    pin: str
+    related: str
+    kind: str  # setup_rising, hold_rising, ...
+    values: dict  # data edge: constrained slews by related slews, s
+    width: float  # the widest bracket left, s
 
 
 @dataclasses.dataclass
@@ -38,8 +48,11 @@ class Result:
     outputs: tuple
     functions: dict  # output: Liberty spelling
     capacitance: dict  # pin: {"rise": F, "fall": F}
-    leakage: list  # (when, W), every input state
+    leakage: list  # (when, W), every input state (and stored state)
     arcs: list
+    storage: object = None  # function.Storage of a clocked cell
+    constraints: list = dataclasses.field(default_factory=list)
+    pin_energy: dict = dataclasses.field(default_factory=dict)  # pin: [(when, {edge: J by slew})], edges that store nothing
 
 
 @dataclasses.dataclass(frozen=True)
@@ -48,6 +61,8 @@ class Grid:
     supply: float
     slews: np.ndarray  # s
     loads: np.ndarray  # F
+    constrained: np.ndarray = None  # s, the constraint grid's data slews
+    related: np.ndarray = None  # s, its clock slews
 
 
 def workers():
@@ -59,8 +74,10 @@ def grid(corner_name):
     """The corner's supply, and the slew and load indices of the kit's own Liberty file for that corner."""
     settings = spice.corner(corner_name)
     path = kit.stdcell_lib(corner_name)
-    slews, loads = liberty.delay_indices(liberty.read(path), str(path))
-    return Grid(corner_name, settings.supply, slews * 1e-9, loads * 1e-12)
+    library = liberty.read(path)
+    slews, loads = liberty.delay_indices(library, str(path))
+    constrained, related = liberty.constraint_indices(library, str(path))
+    return Grid(corner_name, settings.supply, slews * 1e-9, loads * 1e-12, constrained * 1e-9, related * 1e-9)
 
 
 def area(lef_path):
@@ -78,7 +95,7 @@ def load_cell(name, schematics, extracted):
     cell = netlist.read(Path(schematics) / f"{name}.sp")
     trees = function.read(cell)
     found = decks.Cell(name, Path(extracted) / f"{name}.spice", tuple(cell.ports), tuple(cell.inputs),
-                       tuple(cell.outputs), trees)
+                       tuple(cell.outputs), trees, function.storage(cell))
     decks.check_netlist(found)
     return found
 
@@ -97,9 +114,14 @@ def plan(cell, table_grid):
 
 
 def run_deck(job):
-    deck, folder, corner_name = job
+    deck, folder, corner_name, *rest = job
+    may_fail = rest[0] if rest else ()
     try:
-        return spice.run(deck.text, folder, corner_name, measures=deck.measures)
+        values = spice.run(deck.text, folder, corner_name, measures=deck.measures, may_fail=may_fail)
+        if deck.follow:
+            second = deck.follow(Path(folder))
+            values.update(spice.run(second.text, Path(folder) / second.name, corner_name, measures=second.measures))
+        return values
     except AtsynError as error:
         raise AtsynError(f"{deck.cell} at {corner_name}, deck {deck.name}: {error}") from None
 
@@ -205,32 +227,77 @@ def characterise(names, corner_name, folder, schematics="cells", extracted="buil
     table_grid = table_grid or grid(corner_name)
     cells = [load_cell(name, schematics, extracted) for name in names]
     areas = [area(Path(lefs) / f"{name}.lef") for name in names]
+    count = count or workers()
 
-    jobs, spans = [], []
+    def job(cell, deck, may_fail=()):
+        return (deck, Path(folder) / cell.name / deck.name, corner_name, may_fail)
+
+    jobs, spans, searches = [], [], {}
     for cell in cells:
         shutil.rmtree(Path(folder) / cell.name, ignore_errors=True)
-        rows = plan(cell, table_grid)
-        cell_decks = [decks.rest_deck(cell)] + [decks.row_deck(cell, row) for row in rows]
+        if cell.storage:
+            if table_grid.constrained is None:
+                raise AtsynError(f"{cell.name} is clocked, and the grid of {table_grid.corner} has no constraint slews")
+            rows = clocked.plan_rows(cell, table_grid)
+            cell_decks = [clocked.rest_deck(cell)] + [clocked.row_deck(cell, row) for row in rows]
+            searches[cell.name] = [clocked.Search(cell, kind, table_grid) for kind in clocked.KINDS]
+        else:
+            rows = plan(cell, table_grid)
+            cell_decks = [decks.rest_deck(cell)] + [decks.row_deck(cell, row) for row in rows]
         spans.append((len(jobs), rows))
-        jobs += [(deck, Path(folder) / cell.name / deck.name, corner_name) for deck in cell_decks]
+        jobs += [job(cell, deck) for deck in cell_decks]
+    fixed = len(jobs)
+    # the two ends of every bracket run beside the tables
+    for cell in cells:
+        for search in searches.get(cell.name, []):
+            jobs += [job(cell, deck, may_fail) for deck, may_fail in search.first()]
 
     # Each cell's deck at rest comes first, so that a netlist that does not do its function stops the run
     # with that said, before any of its rows is read.
     results, states = [], {}
     firsts = {first: cell for cell, (first, _rows) in zip(cells, spans)}
-    for index, values in enumerate(run_each(jobs, count or workers())):
+    for index, values in enumerate(run_each(jobs, count)):
         if index in firsts:
-            states[firsts[index].name] = leakage(firsts[index], values, table_grid)
+            cell = firsts[index]
+            if cell.storage:
+                states[cell.name] = clocked.leakage(cell, values, table_grid, LEVEL)
+            else:
+                states[cell.name] = leakage(cell, values, table_grid)
         results.append(values)
+
+    ends = iter(results[fixed:])
+    every = [search for cell in cells for search in searches.get(cell.name, [])]
+    for search in every:
+        passing, failing = next(ends), next(ends)
+        search.take_bracket(search.outcome(passing), search.outcome(failing),
+                            (f"{search.kind}_pass_end", f"{search.kind}_fail_end"))
+    count_run = len(jobs)
+    while any(search.open for search in every):
+        live = [search for search in every if search.open]
+        steps = [job(search.cell, *search.next()) for search in live]
+        for search, values in zip(live, run_each(steps, count)):
+            search.take(search.outcome(values))
+        count_run += len(steps)
 
     characterised = []
     for cell, cell_area, (first, rows) in zip(cells, areas, spans):
-        arcs, capacitance = gather(cell, rows, results[first + 1:first + 1 + len(rows)], table_grid)
-        characterised.append(Result(
-            cell.name, cell_area, cell.inputs, cell.outputs,
-            {output: function.spell(tree, "liberty") for output, tree in cell.trees.items()},
-            capacitance, states[cell.name], arcs))
-    return table_grid, characterised, len(jobs)
+        row_results = results[first + 1:first + 1 + len(rows)]
+        functions = {output: function.liberty(tree, cell.storage) for output, tree in cell.trees.items()}
+        if not cell.storage:
+            arcs, capacitance = gather(cell, rows, row_results, table_grid)
+            characterised.append(Result(cell.name, cell_area, cell.inputs, cell.outputs, functions, capacitance,
+                                        states[cell.name], arcs))
+            continue
+        edge = "rising" if cell.storage.edge == "rise" else "falling"
+        figures = clocked.gather_rows(cell, rows, row_results, table_grid, decks.SETTLED)
+        arcs = [Arc(output, cell.storage.clock, "non_unate", tables["delay"], tables["slew"], tables["energy"], f"{edge}_edge")
+                for output, tables in figures.tables.items()]
+        constraints = [Constraint(search.data, search.clock, f"{search.kind}_{edge}",
+                                  {name: search.table(at) for at, name in enumerate(EDGES)}, search.width)
+                       for search in searches[cell.name]]
+        characterised.append(Result(cell.name, cell_area, cell.inputs, cell.outputs, functions, figures.capacitance,
+                                    states[cell.name], arcs, cell.storage, constraints, figures.pin_energy))
+    return table_grid, characterised, count_run
 
 
 def commit():
@@ -267,3 +334,7 @@ def run(args):
     out.write_text(library.text(table_grid, results, command, made_at))
     print(f"wrote {out}: {len(results)} cells, {count} decks on {args.workers or workers()} workers "
           f"in {time.monotonic() - started:.0f} s")
+    for result in results:
+        for constraint in result.constraints:
+            print(f"  {result.name} {constraint.kind} of {constraint.pin}: the widest bracket left is "
+                  f"{constraint.width * 1e12:.1f} ps")

@@ -36,6 +36,7 @@ class Cell:
     inputs: tuple
     outputs: tuple
     trees: dict
+    storage: object = None  # function.Storage of a clocked cell
 
 
 @dataclasses.dataclass(frozen=True)
@@ -66,6 +67,8 @@ class Deck:
     name: str
     text: str
     measures: tuple
+    # a second deck made from the first one's run folder, run after it in the same job
+    follow: object = None
 
 
 def flipped(edge):

@@ -2,12 +2,14 @@
 
 import numpy as np
 
-from atsyn import spice
+from atsyn import function, spice
 from atsyn.char import decks
 from atsyn.char.decks import EDGES
 
 DELAY_TEMPLATE = "delay_7x7"
 ENERGY_TEMPLATE = "energy_7x7"
+CONSTRAINT_TEMPLATE = "constraint_4x4"
+PIN_ENERGY_TEMPLATE = "energy_7"
 PROCESS = {"tt": 1, "ss": 1}
 
 
@@ -31,21 +33,40 @@ def _cell(result, table_grid):
     lines.append(f"    cell_leakage_power : {np.mean(leakage) * 1e12:.6g};")
     for when, watts in result.leakage:
         lines += ["    leakage_power () {", f"      value : {watts * 1e12:.6g};", f'      when : "{when}";', "    }"]
+    storage = result.storage
+    if storage:
+        clocked_on = storage.clock if storage.edge == "rise" else f"!{storage.clock}"
+        lines += [f"    ff ({storage.name}, {storage.inverse}) {{", f'      clocked_on : "{clocked_on}";',
+                  f'      next_state : "{function.spell(storage.next, "liberty")}";', "    }"]
 
     for pin in result.inputs:
         farads = result.capacitance[pin]
-        lines += [f"    pin ({pin}) {{", "      direction : input;",
-                  f"      capacitance : {(farads['rise'] + farads['fall']) / 2 * 1e12:.6g};",
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        if storage and pin == storage.clock:
+            lines.append("      clock : true;")
+        lines += [f"      capacitance : {(farads['rise'] + farads['fall']) / 2 * 1e12:.6g};",
                   f"      rise_capacitance : {farads['rise'] * 1e12:.6g};",
                   f"      fall_capacitance : {farads['fall'] * 1e12:.6g};",
-                  f"      max_transition : {table_grid.slews[-1] * 1e9:g};", "    }"]
+                  f"      max_transition : {table_grid.slews[-1] * 1e9:g};"]
+        for constraint in (item for item in result.constraints if item.pin == pin):
+            lines += ["      timing () {", f'        related_pin : "{constraint.related}";',
+                      f"        timing_type : {constraint.kind};"]
+            for edge in EDGES:
+                lines += _table(f"{edge}_constraint", CONSTRAINT_TEMPLATE, constraint.values[edge], 1e9, 8)
+            lines.append("      }")
+        for when, edges in result.pin_energy.get(pin, []):
+            lines += ["      internal_power () {", f'        when : "{when}";']
+            for edge in (edge for edge in EDGES if edge in edges):
+                lines += _row(f"{edge}_power", PIN_ENERGY_TEMPLATE, edges[edge], 1e12, 8)
+            lines.append("      }")
+        lines.append("    }")
 
     for output in result.outputs:
         lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{result.functions[output]}";',
                   f"      max_capacitance : {table_grid.loads[-1] * 1e12:g};"]
         for arc in (arc for arc in result.arcs if arc.output == output):
             lines += ["      timing () {", f'        related_pin : "{arc.pin}";', f"        timing_sense : {arc.sense};",
-                      "        timing_type : combinational;"]
+                      f"        timing_type : {arc.kind};"]
             for edge in EDGES:
                 lines += _table(f"cell_{edge}", DELAY_TEMPLATE, arc.delay[edge], 1e9, 8)
                 lines += _table(f"{edge}_transition", DELAY_TEMPLATE, arc.slew[edge], 1e9, 8)
@@ -58,6 +79,11 @@ def _cell(result, table_grid):
         lines.append("    }")
     lines.append("  }")
     return lines
+
+
+def _row(kind, template, values, scale, indent):
+    pad = " " * indent
+    return [f"{pad}{kind} ({template}) {{", f'{pad}  values ("{_numbers(values, scale)}");', f"{pad}}}"]
 
 
 def text(table_grid, results, command, commit):
@@ -107,6 +133,20 @@ def text(table_grid, results, command, commit):
         f'    index_2 ("{loads}");',
         "  }",
     ]
+    if any(result.storage for result in results):
+        constrained, related = (_numbers(axis, 1e9) for axis in (table_grid.constrained, table_grid.related))
+        lines += [
+            f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
+            "    variable_1 : constrained_pin_transition;",
+            "    variable_2 : related_pin_transition;",
+            f'    index_1 ("{constrained}");',
+            f'    index_2 ("{related}");',
+            "  }",
+            f"  power_lut_template ({PIN_ENERGY_TEMPLATE}) {{",
+            "    variable_1 : input_transition_time;",
+            f'    index_1 ("{slews}");',
+            "  }",
+        ]
     for result in results:
         lines += _cell(result, table_grid)
     lines += ["}", ""]

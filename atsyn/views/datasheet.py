@@ -38,6 +38,12 @@ class Corner:
             raise AtsynError(f"{self.path}: {len(found)} {kind} tables where one is needed")
         return liberty.table(found[0], self.templates.get(found[0].names[0]))
 
+    def vector(self, group, kind):
+        found = group.all(kind)
+        if len(found) != 1:
+            raise AtsynError(f"{self.path}: {len(found)} {kind} tables where one is needed")
+        return liberty.vector(found[0], self.templates.get(found[0].names[0]))
+
 
 def _row(cells):
     return "| " + " | ".join(cells) + " |"
@@ -54,7 +60,7 @@ def _timing_groups(group, output, kind):
     return found
 
 
-def text(cell, trees, corners):
+def text(cell, trees, corners, storage=None):
     groups = [corner.cell(cell.name) for corner in corners]
     areas = {group.number("area") for group in groups}
     if len(areas) != 1:
@@ -63,7 +69,12 @@ def text(cell, trees, corners):
 
     lines = [f"# {cell.name}", ""]
     functions = ", ".join(f"{output} = {function.spell(trees[output], 'verilog')}" for output in cell.outputs)
-    lines += [f"{cell.name} computes {functions}. Its area is {areas.pop():g} um2 ({labels[0]} run).", ""]
+    if storage:
+        edge = "rising" if storage.edge == "rise" else "falling"
+        lines += [f"{cell.name} stores {function.spell(storage.next, 'verilog')} as {storage.name} on the {edge} edge of "
+                  f"{storage.clock}, and shows {functions}. Its area is {areas.pop():g} um2 ({labels[0]} run).", ""]
+    else:
+        lines += [f"{cell.name} computes {functions}. Its area is {areas.pop():g} um2 ({labels[0]} run).", ""]
     lines += ["Every figure below was simulated by ngspice on the netlist that `signoff extract` writes with wire "
               "resistance and capacitance, and each column names the run that made it.", ""]
     lines += ["## Runs", ""]
@@ -77,14 +88,19 @@ def text(cell, trees, corners):
     lines += _table(["Pin", "Direction", *(f"Capacitance, {label} run (fF)" for label in labels)], rows)
 
     lines += ["", "## Function", ""]
-    states = function.states(cell.inputs)
-    lines += _table([*cell.inputs, *cell.outputs],
-                    [[str(state[pin]) for pin in cell.inputs] + [str(function.evaluate(trees[output], state))
-                                                                  for output in cell.outputs] for state in states])
+    if storage:
+        lines += _clocked_function(cell, trees, storage)
+    else:
+        states = function.states(cell.inputs)
+        lines += _table([*cell.inputs, *cell.outputs],
+                        [[str(state[pin]) for pin in cell.inputs] + [str(function.evaluate(trees[output], state))
+                                                                      for output in cell.outputs] for state in states])
 
-    lines += ["", "## Delay, slew and energy", "",
+    title = "Clock to output" if storage else "Delay, slew and energy"
+    shared = " The energy of an edge that stores a new level is shared equally by the outputs." if storage else ""
+    lines += ["", f"## {title}", "",
               f"At a {SLEW} ns input slew (20 % to 80 %) and a {LOAD * 1e3:g} fF load, the slowest side state of each arc. "
-              "Energy is internal, without the load's CV2 and leakage.", ""]
+              f"Energy is internal, without the load's CV2 and leakage.{shared}", ""]
     header = ["Arc", "Output edge"]
     for figure, unit in (("Delay", "ps"), ("Slew", "ps"), ("Energy", "fJ")):
         header += [f"{figure}, {label} run ({unit})" for label in labels]
@@ -104,26 +120,114 @@ def text(cell, trees, corners):
                 rows.append(row)
     lines += _table(header, rows)
 
+    if storage:
+        lines += _constraints(cell, corners, groups, labels, storage)
+        lines += _clocked_energy(cell, corners, groups, labels, storage)
+
     lines += ["", "## Leakage", ""]
     by_state = []
     for group in groups:
         by_state.append({item.attributes.get("when"): item.number("value") for item in group.all("leakage_power")})
-    rows = [[function.condition(state).replace("&", " "),
-             *(f"{found[function.condition(state)]:.1f}" for found in by_state)] for state in states]
+    if storage:
+        whens = list(by_state[0])
+        rows = [[when.replace("&", " "), *(f"{found[when]:.1f}" for found in by_state)] for when in whens]
+        pin = next((output for output in cell.outputs if trees[output] == ("pin", storage.name)), storage.name)
+        for level in (0, 1):
+            chosen = [when for when in whens if when.split("&")[-1] == ("" if level else "!") + pin]
+            rows.append([f"mean with {pin} = {level}", *(f"{np.mean([found[when] for when in chosen]):.1f}" for found in by_state)])
+    else:
+        states = function.states(cell.inputs)
+        rows = [[function.condition(state).replace("&", " "),
+                 *(f"{found[function.condition(state)]:.1f}" for found in by_state)] for state in states]
     rows.append(["mean", *(f"{group.number('cell_leakage_power'):.1f}" for group in groups)])
     lines += _table(["Inputs", *(f"Leakage, {label} run (pW)" for label in labels)], rows)
     lines.append("")
     return "\n".join(lines)
 
 
+def _clocked_function(cell, trees, storage):
+    active = "rise" if storage.edge == "rise" else "fall"
+    (data,) = sorted(function.pins(storage.next))
+    rows = []
+    for level in (0, 1):
+        state = function.evaluate(storage.next, {data: level})
+        rows.append([active, str(level), *(str(function.evaluate(trees[output], {storage.name: state})) for output in cell.outputs)])
+    rows.append(["any other", "any", *("held" for _ in cell.outputs)])
+    return _table([storage.clock, data, *cell.outputs], rows)
+
+
+def _constraints(cell, corners, groups, labels, storage):
+    lines = ["", "## Setup and hold", "",
+             f"With a {SLEW} ns slew on both pins, interpolated in the constraint tables: the time from the data edge "
+             f"to the {storage.clock} edge for setup and from the {storage.clock} edge to the data edge for hold, both at "
+             "half swing, at which clock-to-output has grown by 10 %.", ""]
+    rows = []
+    for pin in cell.inputs:
+        timings = [[item for item in group.one("pin", pin).all("timing")] for group in groups]
+        for kind in ("setup", "hold"):
+            for edge in EDGES:
+                row = [f"{kind} of {pin}", edge]
+                for corner, found in zip(corners, timings):
+                    chosen = [item for item in found if item.attributes.get("timing_type", "").startswith(kind)]
+                    if not chosen:
+                        break
+                    if len(chosen) != 1:
+                        raise AtsynError(f"{corner.path}: {cell.name} has {len(chosen)} {kind} groups on {pin}")
+                    row.append(f"{corner.table(chosen[0], f'{edge}_constraint').at(SLEW, SLEW) * 1e3:.1f}")
+                else:
+                    rows.append(row)
+    if not rows:
+        raise AtsynError(f"{cell.name} has no setup and hold in its Liberty group")
+    lines += _table(["Check", "Data edge", *(f"Time, {label} run (ps)" for label in labels)], rows)
+    return lines
+
+
+def _clocked_energy(cell, corners, groups, labels, storage):
+    (data,) = sorted(function.pins(storage.next))
+    clock = storage.clock
+    active_word, idle_word = (clock, f"!{clock}") if storage.edge == "rise" else (f"!{clock}", clock)
+    idle_edge = "fall" if storage.edge == "rise" else "rise"
+    rows = {"held": [], "idle": [], "active": []}
+    for corner, group in zip(corners, groups):
+        powers = {}
+        for pin in (clock, data):
+            for item in group.one("pin", pin).all("internal_power"):
+                powers[pin, item.attributes.get("when", "")] = {
+                    edge: corner.vector(item, f"{edge}_power").at(SLEW) for edge in EDGES if item.all(f"{edge}_power")}
+        still = [edges for (pin, _when), edges in powers.items() if pin == clock and len(edges) == 2]
+        released = [edges[idle_edge] for (pin, _when), edges in powers.items() if pin == clock and list(edges) == [idle_edge]]
+        if len(still) != 2 or len(released) != 2 or {(data, active_word), (data, idle_word)} - set(powers):
+            raise AtsynError(f"{corner.path}: {cell.name} lacks the {clock} and {data} energies of a clocked cell")
+        outputs = 0.0
+        for output in cell.outputs:
+            found = _timing_groups(group, output, "internal_power")
+            if clock not in found:
+                raise AtsynError(f"{corner.path}: {cell.name} has no energy from {clock} to {output}")
+            outputs += sum(corner.table(found[clock], f"{edge}_power").at(SLEW, LOAD) for edge in EDGES)
+        rows["held"].append(np.mean([sum(edges.values()) / 2 for edges in still]))
+        rows["idle"].append((outputs + sum(powers[data, idle_word].values()) + sum(edges[idle_edge] for edges in still)) / 4)
+        rows["active"].append((outputs + sum(powers[data, active_word].values()) + sum(released)) / 4)
+    lines = ["", "## Energy per clock edge", "",
+             f"Internal energy, without the loads' CV2 and leakage, at a {SLEW} ns slew and a {LOAD * 1e3:g} fF load on "
+             f"each output. With {data} held, it is the mean over both stored levels of a rising and a falling {clock} "
+             f"edge. With {data} toggling, {data} changes once a cycle and the next active edge stores it. Two such "
+             f"cycles (both {data} edges, four {clock} edges and both edges of every output) are divided by four.", ""]
+    names = {"held": f"{data} held", "idle": f"{data} toggling while {clock} is idle",
+             "active": f"{data} toggling just after the active edge"}
+    lines += _table(["Data", *(f"Energy, {label} run (fJ)" for label in labels)],
+                    [[names[key], *(f"{value * 1e3:.2f}" for value in values)] for key, values in rows.items()])
+    return lines
+
+
 def sheet(schematic, library_paths):
     cell = netlist.read(schematic)
     trees = function.read(cell)
+    storage = function.storage(cell)
     corners = [Corner(path) for path in library_paths]
     names = [corner.name for corner in corners]
     if len(set(names)) != len(names):
         raise AtsynError(f"the Liberty files repeat a corner: {', '.join(names)}")
-    return text(cell, trees, corners)
+    return text(cell, trees, corners, storage)
 
 
 def add_arguments(parser):
