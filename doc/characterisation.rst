@@ -129,8 +129,8 @@ to pass.
 
 Most of a bracket gives no information, because the cell behaves the same for every time well clear of its
 limit, so the first steps mostly halve it. The widest bracket left after 6 steps is printed by ``atsyn
-char``. On the SSTC flip-flop it was WIDTH_TEXT. A table point can therefore be pessimistic by up to its
-bracket, which is widest at the slowest slews.
+char``. On the extracted SSTC flip-flop it was 146 ps for setup at both corners, and 328 ps (typical) and
+194 ps (slow) for hold. A table point can therefore be pessimistic by up to its bracket.
 
 The searches leave the time step to ngspice's error control, with a largest step of 0.5 ns, because they
 compare delays of one copy with each other. On a search deck of the flip-flop this kept delays within 1 ps of
@@ -163,14 +163,14 @@ With these groups a timing tool adds up a cycle as follows. An edge that stores 
 output tables, an edge with the data steady costs the held group, a D edge costs its own group, and the
 falling edge after a D change in the high phase costs the release group. The datasheet gives three figures
 per clock edge at 0.0966 ns and 23.4 fF. With D held it is the mean of the held groups' rise and fall, which
-on the SSTC flip-flop is below 0.01 fJ, since only the clock's own gates switch. With D toggling, D changes
+on the SSTC flip-flop rounds to 0.00 fJ, since only the clock's own gates switch. With D toggling, D changes
 once a cycle, and two cycles (both D edges, both stores and four clock edges) are divided by four edges. D
-changes either while CLK is low or just after the rising edge, as it does behind another flip-flop. In the
-second case the master is discharged by the D change anyway, so the recharge booked with each store is
-counted twice, about 6 % too much on this cell.
+changes either while CLK is low or just after the rising edge, as it does behind another flip-flop.
 
-A test holds these sums against the supply charge of two clock cycles simulated apart, for D held at each
-level and toggling in each phase, within 10 % (15 % or 0.1 fJ held).
+Two clock cycles of the extracted flip-flop at the typical corner, simulated apart with a 4 ns period, took
+21.6 fJ an edge with D changing while CLK is low and 22.2 fJ with D changing just after the edge, against
+21.0 and 20.8 fJ from the Liberty groups. With D held they took under 0.01 fJ. A test holds the same sums on
+the schematic within 10 % (15 % or 0.1 fJ held).
 
 Runs
 ----
@@ -179,15 +179,21 @@ Decks run in a pool of as many workers as ``nproc`` gives, each ngspice with one
 its own under ``build/char/CORNER/CELL/``. Results are read in the order of the decks. A deck that
 errors, or misses a measure, stops the run with the cell, corner and deck named.
 
-==============  ==========================  ============
-Cell            Decks a corner              Both corners
-==============  ==========================  ============
-atsyn_xor2_1    2 pins x 2 states x 7 + 1   58
-atsyn_maj3_1    3 pins x 2 states x 7 + 1   86
-==============  ==========================  ============
+==============  ============================================  ============
+Cell            Decks a corner                                Both corners
+==============  ============================================  ============
+atsyn_xor2_1    2 pins x 2 states x 7 + 1                     58
+atsyn_maj3_1    3 pins x 2 states x 7 + 1                     86
+atsyn_dfsstc_1  1 at rest + 7 clock rows + 2 x (2 + 6) steps  48
+==============  ============================================  ============
 
-On two cores the two cells took 61 to 72 s at the typical corner and 60 to 88 s at the slow corner
-over three runs, so ``make lib`` takes 2 to 3 minutes on top of extraction. A full adder with two
+The deck at rest of a clocked cell runs its operating point as a second ngspice run in the same job. On two
+cores the three cells took 341 s at the typical corner and 285 s at the slow corner, 10.4 minutes in all,
+where the XOR2 and MAJ3 alone took 61 to 88 s a corner. The flip-flop's sixteen search decks take most of
+it. A search deck of 16 copies took 25 to 31 s of processor time at the typical corner, while the same
+points as single-copy decks took 0.4 to 0.7 s each, 8 to 10 s in all, because every copy's edges set the
+time step of the whole deck. Batching by copies does not pay for a cell of this size with its wiring, and
+the steps of one search can't run side by side, so a table takes 8 rounds of the pool. A full adder with two
 outputs needs 3 pins x 4 states x 7 + 1 = 85 decks a corner.
 
 Views

@@ -72,8 +72,10 @@ Before design work
      - high
      - Batched decks, at most 6 secant steps, both edges a transient, pairs searched once.
      - ``atsyn char`` runs a table row as one deck and both edges in one transient: 144 decks for the
-       XOR2 and MAJ3 at both corners, 2 to 3 minutes on 2 cores (``doc/characterisation.rst``). The
-       setup and hold searches come with the flip-flops.
+       XOR2 and MAJ3 at both corners, 2 to 3 minutes on 2 cores (``doc/characterisation.rst``). With the
+       SSTC flip-flop's 48 decks (setup and hold as 16 copies a deck, both data edges in each, 2 ends and
+       6 steps) the three cells took 10.4 minutes. A 16-copy search deck costs about three times the
+       processor time of the same points as single-copy decks.
    * - 8
      - The budget summed to 21 to 33 minutes on 8 cores, 42 to 132 minutes on the 2-core runner.
      - medium
@@ -87,8 +89,9 @@ Before design work
        and the clock-to-Q measures are in ``may_fail``.
      - ``benches/capture_dfsstc.sp`` reads capture at fixed times and lists its clock-to-Q measures in
        ``may_fail``. ``tests/test_dfsstc.py``: a stand-in whose Q misses one edge gives captured = 0, and
-       the slower-edge figure then has no value. The setup search waits for the sequential
-       characteriser (``cell:atsyn_dfsstc_1``). Monte Carlo: ``tests/test_mc.py`` shifts one input device of a
+       the slower-edge figure then has no value. ``tests/test_char_clocked.py``: a search step whose
+       outputs never switch moves the failing end and is no error, and a bracket whose late end still
+       captures stops with ``deck setup_fail_end`` named, on made-up outcomes and in ngspice. Monte Carlo: ``tests/test_mc.py`` shifts one input device of a
        small clocked latch by 0.8 V in sample 3 of 4; that sample is one miss that names the device, and
        the other three capture.
    * - 10

@@ -215,7 +215,7 @@ def _clocked_energy(cell, corners, groups, labels, storage):
     names = {"held": f"{data} held", "idle": f"{data} toggling while {clock} is idle",
              "active": f"{data} toggling just after the active edge"}
     lines += _table(["Data", *(f"Energy, {label} run (fJ)" for label in labels)],
-                    [[names[key], *(f"{value * 1e3:.2f}" for value in values)] for key, values in rows.items()])
+                    [[names[key], *(f"{round(value * 1e3, 2) + 0.0:.2f}" for value in values)] for key, values in rows.items()])
     return lines
 
 

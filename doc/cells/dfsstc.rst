@@ -198,14 +198,10 @@ below the slowest slew that passes, with margin.
 Sign-off
 --------
 
-``signoff/atsyn.toml`` lists the cell in a ``[[cell]]`` entry with no layout, which is what lets
-``signoff sim --schematic`` run its benches. A bench whose cells are in neither ``library.cells`` nor a
-``[[cell]]`` entry is refused. The cell stays out of ``[library]`` and the Makefile's ``CELLS``. With
-the entry, ``signoff run`` runs both locked rows on the schematic, 50 samples at each corner, which
-took 87 s and 107 s on two cores in two runs. The rows' ``/schematic`` items pass, and the rows
-themselves stand on ``signoff/pending`` until the layout exists. Every drawn check (drc, abutment,
-lvs, pex, lef and original) and every model check (logic, liberty and arcs) fails for the cell for
-lack of a layout, a Liberty file or a Verilog model, and each stands on ``signoff/pending``.
+``signoff/atsyn.toml`` lists the cell in ``[library]``, so the drawn checks judge its layout and the model
+checks (logic, liberty and arcs) its Liberty files and Verilog model. Before the layout existed, a
+``[[cell]]`` entry with no layout let ``signoff run`` run both locked rows on the schematic, 50 samples at
+each corner, which took 87 s and 107 s on two cores in two runs.
 
 ``tests/test_dfsstc.py`` checks the schematic against the paper's master rule and the layout needs,
 runs the capture bench in signoff at both corners (one of each figure, captured = 1) and a copy with D
@@ -214,10 +210,45 @@ and figures on stand-in cells whose Q and QN are ideal sources: a level just ins
 each 10 % limit, the slower edge picked in both orders, a Q that stands at the new level before its
 edge, and an edge that never comes.
 
+Characterisation
+----------------
+
+``make lib`` characterises the extracted cell (27 sites, with wire resistance) at both corners, as
+``doc/characterisation.rst`` describes, and ``doc/datasheets/atsyn_dfsstc_1.md`` gives its figures with the
+runs that made them. At a 0.0966 ns slew on both pins and 23.4 fF on each output, against the kit's
+sg13g2_dfrbpq_1 in the kit's Liberty files:
+
+==========================  ==============  ==============  ==============  ==============
+Figure                      ours, typ       kit, typ        ours, slow      kit, slow
+==========================  ==============  ==============  ==============  ==============
+CLK to Q rise (ps)          234.8           259.6           359.0           387.9
+CLK to Q fall (ps)          264.9           246.8           416.7           374.9
+setup, D rise (ps)          358.7           126.1           550.2           207.0
+setup, D fall (ps)          408.7           120.7           645.4           187.1
+hold, D rise (ps)           137.7           -71.6           198.5           -114.3
+hold, D fall (ps)           61.7            -42.8           94.6            -57.9
+D capacitance (fF)          3.08            1.42            3.02            1.35
+CLK capacitance (fF)        4.23            2.77            4.04            2.59
+area (um2)                  48.99           48.99           48.99           48.99
+==========================  ==============  ==============  ==============  ==============
+
+Setup and hold are interpolated between the constraint grid's first two slews (0.0186 and 0.51636 ns), and
+each of our table points is the passing end of its search, so they err on the long side by up to the
+search's bracket (``doc/characterisation.rst``). The kit's cell also has a reset.
+
+The falling Q edge at the slow corner is 416.7 ps on the extracted cell, 57 ps more than the 359.3 ps of the
+capture bench on the schematic, so the nominal clock-to-Q alone is past the 400 ps of the locked row
+``dfsstc_clk_to_q_3sigma``.
+
+With D steady the clock edges draw under 0.01 fJ from the supply, because only the clock's own gates switch.
+A store draws about 22 fJ at the typical corner, 2.2 fJ of it on the falling edge after it, when the master
+charges back the output that the slave's write coupled down. With CLK held high and D equal to Q the
+master's high output floats. At its DC operating point it sits at 0.81 V on the schematic, with ``cp``, so
+the inverter on ``cp`` conducts, and the extracted cell leaks 182 nW at the typical corner, against under
+0.3 nW with CLK low. The leakage at the slow corner in that state is 2.2 nW. A clock stopped high pays this
+current.
+
 Not run
 -------
 
-No layout, extraction, characterisation, energy or leakage exists for this cell yet, and no fast
-corner is in the configuration. ``cells/functions.toml`` has no entry for it, because its format
-(``atsyn/function.py``) gives each output as a function of the input pins only, and ``Q = "D"`` would
-read as a buffer.
+No fast corner is in the configuration, and the minimum pulse widths of CLK are not characterised.
