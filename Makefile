@@ -12,7 +12,7 @@ SIGNOFF ?= signoff
 CENTRAL := atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1
 CELLS := $(CENTRAL)
 # cells that the characteriser takes
-CHARACTERISED := atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1
+CHARACTERISED := $(CENTRAL)
 # cells of the routed test block, which has no registers yet
 BLOCK_CELLS := atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1
 
@@ -166,6 +166,8 @@ compare: $(COMPARED:%=build/extracted/%.spice) $(COMPARED:%=build/lef/%.lef) | $
 # Each run starts from an empty folder, so that no stage of an older run is reused.
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK_DESIGN := atsyn_adder
+# the registered block, block/registered/config.mk, takes the flip-flop as well: make block BLOCK_CONFIG=... BLOCK_CELLS=...
+BLOCK_CONFIG ?= block/config.mk
 BLOCK_WORK := build/block
 BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/$(BLOCK_DESIGN)/base
 
@@ -176,10 +178,10 @@ block: flow-home $(BLOCK_WORK)/6_final.odb $(BLOCK_WORK)/6_final.gds
 flow-home:
 	@test -f $(FLOW_HOME)/Makefile || { echo "atsyn: FLOW_HOME=$(FLOW_HOME) holds no OpenROAD flow scripts" >&2; exit 1; }
 
-$(BLOCK_WORK)/6_final.odb $(BLOCK_WORK)/6_final.gds &: block/config.mk block/$(BLOCK_DESIGN).v block/$(BLOCK_DESIGN).sdc $(GDS) $(LEFS) $(LIBS)
+$(BLOCK_WORK)/6_final.odb $(BLOCK_WORK)/6_final.gds &: $(BLOCK_CONFIG) $(dir $(BLOCK_CONFIG))$(BLOCK_DESIGN).v $(dir $(BLOCK_CONFIG))$(BLOCK_DESIGN).sdc $(GDS) $(LEFS) $(LIBS)
 	rm -rf $(BLOCK_WORK)
 	mkdir -p $(BLOCK_WORK)
-	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/$(BLOCK_CONFIG) \
 	  WORK_HOME=$(CURDIR)/$(BLOCK_WORK) LIBRARY_CELLS="$(BLOCK_CELLS)" LIBRARY_VIEWS=$(CURDIR)/build \
 	  NUM_CORES=$$(nproc) > $(BLOCK_WORK)/flow.log 2>&1 || (tail -40 $(BLOCK_WORK)/flow.log; exit 1)
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_WORK)/

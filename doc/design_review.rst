@@ -339,3 +339,50 @@ S1 to S5 are that review's.
      - Layout is bounded by counts sized so that each cell and case stays near a minute on one core, and
        each stage of ``make test`` prints its wall time.
      - Stage times of ``make test`` on 2 cores in ``reports/ci_times.md``.
+
+Registered block
+----------------
+
+With atsyn_dfsstc_1 registering the adder's inputs and outputs (98 instances, ``block/registered``), the
+block showed faults of the pin landing rule, found in the flow's own logs and in runs of its pin access
+step alone on seven copies of a cell, one at each Metal2 track offset (``block/pin_access.tcl``). The
+fixes tried so far cost more than they gave, so the library cells stay as they were and the rows are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Pin Q of atsyn_dfsstc_1 has a clear pad, but the cell's Metal2 lies 0.21 to 0.22 um from it on all
+       four sides, so no Metal2 can leave the pad. The detailed router stood at 19 Metal2 shorts, every
+       one at a Q pin, after 15 of its iterations.
+     - high
+     - Open. Tried: each pin landing keeps an escape beside its pad, Metal2 up, down, left or right that
+       makes a piece under M2.d with the pad. Then the flip-flop routed at 24 sites and hit B2.
+     - ``atsyn:routed:uses/atsyn_dfsstc_1`` and ``part:block_registers`` on ``signoff/pending``
+   * - B2
+     - With B1's escape, pin CLK of the rebuilt flip-flop had a clear pad at one x only, 5.76 to 5.785 um.
+       The pin access step found no access point for CLK at any of the seven offsets (DRT-0073); with the
+       Metal2 below it 40 nm further away, at one offset of seven. The block router tries its Via1 on
+       tracks and half-tracks, not at the cell's own grid.
+     - high
+     - Open. Tried: the landing and its pad slide 0.105 um each way, a quarter of the block's Metal2
+       pitch. The pin access step then found every pin of the four cells at all seven offsets, but the
+       full adder grew to 22 sites and the majority gate to 9, the full adder and pins2 cases found no
+       routing, and the block routed with B3.
+     - as B1
+   * - B3
+     - With B1 and B2's rules, pins whose Metal1 runs between two Metal2 pieces of the cell 0.215 to
+       0.22 um away (D of the flip-flop, CI of the full adder) drew the block router's Metal2 into those
+       pieces: 3 Metal2 shorts at CI in the unregistered block, and 29 Metal2 faults (23 at D, 6 at CI)
+       in the registered one after 20 iterations.
+     - high
+     - Open. A landing with one escape does not steer the block router, which picks its own access
+       point along the pin; every clear pad along a pin needs a way out, or the pin must end where
+       its landing is.
+     - as B1
