@@ -374,7 +374,9 @@ fixes tried so far cost more than they gave, so the library cells stay as they w
      - Open. Tried: the landing and its pad slide 0.105 um each way, a quarter of the block's Metal2
        pitch. The pin access step then found every pin of the four cells at all seven offsets, but the
        full adder grew to 22 sites and the majority gate to 9, the full adder and pins2 cases found no
-       routing, and the block routed with B3.
+       routing, and the block routed with B3. Also tried: a signal pin drawn as its landing alone, with
+       the rest of its net's Metal1 as obstruction; the pin access step then refused that landing at
+       all seven offsets, for CLK of the flip-flop and A of the full adder.
      - as B1
    * - B3
      - With B1 and B2's rules, pins whose Metal1 runs between two Metal2 pieces of the cell 0.215 to

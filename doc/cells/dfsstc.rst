@@ -227,8 +227,8 @@ setup, D rise (ps)          358.7           126.1           550.2           207.
 setup, D fall (ps)          408.7           120.7           645.4           187.1
 hold, D rise (ps)           137.7           -71.6           198.5           -114.3
 hold, D fall (ps)           61.7            -42.8           94.6            -57.9
-D capacitance (fF)          3.08            1.42            3.02            1.35
-CLK capacitance (fF)        4.23            2.77            4.04            2.59
+D capacitance (fF)          3.10            1.42            3.04            1.35
+CLK capacitance (fF)        4.17            2.77            3.99            2.59
 area (um2)                  48.99           48.99           48.99           48.99
 ==========================  ==============  ==============  ==============  ==============
 
