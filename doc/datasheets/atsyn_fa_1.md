@@ -8,8 +8,8 @@ Every figure below was simulated by ngspice on the netlist that `signoff extract
 
 | Run | Corner | Command | Commit |
 | --- | --- | --- | --- |
-| typ | typ_1p20V_25C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner typ_1p20V_25C` | `51bb2e5decca` |
-| slow | slow_1p08V_125C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner slow_1p08V_125C` | `51bb2e5decca-dirty` |
+| typ | typ_1p20V_25C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner typ_1p20V_25C` | `81683dc39f6d` |
+| slow | slow_1p08V_125C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner slow_1p08V_125C` | `81683dc39f6d` |
 
 ## Pins
 
