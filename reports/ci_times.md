@@ -1,18 +1,25 @@
 # CI stage times on two cores
 
-`.ci/run` on a clean clone of main at b83a84e, with an empty HOME, pinned to two cores
-(`taskset -c 2,3`), passed in 9 minutes 10 s. Three helper jobs and a layout benchmark shared the machine
-during the run, so the times are an upper figure for two free cores.
+`.ci/run` on a clean clone of main at 5265939, with an empty HOME, pinned to two cores
+(`taskset -c 2,3`), passed in 38 minutes 8 s (SIGNOFF OPEN: routed, arcs and spec open on the pending
+list). Layout and characterisation runs of other work shared the other six cores of the machine during
+part of the run. The clone sat outside the project's folder, so signoff found no lock to compare and gave
+`lock` as not applicable; the lock is compared when the clone sits beside `../shared`.
 
 | Stage | Make target | Wall time (s) | Result |
 |---|---|---|---|
-| Central cells | `central` | 49 | passed, including the virtual environment's set-up |
+| Central cells | `central` | 129 | passed, including the virtual environment's set-up |
 | Library | `library` | 1 | passed (built with the central cells) |
-| Characterisation | `lib` | 140 | passed: extraction and 72 decks a corner on 2 workers |
-| Planted layout cases | `cases` | 199 | passed: nine cases clean in drc and lvs, two listed misses with no routing |
-| Layout goals | `layout-goals` | 1 | passed: every missed goal is listed |
-| Unit tests | `unit` | 72 | passed |
-| Sign-off | `signoff` | 84 | SIGNOFF OPEN: routed, spec and goals open on the pending list |
+| Characterisation | `lib` | 1165 | passed: extraction, then 181 decks a corner on 2 workers (609 s at typ_1p20V_25C) |
+| Kit comparison | `compare` | 25 | passed |
+| Routed block | `block` | 289 | passed |
+| Planted layout cases | `cases` | 122 | passed: twelve cases clean in drc and lvs |
+| Layout goals | `layout-goals` | 0 | passed: every missed goal is listed |
+| Unit tests | `unit` | 204 | passed |
+| Monte Carlo samples 1 to 50 | `mc-ci` | 132 | passed |
+| Sign-off | `signoff` | 218 | SIGNOFF OPEN |
+| Engine comparison | `mc-compare` | 1 | passed: our clock-to-Q sigma 13.4 % below signoff's, limit 35 % |
 
-The planted cases take most of their stage in the two flip-flop cases, which spend their whole budget
-(116 s and 132 s of processor time on one core in `make bench-layout`) without a routing.
+Characterisation is past 15 minutes on two cores. Its 181 decks a corner are 29 for atsyn_xor2_1, 43 for
+atsyn_maj3_1, 85 for atsyn_fa_1 and 24 for atsyn_dfsstc_1, whose setup and hold searches run 16 copies of
+the cell in each deck (`doc/characterisation.rst`, Deck counts).
