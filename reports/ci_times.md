@@ -22,4 +22,4 @@ part of the run. The clone sat outside the project's folder, so signoff found no
 
 Characterisation is past 15 minutes on two cores. Its 181 decks a corner are 29 for atsyn_xor2_1, 43 for
 atsyn_maj3_1, 85 for atsyn_fa_1 and 24 for atsyn_dfsstc_1, whose setup and hold searches run 16 copies of
-the cell in each deck (`doc/characterisation.rst`, Deck counts).
+the cell in each deck (Characterisation, Runs).
