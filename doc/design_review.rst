@@ -368,8 +368,10 @@ fixes tried so far cost more than they gave, so the library cells stay as they w
    * - B2
      - With B1's escape, pin CLK of the rebuilt flip-flop had a clear pad at one x only, 5.76 to 5.785 um.
        The pin access step found no access point for CLK at any of the seven offsets (DRT-0073); with the
-       Metal2 below it 40 nm further away, at one offset of seven. The block router tries its Via1 on
-       tracks and half-tracks, not at the cell's own grid.
+       Metal2 below it 40 nm further away, at one offset of seven. As the source of OpenROAD's detailed
+       router reads (pin access preparation), on a horizontal Metal1 pin it tries x only on the Metal2
+       tracks and half-tracks, and at a shape's centre only where fewer than two tracks cross it; the
+       enclosure positions move y alone.
      - high
      - Open. Tried: the landing and its pad slide 0.105 um each way, a quarter of the block's Metal2
        pitch. The pin access step then found every pin of the four cells at all seven offsets, but the
