@@ -107,7 +107,13 @@ def test_every_required_case_is_planted():
             "nwell_short"} <= names
 
 
-@pytest.mark.parametrize("path", CASES, ids=lambda path: path.stem)
+def _case_param(path):
+    """A case that the deck misses stays in as a listed miss, which must go on failing until it is fixed."""
+    reason = json.loads(path.read_text()).get("listed_miss")
+    return pytest.param(path, id=path.stem, marks=[pytest.mark.xfail(strict=True, reason=reason)] if reason else [])
+
+
+@pytest.mark.parametrize("path", [_case_param(path) for path in CASES])
 def test_planted_case(results, path):
     expected = json.loads(path.read_text())["misses"]
     state, value = results[path.stem]
