@@ -364,7 +364,8 @@ fixes tried so far cost more than they gave, so the library cells stay as they w
      - high
      - Open. Tried: each pin landing keeps an escape beside its pad, Metal2 up, down, left or right that
        makes a piece under M2.d with the pad. Then the flip-flop routed at 24 sites and hit B2.
-     - ``atsyn:routed:uses/atsyn_dfsstc_1`` and ``part:block_registers`` on ``signoff/pending``
+     - ``atsyn:routed:uses/atsyn_dfsstc_1`` and ``part:block_registers`` on ``signoff/pending``;
+       ``tests/cases/qa/pin_boxed_in.json``, which the QA deck passes, a listed miss
    * - B2
      - With B1's escape, pin CLK of the rebuilt flip-flop had a clear pad at one x only, 5.76 to 5.785 um.
        The pin access step found no access point for CLK at any of the seven offsets (DRT-0073); with the
