@@ -6,6 +6,10 @@ list). Layout and characterisation runs of other work shared the other six cores
 part of the run. The clone sat outside the project's folder, so signoff found no lock to compare and gave
 `lock` as not applicable; the lock is compared when the clone sits beside `../shared`.
 
+A second clean clone at 04450b1, beside `../shared` and on the same two cores, passed in 46 minutes 6 s with
+`lock` passed. Its stages took 190, 0, 1501, 38, 368, 135, 1, 194, 126, 208 and 1 s in the order of the
+table; characterisation, at 747 s for the typical corner, was the stage that grew.
+
 | Stage | Make target | Wall time (s) | Result |
 |---|---|---|---|
 | Central cells | `central` | 129 | passed, including the virtual environment's set-up |
