@@ -165,8 +165,8 @@ compare: $(COMPARED:%=build/extracted/%.spice) $(COMPARED:%=build/lef/%.lef) | $
 # routed test block
 # Each run starts from an empty folder, so that no stage of an older run is reused.
 FLOW_HOME ?= /opt/orfs/flow
-BLOCK_DESIGN := atsyn_adder
-# the registered block, block/registered/config.mk, takes the flip-flop as well: make block BLOCK_CONFIG=... BLOCK_CELLS=...
+# the registered block wraps this one; block/registered/config.mk says how to run it
+BLOCK_DESIGN ?= atsyn_adder
 BLOCK_CONFIG ?= block/config.mk
 BLOCK_WORK := build/block
 BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/$(BLOCK_DESIGN)/base
@@ -178,7 +178,7 @@ block: flow-home $(BLOCK_WORK)/6_final.odb $(BLOCK_WORK)/6_final.gds
 flow-home:
 	@test -f $(FLOW_HOME)/Makefile || { echo "atsyn: FLOW_HOME=$(FLOW_HOME) holds no OpenROAD flow scripts" >&2; exit 1; }
 
-$(BLOCK_WORK)/6_final.odb $(BLOCK_WORK)/6_final.gds &: $(BLOCK_CONFIG) $(dir $(BLOCK_CONFIG))$(BLOCK_DESIGN).v $(dir $(BLOCK_CONFIG))$(BLOCK_DESIGN).sdc $(GDS) $(LEFS) $(LIBS)
+$(BLOCK_WORK)/6_final.odb $(BLOCK_WORK)/6_final.gds &: $(BLOCK_CONFIG) block/atsyn_adder.v $(dir $(BLOCK_CONFIG))$(BLOCK_DESIGN).v $(dir $(BLOCK_CONFIG))$(BLOCK_DESIGN).sdc $(GDS) $(LEFS) $(LIBS)
 	rm -rf $(BLOCK_WORK)
 	mkdir -p $(BLOCK_WORK)
 	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/$(BLOCK_CONFIG) \

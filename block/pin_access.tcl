@@ -1,11 +1,11 @@
 # Pin access of one cell as the block's detailed router finds it, run by hand:
-#   CELL=atsyn_dfsstc_1 PINS=D,CLK,Q,QN CELL_LEF=build/lef/atsyn_dfsstc_1.lef \
+#   FLOW_HOME=... CELL=atsyn_dfsstc_1 PINS=D,CLK,Q,QN CELL_LEF=build/lef/atsyn_dfsstc_1.lef \
 #     openroad -exit -no_init block/pin_access.tcl
 # Seven copies in one row, each 0.06 um further along the block's 0.42 um Metal2 tracks, then the
 # router's own pin access step; a pin with no access point stops it with DRT-0073 naming the pin.
 # Not a gate: one cell takes about 45 s, and the routed block in make block is the test.
-set plat /opt/orfs/flow/platforms/ihp-sg13g2
-if {[info exists ::env(FLOW_HOME)]} { set plat $::env(FLOW_HOME)/platforms/ihp-sg13g2 }
+if {![info exists ::env(FLOW_HOME)]} { error "pin access: FLOW_HOME is not set" }
+set plat $::env(FLOW_HOME)/platforms/ihp-sg13g2
 read_lef $plat/lef/sg13g2_tech.lef
 read_lef $plat/lef/sg13g2_stdcell.lef
 read_lef $::env(CELL_LEF)

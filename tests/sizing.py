@@ -487,3 +487,42 @@ def report(design, corner, folder):
         print(f"{pin:<32} {mean['ours'][pin]:8.2f} {mean['kit'][pin]:8.2f} {pins[pin]:8.2f}")
     print(f"total gate width in um: ours {sum(device.w for device in cell.devices) / 1e3:.2f},"
           f" kit {kit_gate_width(design.mapping) / 1e3:.2f}")
+
+
+# checks shared by the cells' sizing tests
+
+def check_row_template(schematic, ports, count):
+    """Ports, device count, and every device's width and length inside the row template's limits."""
+    cell = netlist.read(schematic)
+    assert cell.ports == ports
+    assert len(cell.devices) == count
+    for device in cell.devices:
+        low_width, high_width = WIDTHS[device.kind]
+        assert low_width <= device.w <= high_width, device
+        assert device.w % WIDTH_GRID == 0, device
+        assert device.l == LENGTH, device
+
+
+def check_kit_bench(design, delays, liberty):
+    """The kit mapping's delays from our bench against the kit's Liberty tables, arc by arc."""
+    for arc in arcs(design):
+        simulated = delays["kit"][arc]
+        table = liberty[arc]
+        assert abs(simulated - table) <= AGREEMENT * table, (arc, simulated, table)
+
+
+def check_worst_within_kit(delays, liberty):
+    assert worst(delays["ours"])[1] <= worst(liberty)[1]
+
+
+def run_first_state(design, schematic, corner, folder):
+    """Our schematic alone through the bench's first side state."""
+    pin, side = states(design)[0]
+    return run_state(design, [ours(design, schematic)], pin, side, corner, folder)
+
+
+def replace_once(text, old, new):
+    """A garbled copy of a schematic: old replaced once by new, which must be there."""
+    if old not in text:
+        raise AtsynError(f"the schematic has no {old!r} to garble")
+    return text.replace(old, new, 1)

@@ -9,6 +9,7 @@ import pytest
 
 from atsyn import cli, draw, kit, measure, qa
 from atsyn.errors import AtsynError
+from tests.listed import listed_misses
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = sorted((ROOT / "tests" / "cases" / "qa").glob("*.json"))
@@ -109,8 +110,9 @@ def test_every_required_case_is_planted():
 
 def _case_param(path):
     """A case that the deck misses stays in as a listed miss, which must go on failing until it is fixed."""
-    reason = json.loads(path.read_text()).get("listed_miss")
-    return pytest.param(path, id=path.stem, marks=[pytest.mark.xfail(strict=True, reason=reason)] if reason else [])
+    listed = listed_misses(f"qa/{path.stem}")
+    marks = [pytest.mark.xfail(strict=True, reason=line) for line in listed.values()]
+    return pytest.param(path, id=path.stem, marks=marks)
 
 
 @pytest.mark.parametrize("path", [_case_param(path) for path in CASES])

@@ -44,14 +44,7 @@ def mirror(cell):
 
 
 def test_schematic_fits_row_template():
-    cell = netlist.read(SCHEMATIC)
-    assert cell.ports == PORTS
-    assert len(cell.devices) == 28
-    for device in cell.devices:
-        low_width, high_width = sizing.WIDTHS[device.kind]
-        assert low_width <= device.w <= high_width, device
-        assert device.w % sizing.WIDTH_GRID == 0, device
-        assert device.l == sizing.LENGTH, device
+    sizing.check_row_template(SCHEMATIC, PORTS, 28)
 
 
 def test_mirror_stages_keep_the_contact_rows():
@@ -84,16 +77,11 @@ def test_arcs_follow_the_function():
 
 
 def test_kit_mapping_bench_agrees_with_liberty(typical, typical_liberty):
-    delays, _capacitances = typical
-    for arc in sizing.arcs(FA):
-        simulated = delays["kit"][arc]
-        table = typical_liberty[arc]
-        assert abs(simulated - table) <= sizing.AGREEMENT * table, (arc, simulated, table)
+    sizing.check_kit_bench(FA, typical[0], typical_liberty)
 
 
 def test_worst_delay_within_kit_mapping(typical, typical_liberty):
-    delays, _capacitances = typical
-    assert sizing.worst(delays["ours"])[1] <= sizing.worst(typical_liberty)[1]
+    sizing.check_worst_within_kit(typical[0], typical_liberty)
 
 
 def garble(text, garbling):
@@ -105,14 +93,11 @@ def garble(text, garbling):
         "width_unit": ("u l=", "q l="),
         "ports_swapped": (" S CO ", " CO S "),
     }[garbling]
-    if old not in text:
-        raise AtsynError(f"the schematic has no {old!r} to garble")
-    return text.replace(old, new, 1)
+    return sizing.replace_once(text, old, new)
 
 
 def run_first_state(schematic, folder, design=FA):
-    pin, side = sizing.states(design)[0]
-    return sizing.run_state(design, [sizing.ours(design, schematic)], pin, side, CORNER, folder)
+    return sizing.run_first_state(design, schematic, CORNER, folder)
 
 
 @pytest.mark.parametrize("garbling", ["truncated", "no_model", "no_ends", "width_unit"])

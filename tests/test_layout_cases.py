@@ -8,19 +8,10 @@ import pytest
 
 from atsyn import layout
 from atsyn.errors import AtsynError
+from tests.listed import listed_misses
 
 CASES = Path(__file__).parent / "cases"
 ROOT = CASES.parents[1]
-
-
-def listed_misses(case):
-    misses = {}
-    for line in (CASES / "misses.txt").read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            name, item = line.split()[:2]
-            if name == case:
-                misses[item.rstrip(":")] = line
-    return misses
 
 
 def built_or_fresh(name, tmp_path, row):

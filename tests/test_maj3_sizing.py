@@ -37,14 +37,7 @@ def typical_liberty():
 
 
 def test_schematic_fits_row_template():
-    cell = netlist.read(SCHEMATIC)
-    assert cell.ports == PORTS
-    assert len(cell.devices) == 12
-    for device in cell.devices:
-        low_width, high_width = sizing.WIDTHS[device.kind]
-        assert low_width <= device.w <= high_width, device
-        assert device.w % sizing.WIDTH_GRID == 0, device
-        assert device.l == sizing.LENGTH, device
+    sizing.check_row_template(SCHEMATIC, PORTS, 12)
 
 
 def test_mirror_stage_widths():
@@ -74,16 +67,11 @@ def test_arcs_follow_the_function():
 
 
 def test_kit_mapping_bench_agrees_with_liberty(typical, typical_liberty):
-    delays, _capacitances = typical
-    for arc in sizing.arcs(MAJ3):
-        simulated = delays["kit"][arc]
-        table = typical_liberty[arc]
-        assert abs(simulated - table) <= sizing.AGREEMENT * table, (arc, simulated, table)
+    sizing.check_kit_bench(MAJ3, typical[0], typical_liberty)
 
 
 def test_worst_delay_within_kit_mapping(typical, typical_liberty):
-    delays, _capacitances = typical
-    assert sizing.worst(delays["ours"])[1] <= sizing.worst(typical_liberty)[1]
+    sizing.check_worst_within_kit(typical[0], typical_liberty)
 
 
 def garble(text, garbling):
@@ -94,14 +82,11 @@ def garble(text, garbling):
         "no_ends": (".ends atsyn_maj3_1", ""),
         "width_unit": ("u l=", "q l="),
     }[garbling]
-    if old not in text:
-        raise AtsynError(f"the schematic has no {old!r} to garble")
-    return text.replace(old, new, 1)
+    return sizing.replace_once(text, old, new)
 
 
 def run_first_state(schematic, folder):
-    pin, side = sizing.states(MAJ3)[0]
-    return sizing.run_state(MAJ3, [sizing.ours(MAJ3, schematic)], pin, side, "typ_1p20V_25C", folder)
+    return sizing.run_first_state(MAJ3, schematic, "typ_1p20V_25C", folder)
 
 
 @pytest.mark.parametrize("garbling", ["truncated", "no_model", "no_ends", "width_unit"])

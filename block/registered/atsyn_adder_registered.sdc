@@ -1,4 +1,4 @@
-current_design atsyn_adder
+current_design atsyn_adder_registered
 
 # One clock on the registers at the inputs and outputs. The longest path runs from the
 # carry-in register through the 32-bit carry chain to the carry-out register.

@@ -8,16 +8,18 @@ and `signoff run signoff/atsyn.toml --only routed` judges the result: DRC and LV
 every row cell used as it is now drawn.
 
 The block has no registers yet (`part:block_registers` on `signoff/pending`). `block/registered` holds the
-registered RTL, with `atsyn_dfsstc_1` on all 65 inputs and 33 outputs, a real clock `clk` at 6.0 ns and the
-ports' input and output delays at a fifth of the period, as in the platform's example designs. With its
-two files in place of the ones here, at 3e635da on six cores, the flow placed it, built the clock tree with
+registered RTL, `atsyn_adder_registered`: the adder here with `atsyn_dfsstc_1` on all 65 inputs and 33 outputs,
+a real clock `clk` at 6.0 ns and the ports' input and output delays at a fifth of the period, as in the
+platform's example designs. `block/registered/config.mk` gives the command. The run on record was made at
+3e635da on six cores with an earlier copy of the same registers and adder in one file, put in place of the
+files here. The flow placed it, built the clock tree with
 no setup or hold violation, and stood at 19 Metal2 shorts after 15 detailed routing iterations, every one at
 the Q pin of a flip-flop, when it was stopped. Q's pad is clear, but the cell's own Metal2 boxes it in on all
 four sides (design review B1; B2 and B3 are the faults of the two fixes tried). Until then the SDC here
 times the combinational paths from the input pins to the output pins against a virtual clock.
 
 `pin_access.tcl` runs the block router's pin access step alone on seven copies of one cell, one at each
-Metal2 track offset, and names each pin with no access point; it is run by hand, about 45 s a cell.
+Metal2 track offset, and names each pin with no access point; it is run by hand, 6 s for atsyn_xor2_1 and about 45 s for the flip-flop.
 
 ## Ports
 
