@@ -15,7 +15,10 @@ platform's example designs. `block/registered/config.mk` gives the command. The 
 files here. The flow placed it, built the clock tree with
 no setup or hold violation, and stood at 19 Metal2 shorts after 15 detailed routing iterations, every one at
 the Q pin of a flip-flop, when it was stopped. Q's pad is clear, but the cell's own Metal2 boxes it in on all
-four sides (design review B1; B2 and B3 are the faults of the two fixes tried). Until then the SDC here
+four sides (design review B1; B2 and B3 are the faults of the two fixes tried). The wrapper as it stands,
+run at 660aa8b on four cores with `BLOCK_WORK=build/block-registered` added to the command in its
+`config.mk`, met its clock tree with no setup or hold violation and stood at 18 Metal2 faults (17 shorts, one
+spacing) after 15 iterations, every one at a Q pin, when it was stopped. Until then the SDC here
 times the combinational paths from the input pins to the output pins against a virtual clock.
 
 `pin_access.tcl` runs the block router's pin access step alone on seven copies of one cell, one at each
