@@ -13,8 +13,8 @@ CENTRAL := atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1
 CELLS := $(CENTRAL)
 # cells that the characteriser takes
 CHARACTERISED := $(CENTRAL)
-# cells of the routed test block, which has no registers yet
-BLOCK_CELLS := atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1
+# cells of the routed test block
+BLOCK_CELLS := $(CENTRAL)
 
 SOURCES := $(wildcard atsyn/*.py atsyn/route/*.py atsyn/views/*.py) rules/sg13g2_rules.json template/sg13g2_9t.json template/kit_measures.json
 
@@ -165,9 +165,9 @@ compare: $(COMPARED:%=build/extracted/%.spice) $(COMPARED:%=build/lef/%.lef) | $
 # routed test block
 # Each run starts from an empty folder, so that no stage of an older run is reused.
 FLOW_HOME ?= /opt/orfs/flow
-# the registered block wraps this one; block/registered/config.mk says how to run it
-BLOCK_DESIGN ?= atsyn_adder
-BLOCK_CONFIG ?= block/config.mk
+# the registered adder; block/config.mk alone routes the adder without its registers
+BLOCK_DESIGN ?= atsyn_adder_registered
+BLOCK_CONFIG ?= block/registered/config.mk
 BLOCK_WORK := build/block
 BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/$(BLOCK_DESIGN)/base
 

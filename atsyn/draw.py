@@ -19,6 +19,8 @@ DRAWN = {
     "Metal1.text": "Metal1.text",
     "Via1": "Via1.drawing",
     "Metal2": "Metal2.drawing",
+    "Metal2.pin": "Metal2.pin",
+    "Metal2.text": "Metal2.text",
     "pSD": "pSD.drawing",
     "NWell": "NWell.drawing",
     "prBoundary": "prBoundary.boundary",

@@ -56,8 +56,10 @@ def source(cell, row, placement, devices, routing, netlist_path):
                           "label": [x, y], "shapes": _piece(nets[port]["Metal1"], (x, y))}
         else:
             label = list(routing.pins[port])
+            stripe = routing.stripes[port]
             pins[port] = {"direction": cell.direction(port), "use": "signal", "label": label,
-                          "shapes": _piece(nets[port]["Metal1"], label)}
+                          "shapes": _piece(nets[port]["Metal1"], label), "stripe": stripe.list(),
+                          "stripe_label": [(stripe.x0 + stripe.x1) // 2, (stripe.y0 + stripe.y1) // 2]}
     return {
         "generated": f"by python3 -m atsyn layout from {netlist_path}; do not edit",
         "cell": cell.name,

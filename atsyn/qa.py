@@ -9,6 +9,7 @@ from atsyn import measure, netlist
 from atsyn import rules as rules_module
 from atsyn.draw import run_macro
 from atsyn.errors import AtsynError
+from atsyn.route.resources import STRIPE_HALF, STRIPE_LENGTH
 
 DECK = Path(__file__).resolve().parent.parent / "klayout" / "cell_qa.drc"
 CHECKS = (
@@ -21,6 +22,7 @@ CHECKS = (
     "psd_p_devices",
     "pin_label",
     "pin_access",
+    "pin_stripe",
 )
 
 
@@ -74,6 +76,7 @@ def check(gds, cell, folder, rules=rules_module.TABLE, template=measure.TEMPLATE
         report.unlink()
     paths = {"gds": gds, "rules": rules, "template": template, "measures": measures, "report": report}
     values = {"cell": cell, "supplies": ",".join(sorted(netlist.SUPPLIES)),
+              "stripe": f"{2 * STRIPE_HALF},{STRIPE_LENGTH}",
               **{key: Path(value).resolve() for key, value in paths.items()}}
     done = run_macro(DECK, values, folder, "qa.log", f"checking {cell}")
     if done.returncode != 0 or not report.is_file():

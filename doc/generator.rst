@@ -170,10 +170,19 @@ contacts or vias closer than Cnt.b or V1.b. A contact pad or a via landing alone
 needs a wire of its net at the same node. The objective is wire length, with vertical Metal1 at 1.5 times
 and Metal2 at twice its length, 600 nm for a via and 50 nm for a contact.
 
-Each signal port gets one pin landing, the block flow's default Via1 (Metal1 0.29 by 0.21 um in either
-turn) on a track row at x = 0.48 k. The landing carries that via's 0.29 by 0.20 um Metal2 pad as a shape
-that no Metal2 of the cell, of any net and of the pin's own too, may come within M2.b of. The pin is the
-whole Metal1 piece of its net under the label, so the block router can also reach it elsewhere.
+Each signal port gets one pin: a Via1 on a Metal1 landing on a track row at x = 0.48 k, and a Metal2
+stripe of 0.21 by 0.77 um over it, upwards, downwards or centred. The block router reaches the stripe with
+a Via2 from a Metal3 track, and no cell of ours draws Metal3, so every access point is clear of the cell
+and of the seven offsets between our 0.48 um sites and the block's 0.42 um Metal2 tracks. The stripe is as
+wide as the Metal2 end of Via2_YX and as long as the block's Metal3 pitch (0.48 um in the platform's
+``make_tracks.tcl``, 0.42 um in the kit's LEF) plus that end's length twice (2 x 0.145 um), so a Metal3
+track crosses it with room for the via in every row. Other nets' Metal2 keeps M2.b from the stripe; the
+pin's own net's Metal2 may overlap it and join it, but not come closer than M2.b without touching.
+
+No Metal2 of a cell comes within 0.355 um of its top or bottom edge: the block's power grid drops Via1
+arrays onto the rails, whose Metal2 reaches a Via1 pad's end (V1.a / 2 + M2.c1 = 0.145 um) into the cell,
+and the cell keeps M2.b from it. Before that keep, the first registered block broke M2.b 13 times where
+stripes of the flip-flop met those arrays (design review B4).
 
 Before the solver searches, ``negotiate.py`` tries a negotiated-congestion routing (PathFinder) over the
 same elements. Each net is grown from its first terminal group by Dijkstra (``scipy.sparse.csgraph``, on a
@@ -228,8 +237,8 @@ any placer notes, each width from the least with what became of it, and each try
 ``build/layout/NAME.figures`` holds the same figures for ``atsyn report``, which ``make test`` runs to check
 that every missed goal stands on ``signoff/pending`` (``layout:CELL:ITEM``) or in
 ``tests/cases/misses.txt``, and which ``make cells-report`` runs to write ``reports/cells.md``. Pre-routes (``--preroute``) name
-elements that a net must hold, as a path of ``[layer, x, y]`` points. A pre-routed pin with Metal2 of any
-net within M2.b of its landing is refused.
+elements that a net must hold, as a path of ``[layer, x, y]`` points. A pre-routed pin whose stripe has
+another net's Metal2 within M2.b, or its own net's at a gap under M2.b, is refused.
 
 ``make bench-layout`` lays out every cell and case alone on one core and prints the head of each report.
 Its output after the placer gained split-free candidates and stage moves:
@@ -243,9 +252,11 @@ Drawing and views
 The layout source holds the placement, the device shapes (Activ and GatPoly), and each net's Metal1,
 Metal2, contacts and vias, in integer nanometres, with the hash of the rule table it was made with. The
 macro adds the ties, NWell, pSD and prBoundary from the kit measures, sizes the cuts from the rule
-table, and puts every port's Metal1 on Metal1.pin with its label on Metal1.text. The LEF writer reads
-the GDS back: the pins are the Metal1.pin shapes under each label, and all other Metal1 and all Metal2
-are obstructions. The CDL is written from the subcircuit with a ``.PININFO`` line.
+table, and puts every port's Metal1 on Metal1.pin with its label on Metal1.text, as the kit's cells have
+them, and each signal's stripe on Metal2.pin with its label on Metal2.text. The LEF writer reads the GDS
+back: a supply's pin is its Metal1.pin shapes, a signal's the whole Metal2 piece of its net that holds its
+stripe, and all other Metal1 and Metal2 are obstructions, the signals' Metal1 too, so that the block router
+reaches a signal only through its stripe. The CDL is written from the subcircuit with a ``.PININFO`` line.
 
 Template QA
 -----------
@@ -255,8 +266,10 @@ fails on any miss. The deck reads the kit measures, the row template and the rul
 prBoundary at the origin, the 3.78 um height and a width of whole sites, the rails, the substrate and
 well ties with their contacts, and the NWell and pSD edges against the kit's figures. Each signal pin
 must hold the block flow's default Via1 landing on a track row, wholly inside the pin, with that via's
-Metal2 pad M2.b clear of every Metal2 in the cell. The deck writes ``build/qa/NAME/qa.json``, with every
-miss and the landing that it found on each pin. ``tests/test_cell_qa.py`` runs it on four kit cells,
+Metal2 pad M2.b clear of every Metal2 in the cell but the piece of the pin's own stripe. Each Metal2.pin
+stripe must be one box of at least 0.21 by 0.77 um, under a Metal2.text label of a signal that has a
+Metal1 pin, with no other Metal2 within M2.b (``pin_stripe``). The deck writes ``build/qa/NAME/qa.json``,
+with every miss and the landing that it found on each pin. ``tests/test_cell_qa.py`` runs it on four kit cells,
 where it must pass, and on the planted cases in ``tests/cases/qa``, where each must fail on its own rule.
 
 Planted cases

@@ -81,6 +81,10 @@ landing_short = via + 2 * rule_nm(rules, "V1.c")
 pad_long = landing_long
 pad_short = rule_nm(rules, "M2.a")
 metal2_space = rule_nm(rules, "M2.b")
+stripe_width, stripe_length = ($stripe || "").split(",").map { |value| Integer(value, exception: false) }
+unless stripe_width.is_a?(Integer) && stripe_length.is_a?(Integer) && stripe_width > 0 && stripe_length > 0
+  raise "no pin stripe size given as width,length in nm: #{$stripe.inspect}"
+end
 grid = rule_nm(rules, "grid")
 raise "the rule table's grid must be positive" if grid <= 0
 # turn: [landing width, landing height, pad width, pad height]
@@ -329,12 +333,46 @@ if cell_width
   end
   checks << "pin_label"
 
+  # Metal2 pins: a signal's stripe, labelled on Metal2.text, which the block router reaches with a Via2
+  stripe_polygons = shapes.call("Metal2.pin").merged.each.to_a
+  stripe_names = Array.new(stripe_polygons.size) { [] }
+  stripes = {}
+  labels(*layer_pair.call("Metal2.text")).data.each do |text|
+    point = RBA::Point.new(text.x, text.y)
+    under = stripe_polygons.each_index.select { |index| stripe_polygons[index].inside?(point) }
+    if under.empty?
+      miss.call("pin_label", "label #{text.string} is on no Metal2.pin shape", point.x, point.y)
+      next
+    end
+    under.each { |index| stripe_names[index] << text.string }
+    (stripes[text.string] ||= []).concat(under).uniq!
+  end
+  stripe_polygons.each_with_index do |polygon, index|
+    names = stripe_names[index].uniq
+    spot = polygon.bbox.center
+    if names.empty?
+      miss.call("pin_label", "a Metal2.pin shape carries no Metal2.text label", spot.x, spot.y)
+    elsif names.size > 1
+      miss.call("pin_label", "one Metal2.pin shape carries the labels #{names.sort.join(", ")}", spot.x, spot.y)
+    end
+  end
+
   # pin access
   # A slanted Metal2 piece stands in by its bounding box, which is stricter than the kit's space check.
-  metal2_boxes = []
-  shapes.call("Metal2").merged.each do |polygon|
-    polygon.decompose_trapezoids(RBA::Polygon::TD_htrapezoids).each { |piece| metal2_boxes << piece.bbox }
+  # The Metal2 piece that holds a pin's own stripe is of the pin's net and blocks none of its landings.
+  metal2_merged = shapes.call("Metal2").merged
+  own_metal2 = lambda do |name|
+    return RBA::Region.new unless stripes[name]
+    metal2_merged.interacting(RBA::Region.new(stripes[name].map { |index| stripe_polygons[index] }))
   end
+  boxes_of = lambda do |region|
+    boxes = []
+    region.each do |polygon|
+      polygon.decompose_trapezoids(RBA::Polygon::TD_htrapezoids).each { |piece| boxes << piece.bbox }
+    end
+    boxes
+  end
+  metal2_boxes = []
   pad_clear = lambda do |x, y, pad_x, pad_y|
     metal2_boxes.none? do |piece|
       dx = [piece.left - (x + pad_x), (x - pad_x) - piece.right, 0].max
@@ -363,6 +401,7 @@ if cell_width
     pin = RBA::Region.new(pins[name]["polygons"].map { |index| pin_polygons[index] })
     outline = pin.bbox
     point = pins[name]["point"]
+    metal2_boxes = boxes_of.call(metal2_merged - own_metal2.call(name))
     on_rows = false
     landing = nil
     turns.each do |turn, (landing_x, landing_y, pad_x, pad_y)|
@@ -395,6 +434,39 @@ if cell_width
     end
   end
   checks << "pin_access"
+
+  # pin stripes: a box of at least the stripe's width and length, with no other Metal2 within M2.b, over a
+  # Metal1 pin of the same name
+  stripes.keys.sort.each do |name|
+    region = RBA::Region.new(stripes[name].map { |index| stripe_polygons[index] }).merged
+    box = region.bbox
+    spot = box.center
+    if supplies.include?(name)
+      miss.call("pin_stripe", "supply #{name} has a Metal2 stripe; supplies are pinned on their rails", spot.x, spot.y)
+      next
+    end
+    unless pins[name]
+      miss.call("pin_stripe", "the stripe of #{name} has no Metal1 pin of that name", spot.x, spot.y)
+    end
+    if region.count != 1 || !region.each.first.is_box?
+      miss.call("pin_stripe", "the stripe of #{name} is not one box", spot.x, spot.y)
+      next
+    end
+    if box.width < stripe_width || box.height < stripe_length
+      miss.call("pin_stripe", "the stripe of #{name} is #{microns(box.width)} x #{microns(box.height)} um, under " \
+                              "#{microns(stripe_width)} x #{microns(stripe_length)} um", spot.x, spot.y)
+    end
+    near = boxes_of.call(metal2_merged - own_metal2.call(name)).find do |piece|
+      dx = [piece.left - box.right, box.left - piece.right, 0].max
+      dy = [piece.bottom - box.top, box.bottom - piece.top, 0].max
+      dx * dx + dy * dy < metal2_space * metal2_space
+    end
+    if near
+      miss.call("pin_stripe", "the stripe of #{name} has other Metal2 within M2.b #{microns(metal2_space)} um",
+                near.center.x, near.center.y)
+    end
+  end
+  checks << "pin_stripe"
 end
 
 # report

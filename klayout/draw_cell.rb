@@ -75,6 +75,12 @@ source["pins"].each do |name, pin|
   pin["shapes"].each { |rect| box.call("Metal1.pin", *rect) }
   x, y = pin["label"]
   cell.shapes(layers["Metal1.text"]).insert(RBA::Text.new(name, RBA::Trans.new(x, y)))
+  # a signal pin's Metal2 stripe, the pin of the LEF
+  if pin["stripe"]
+    box.call("Metal2.pin", *pin["stripe"])
+    x, y = pin["stripe_label"]
+    cell.shapes(layers["Metal2.text"]).insert(RBA::Text.new(name, RBA::Trans.new(x, y)))
+  end
 end
 
 layout.write($out)

@@ -16,7 +16,7 @@ MAJ3 = ROOT / "tests" / "cases" / "atsyn_case_maj3.sp"
 
 # layer pair: rule, and what a pair closer than the rule forbids
 RULES = {("Metal1", "Metal1"): ("M1.b", "between"), ("Metal2", "Metal2"): ("M2.b", "between"),
-         ("Metal2", KEEP): ("M2.b", "any"), ("Cont", "Cont"): ("Cnt.b", "cut"), ("Via1", "Via1"): ("V1.b", "cut"),
+         ("Metal2", KEEP): ("M2.b", "merge"), ("Cont", "Cont"): ("Cnt.b", "cut"), ("Via1", "Via1"): ("V1.b", "cut"),
          ("GatPoly", "GatPoly"): ("Gat.b", "poly")}
 
 
@@ -38,7 +38,7 @@ def all_pairs(grid, row):
             distance = gap(rect_a, rect_b)
             if first == second or distance >= row.rule(rule):
                 continue
-            if kind == "poly":
+            if kind in ("poly", "merge"):
                 forbids = "between" if distance == 0 else "any"
             elif kind == "cut":
                 forbids = "between" if rect_a == rect_b else "any"
@@ -99,14 +99,14 @@ def test_random_grid_matches_all_pairs(row):
     grid = bare(row, random_elements(row, 400, seed=7))
     between, anyone, seen = all_pairs(grid, row)
     assert (grid.between, grid.any) == (between, anyone)
-    assert seen == {("between", "between"), ("any", "any"), ("cut", "between"), ("cut", "any"),
+    assert seen == {("between", "between"), ("merge", "between"), ("merge", "any"), ("cut", "between"), ("cut", "any"),
                     ("poly", "between"), ("poly", "any")}
 
 
 def test_case_grid_matches_all_pairs(row, maj3):
     between, anyone, seen = all_pairs(maj3, row)
     assert (maj3.between, maj3.any) == (between, anyone)
-    assert seen == {("between", "between"), ("any", "any"), ("cut", "between"), ("cut", "any"),
+    assert seen == {("between", "between"), ("merge", "between"), ("merge", "any"), ("cut", "between"), ("cut", "any"),
                     ("poly", "between"), ("poly", "any")}
 
 
@@ -120,8 +120,8 @@ def test_case_grid_supply_blocks_match_all_pairs(maj3):
 
 
 @pytest.mark.parametrize("layer_a, layer_b, rule, kind", [("Metal1", "Metal1", "M1.b", "between"),
-                                                         ("Metal2", KEEP, "M2.b", "any"),
-                                                         (KEEP, "Metal2", "M2.b", "any")])
+                                                         ("Metal2", KEEP, "M2.b", "merge"),
+                                                         (KEEP, "Metal2", "M2.b", "merge")])
 @pytest.mark.parametrize("diagonal", [False, True])
 def test_spacing_rule_is_the_limit(row, layer_a, layer_b, rule, kind, diagonal):
     space, step = row.rule(rule), row.rule("grid")
@@ -132,6 +132,15 @@ def test_spacing_rule_is_the_limit(row, layer_a, layer_b, rule, kind, diagonal):
         grid = bare(row, [element(0, [(layer_a, Rect(0, 0, 300, 300))]),
                           element(1, [(layer_b, Rect(300 + offset, dy, 600 + offset, 300 + dy))])])
         assert (grid.between, grid.any) == ((expected, []) if kind == "between" else ([], expected))
+
+
+def test_metal2_over_a_stripe_may_be_its_own_nets(row):
+    """Metal2 that overlaps a pin's stripe may join it in one net; Metal2 a step away may not be held with it."""
+    step = row.rule("grid")
+    stripe = Rect(0, 0, 210, 770)
+    for rect, expected in ((Rect(100, 300, 600, 500), ([(0, 1)], [])), (Rect(210 + step, 300, 600, 500), ([], [(0, 1)]))):
+        grid = bare(row, [element(0, [("Metal2", stripe), (KEEP, stripe)]), element(1, [("Metal2", rect)])])
+        assert (grid.between, grid.any) == expected
 
 
 def test_a_layer_without_spacing_fails(row):

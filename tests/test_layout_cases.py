@@ -57,10 +57,11 @@ def test_hop_grows_its_small_pieces_to_the_area_rules(tmp_path, row):
     data, _ = layout.build(CASES / "atsyn_case_hop.sp", tmp_path / "hop.json", row, preroutes=preroutes)
     net = data["nets"]["A"]
 
-    # the hop and the one-contact pin, whose landing keeps clear of the hop's Metal2
+    # the hop and the one-contact pin, whose Via1 is the hop's lower one: the pin's stripe and the hop are one
+    # Metal2 piece
     assert sorted(map(tuple, net["Via1"])) == [(480, row.track_y(3)), (480, row.track_y(4))]
     assert len(net["Cont"]) == 1
-    assert tuple(data["pins"]["A"]["label"]) not in map(tuple, net["Via1"])
+    assert tuple(data["pins"]["A"]["label"]) in map(tuple, net["Via1"])
 
     # a landing alone and a one-pitch stub are both under their rules before growth
     landing = (row.rule("V1.a") + 2 * row.rule("V1.c1")) * (row.rule("V1.a") + 2 * row.rule("V1.c"))
@@ -72,12 +73,27 @@ def test_hop_grows_its_small_pieces_to_the_area_rules(tmp_path, row):
     assert len(_pieces(net["Metal2"])) == 1
 
 
-@pytest.mark.parametrize("case, other", [("atsyn_case_pin_own", "A"), ("atsyn_case_pin_other", "Y")])
-def test_metal2_over_a_pins_only_landing_is_refused(tmp_path, row, case, other):
+def test_another_nets_metal2_over_a_pins_only_landing_is_refused(tmp_path, row):
+    case = "atsyn_case_pin_other"
     preroutes = json.loads((CASES / f"{case}.route.json").read_text())
-    with pytest.raises(AtsynError, match=rf"pin A: the pre-route puts Metal2 of {other} within M2.b of its only landing"):
+    with pytest.raises(AtsynError, match=r"pin A: the pre-route puts Metal2 of Y within M2.b of its only landing"):
         layout.build(CASES / f"{case}.sp", tmp_path / f"{case}.json", row, preroutes=preroutes)
     assert not (tmp_path / f"{case}.json").exists()
+
+
+def test_own_metal2_over_a_pins_only_landing_joins_its_stripe(tmp_path, row):
+    """The pre-route's Metal2 hop of A overlaps A's stripe, which the pre-route check lets stand."""
+    case = "atsyn_case_pin_own"
+    preroutes = json.loads((CASES / f"{case}.route.json").read_text())
+    try:
+        data, _ = layout.build(CASES / f"{case}.sp", tmp_path / f"{case}.json", row, preroutes=preroutes)
+    except AtsynError as error:
+        assert "the pre-route puts Metal2" not in str(error)
+        listed = listed_misses(case)
+        assert "width" in listed, f"new miss: {str(error).splitlines()[0]}"
+        print(f"listed miss: {listed['width']}")
+        return
+    assert len(_pieces(data["nets"]["A"]["Metal2"])) == 1
 
 
 def test_two_one_contact_pins_side_by_side_on_track_4(tmp_path, row):

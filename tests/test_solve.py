@@ -110,10 +110,17 @@ def test_the_layout_report_names_the_goal_and_each_try(xor2_layout):
     assert any(line.startswith("  try: 8 sites, candidate ") for line in report)
 
 
-def test_pin_landings_keep_clear_of_all_metal2(row, xor2_layout):
+def test_pin_stripes_keep_clear_of_other_nets_metal2(row, xor2_layout):
+    """Each signal pin has a Metal2 stripe of the block router's Via2 size over its landing, inside the rail keep,
+    with other nets' Metal2 at least M2.b away."""
     data = json.loads(xor2_layout.read_text())
-    metal2 = [Rect(*rect) for net in data["nets"].values() for rect in net["Metal2"]]
     for port in ("A", "B", "Y"):
         x, y = data["pins"][port]["label"]
-        pads = [Rect.around(x, y, 145, 100), Rect.around(x, y, 100, 145)]
-        assert any(all(pad.gap(rect) >= row.rule("M2.b") for rect in metal2) for pad in pads), port
+        stripe = Rect(*data["pins"][port]["stripe"])
+        assert stripe.x0 <= x <= stripe.x1 and stripe.y0 <= y <= stripe.y1
+        assert (stripe.x1 - stripe.x0, stripe.y1 - stripe.y0) == (210, 770)
+        keep = 145 + row.rule("M2.b")
+        assert keep <= stripe.y0 and stripe.y1 <= row.height - keep
+        assert [x, y] in data["nets"][port]["Via1"]
+        others = [Rect(*rect) for net, shapes in data["nets"].items() if net != port for rect in shapes["Metal2"]]
+        assert all(stripe.gap(rect) >= row.rule("M2.b") for rect in others), port

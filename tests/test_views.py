@@ -70,9 +70,14 @@ def test_lef_of_drawn_xor2(xor2, xor2_gds, tmp_path, row):
     assert list(pins) == xor2.ports
     assert pins == {"A": ("INPUT", "SIGNAL"), "B": ("INPUT", "SIGNAL"), "Y": ("OUTPUT", "SIGNAL"),
                     "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
+    # supplies on their Metal1 rails, signals on their Metal2 stripes; a signal's Metal1 is an obstruction
     for port in xor2.ports:
         block = text.split(f"  PIN {port}\n", 1)[1].split(f"  END {port}\n", 1)[0]
-        assert "      LAYER Metal1 ;" in block and "RECT" in block
+        metal = "Metal1" if port in ("VDD", "VSS") else "Metal2"
+        assert f"      LAYER {metal} ;" in block and "RECT" in block
+        assert block.count("LAYER") == 1
+    obstructions = text.split("  OBS\n", 1)[1]
+    assert "    LAYER Metal1 ;" in obstructions and "    LAYER Metal2 ;" in obstructions
 
 
 def test_label_off_every_pin_fails(xor2, xor2_gds, tmp_path, row):

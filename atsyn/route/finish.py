@@ -5,6 +5,7 @@ import itertools
 
 from atsyn.errors import AtsynError
 from atsyn.geometry import Rect
+from atsyn.route.resources import KEEP
 
 
 @dataclasses.dataclass
@@ -12,10 +13,11 @@ class Routing:
     width: int
     contacts: dict      # net -> list of (x, y)
     vias: dict          # net -> list of (x, y)
-    pins: dict          # net -> (x, y) of the landing kept for the block router
+    pins: dict          # net -> (x, y) of the pin's Via1
     metal1: dict        # net -> list of Rect
     metal2: dict
     poly: list          # poly pads of the gate contacts used
+    stripes: dict = dataclasses.field(default_factory=dict)   # net -> Rect of the pin's Metal2 stripe
 
 
 def region(rects):
@@ -130,7 +132,7 @@ def floating(grid, routes, usable, roots):
 def finish(grid, routes):
     """Shapes of every net, checked once more for spacing, width and area."""
     row = grid.row
-    metal1, metal2, contacts, vias, pins, poly = {}, {}, {}, {}, {}, []
+    metal1, metal2, contacts, vias, pins, stripes, poly = {}, {}, {}, {}, {}, {}, []
     for net, shapes in grid.fixed.items():
         metal1[net] = [rect for layer, rect in shapes if layer == "Metal1"]
         contacts[net] = list(grid.fixed_contacts[net])
@@ -152,6 +154,8 @@ def finish(grid, routes):
                 vias[net].append(element.at)
             elif element.kind == "pin":
                 pins[net] = element.at
+                vias[net].append(element.at)
+                (stripes[net],) = element.rects(KEEP)
 
     faults = check_layer(metal1, row.rule("M1.b"), row.rule("M1.a"), row.rules.nm2("M1.d"))
     faults += check_layer(metal2, row.rule("M2.b"), row.rule("M2.a"), row.rules.nm2("M2.d"))
@@ -163,7 +167,7 @@ def finish(grid, routes):
                            for number, (x, y) in enumerate(sorted(set(points)))}, row.rule("V1.b"), row.rule("V1.a"), 0)
     if faults:
         raise AtsynError("the routed cell breaks rules that the router keeps:\n  " + "\n  ".join(faults[:20]))
-    return Routing(grid.width, contacts, vias, pins, metal1, metal2, poly)
+    return Routing(grid.width, contacts, vias, pins, metal1, metal2, poly, stripes)
 
 
 def broken(grid, routes, usable, nets):

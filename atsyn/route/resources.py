@@ -16,8 +16,13 @@ METAL2_FACTOR = 2
 VERTICAL_FACTOR = 1.5
 POLY_FACTOR = 1
 
-# The block router's Via1 pad over a pin landing. Nothing draws it, but no Metal2 of the cell may come near it.
+# A pin's Metal2 stripe: other Metal2 of its net may overlap it, and no other Metal2 may come near it.
 KEEP = "Metal2.keep"
+# The stripe holds a Via2 of the block router on any Metal3 track: the block's Metal3 pitch (0.48 um in the
+# OpenROAD platform's make_tracks.tcl, 0.42 um in the kit's LEF) plus the Metal2 ends of Via2_YX (2 x 0.145 um),
+# at that via's Metal2 width (0.21 um).
+STRIPE_LENGTH = 770
+STRIPE_HALF = 105
 
 
 @dataclasses.dataclass
@@ -75,6 +80,7 @@ class Grid:
         self.poly_pad = self.contact_half + rule("Cnt.d")
         self.metal2_half = max(rule("M2.a"), rule("V1.a") + 2 * rule("M2.c")) // 2
         self.metal2_pad = (self.metal2_half, self.via_half + rule("M2.c1"))
+        self.rail_keep = self.metal2_pad[1] + rule("M2.b")
 
         # A one-pitch stub with its two pads is just under M2.d, so every stub is drawn that much longer.
         stub = 2 * self.metal2_pad[1] + self.row.track_pitch
@@ -85,8 +91,9 @@ class Grid:
         row, rule = self.row, self.row.rule
         self.limit = {
             "Metal1": Rect(rule("M1.b") // 2, row.rail_bottom_y, self.width - rule("M1.b") // 2, row.rail_top_y),
-            "Metal2": Rect(rule("M2.b") // 2, rule("M2.b") // 2, self.width - rule("M2.b") // 2,
-                           row.height - rule("M2.b") // 2),
+            # The block's power grid drops Via1 arrays onto the rails, whose Metal2 reaches a Via1 pad's end
+            # (V1.a / 2 + M2.c1) from the cell's edge; the cell's Metal2 keeps M2.b from it.
+            "Metal2": Rect(rule("M2.b") // 2, self.rail_keep, self.width - rule("M2.b") // 2, row.height - self.rail_keep),
         }
         self.limit[KEEP] = self.limit["Metal2"]
 
@@ -139,6 +146,15 @@ class Grid:
         for node in nodes:
             self.adjacent.setdefault(node, []).append(number)
         return number
+
+    def stripes(self, x, y):
+        """A pin's Metal2 stripe over a Via1 at (x, y): upwards, downwards and centred."""
+        end = self.metal2_pad[1]
+        grid = self.row.rule("grid")
+        low = y - STRIPE_LENGTH // 2 // grid * grid
+        return [Rect(x - STRIPE_HALF, y - end, x + STRIPE_HALF, y - end + STRIPE_LENGTH),
+                Rect(x - STRIPE_HALF, y + end - STRIPE_LENGTH, x + STRIPE_HALF, y + end),
+                Rect(x - STRIPE_HALF, low, x + STRIPE_HALF, low + STRIPE_LENGTH)]
 
     def landings(self, x, y):
         """Metal1 under a Via1 at (x, y), in both turns."""
@@ -239,7 +255,8 @@ class Grid:
                 self._add("poly", (("lane", x0), ("lane", x1)), [("GatPoly", Rect(x0 - half, bottom, x1 + half, top))],
                           (x1 - x0) * POLY_FACTOR, -1, (x0, (bottom + top) // 2))
 
-        # pin landings: the block router's Via1 in either turn, its Metal2 pad kept clear
+        # pins: a Via1 on a Metal1 landing and a Metal2 stripe above or below it, which the block router
+        # reaches with a Via2 from any Metal3 track; no other Metal2 comes within M2.b of the stripe
         nets = {group.net for group in self.groups}
         for port in ports:
             if port in SUPPLIES:
@@ -250,13 +267,13 @@ class Grid:
             members = []
             for x in self.metal2_x:
                 for y in self.tracks:
-                    for landing in self.landings(x, y):
-                        turned = landing.y1 - landing.y0 > landing.x1 - landing.x0
-                        pad = (self.metal2_half, self.landing[0]) if turned else (self.landing[0], self.metal2_half)
-                        shapes = [("Metal1", landing), (KEEP, Rect.around(x, y, *pad))]
-                        number = self._add("pin", (("m1", x, y), ("group", group)), shapes, 0, group, (x, y))
-                        if number is not None:
-                            members.append(number)
+                    for stripe in self.stripes(x, y):
+                        for landing in self.landings(x, y):
+                            shapes = [("Metal1", landing), ("Via1", Rect.around(x, y, self.via_half, self.via_half)),
+                                      ("Metal2", stripe), (KEEP, stripe)]
+                            number = self._add("pin", (("m1", x, y), ("group", group)), shapes, VIA_COST, group, (x, y))
+                            if number is not None:
+                                members.append(number)
             if not members:
                 raise AtsynError(f"pin {port} has no landing inside the cell")
             self.groups.append(Group(port, "pin", members))
@@ -311,7 +328,7 @@ class Grid:
         """Pairs that two nets may not hold together (between), and pairs that no net may hold together (any)."""
         rules = {("Metal1", "Metal1"): (self.spacing["Metal1"], "between"),
                  ("Metal2", "Metal2"): (self.spacing["Metal2"], "between"),
-                 ("Metal2", KEEP): (self.spacing["Metal2"], "any"),
+                 ("Metal2", KEEP): (self.spacing["Metal2"], "merge"),
                  ("Cont", "Cont"): (self.spacing["Cont"], "cut"),
                  ("Via1", "Via1"): (self.spacing["Via1"], "cut"),
                  ("GatPoly", "GatPoly"): (self.row.rule("Gat.b"), "poly")}
@@ -333,8 +350,9 @@ class Grid:
                 together = np.ones(len(keys), dtype=bool)
             elif kind == "any":
                 together = np.zeros(len(keys), dtype=bool)
-            elif kind == "poly":
-                # poly of one net may overlap and merge, but never leave a gap under Gat.b
+            elif kind in ("poly", "merge"):
+                # poly, or Metal2 at a pin's stripe, of one net may overlap and merge, but never leave a gap
+                # under the rule
                 together = gaps == 0
             else:
                 # two elements on one cut may go to one net, never to two

@@ -122,7 +122,8 @@ class Router:
         return numbers
 
     def _check_pins_of_preroutes(self):
-        """A pre-routed pin whose landing has Metal2 of any net, its own too, within M2.b is refused."""
+        """A pre-routed pin whose stripe has Metal2 of another net within M2.b, or of its own net at a gap under
+        M2.b, is refused."""
         space = self.grid.spacing["Metal2"]
         for net, numbers in sorted(self.fixed.items()):
             for number in numbers:
@@ -131,8 +132,12 @@ class Router:
                     continue
                 for other, others in sorted(self.fixed.items()):
                     for close in others:
-                        if any(keep.gap(metal) < space for keep in element.rects(KEEP)
-                               for metal in self.grid.elements[close].rects("Metal2")):
+                        if close == number:
+                            continue
+                        gaps = [keep.gap(metal) for keep in element.rects(KEEP)
+                                for metal in self.grid.elements[close].rects("Metal2")]
+                        # Metal2 of the pin's own net may overlap its stripe
+                        if any(0 < gap < space or (gap == 0 and other != net) for gap in gaps):
                             raise AtsynError(f"pin {net}: the pre-route puts Metal2 of {other} within M2.b of its "
                                              f"only landing at {list(element.at)}")
 

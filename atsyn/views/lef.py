@@ -35,6 +35,33 @@ def _region(cell, layout, pair):
     return region
 
 
+def _pins(cell, layout, layers, metal, gds):
+    """{port: region} of the pin shapes on one metal under that metal's labels; each shape carries one label."""
+    import klayout.db as db
+    pin_metal = _region(cell, layout, layers[f"{metal}.pin"]).merged()
+    labels = {}
+    text_index = layout.find_layer(*layers[f"{metal}.text"])
+    if text_index is not None:
+        for shape in cell.shapes(text_index).each():
+            if shape.is_text():
+                labels.setdefault(shape.text_string, []).append(db.Point(shape.text_pos.x, shape.text_pos.y))
+    pins = {}
+    for port, points in labels.items():
+        found = db.Region()
+        for point in points:
+            found += pin_metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+        if found.is_empty():
+            raise AtsynError(f"{gds}: the label {port} sits on no {metal}.pin shape")
+        pins[port] = found.merged()
+    for polygon in pin_metal.each():
+        owners = sorted(port for port, region in pins.items() if region.interacting(db.Region(polygon)).count())
+        if len(owners) != 1:
+            where = polygon.bbox()
+            raise AtsynError(f"{gds}: the {metal}.pin shape at {where} carries "
+                             + (f"the labels of {', '.join(owners)}" if owners else "no label"))
+    return pins
+
+
 def abstract(gds, cell_netlist, site_width):
     import klayout.db as db
     layers = measure.kit_layers(DRAWN)
@@ -52,41 +79,33 @@ def abstract(gds, cell_netlist, site_width):
     if boundary.width() % site_width:
         raise AtsynError(f"{gds}: width {boundary.width()} nm is not a whole number of {site_width} nm sites")
 
-    pin_metal = _region(cell, layout, layers["Metal1.pin"])
-    labels = {}
-    text_index = layout.find_layer(*layers["Metal1.text"])
-    if text_index is not None:
-        for shape in cell.shapes(text_index).each():
-            if shape.is_text():
-                labels.setdefault(shape.text_string, []).append(db.Point(shape.text_pos.x, shape.text_pos.y))
-    pins = {}
+    # Supplies are pinned on their Metal1 rails, signals on their Metal2 stripes; a signal's Metal1 is an
+    # obstruction, so that the block router reaches it only through the stripe.
+    pins, layer_of = {}, {}
+    for metal in ("Metal1", "Metal2"):
+        found_pins = _pins(cell, layout, layers, metal, gds)
+        for port, region in found_pins.items():
+            if port not in cell_netlist.ports:
+                raise AtsynError(f"{gds}: label {port} on {metal}.text names no port of {cell_netlist.name}")
+            wanted = "Metal1" if port in netlist.SUPPLIES else "Metal2"
+            if metal == wanted:
+                # A stripe's pin is the whole Metal2 piece of its net that holds it, so that no obstruction
+                # meets it.
+                if metal == "Metal2":
+                    region = _region(cell, layout, layers["Metal2"]).merged().interacting(region) + region
+                pins[port], layer_of[port] = region.merged(), metal
     for port in cell_netlist.ports:
-        if port not in labels:
-            raise AtsynError(f"{gds}: port {port} has no label on Metal1.text")
-        found = db.Region()
-        for point in labels[port]:
-            touched = pin_metal.merged().interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
-            found += touched
-        if found.is_empty():
-            raise AtsynError(f"{gds}: the label {port} sits on no Metal1.pin shape")
-        pins[port] = found.merged()
-    for label in labels:
-        if label not in pins:
-            raise AtsynError(f"{gds}: label {label} names no port of {cell_netlist.name}")
+        if port not in pins:
+            wanted = "Metal1" if port in netlist.SUPPLIES else "Metal2"
+            raise AtsynError(f"{gds}: port {port} has no label on {wanted}.text")
 
-    # each pin shape belongs to exactly one port
-    for polygon in pin_metal.merged().each():
-        owners = sorted(port for port, region in pins.items() if region.interacting(db.Region(polygon)).count())
-        if len(owners) != 1:
-            where = polygon.bbox()
-            raise AtsynError(f"{gds}: the Metal1.pin shape at {where} carries "
-                             + (f"the labels of {', '.join(owners)}" if owners else "no label"))
-
-    covered = db.Region()
-    for region in pins.values():
-        covered += region
-    obstructions = {"Metal1": _region(cell, layout, layers["Metal1"]) - covered,
-                    "Metal2": _region(cell, layout, layers["Metal2"])}
+    obstructions = {}
+    for metal in ("Metal1", "Metal2"):
+        covered = db.Region()
+        for port, region in pins.items():
+            if layer_of[port] == metal:
+                covered += region
+        obstructions[metal] = _region(cell, layout, layers[metal]) - covered
     return boundary, pins, obstructions
 
 
@@ -103,7 +122,7 @@ def write(gds, cell_netlist, out, site_width):
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")
-        lines += ["    PORT", "      LAYER Metal1 ;"]
+        lines += ["    PORT", f"      LAYER {'Metal1' if port in netlist.SUPPLIES else 'Metal2'} ;"]
         lines += [f"        RECT {' '.join(_um(value) for value in rect)} ;" for rect in _rects(pins[port])]
         lines += ["    END", f"  END {port}"]
     if any(not region.is_empty() for region in obstructions.values()):

@@ -1,7 +1,5 @@
-# The registered block: atsyn_dfsstc_1 on every input and output of the adder.
-# Run by hand with make block BLOCK_CONFIG=block/registered/config.mk BLOCK_DESIGN=atsyn_adder_registered
-# BLOCK_CELLS="atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1"; it does not route clean yet
-# (design review B1), so CI routes the block in the folder above. block/README.md gives its runs.
+# The routed test block: atsyn_dfsstc_1 on every input and output of the adder, made by make block.
+# The adder alone: make block BLOCK_CONFIG=block/config.mk BLOCK_DESIGN=atsyn_adder
 include $(dir $(DESIGN_CONFIG))../config.mk
 
 REGISTERED_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
