@@ -23,6 +23,7 @@ CHECKS = (
     "pin_label",
     "pin_access",
     "pin_stripe",
+    "rail_keep",
 )
 
 

@@ -345,8 +345,10 @@ Registered block
 
 With atsyn_dfsstc_1 registering the adder's inputs and outputs (98 instances, ``block/registered``), the
 block showed faults of the pin landing rule, found in the flow's own logs and in runs of its pin access
-step alone on seven copies of a cell, one at each Metal2 track offset (``block/pin_access.tcl``). The
-fixes tried so far cost more than they gave, so the library cells stay as they were and the rows are open.
+step alone on seven copies of a cell, one at each Metal2 track offset (``block/pin_access.tcl``). Two
+landing rules were tried and cost more than they gave (B2, B3). Signal pins on Metal2 stripes mend all
+three: the block router reaches a stripe with a Via2 from Metal3, which no cell of ours draws, and the LEF
+offers it nothing else. The first block with stripes broke M2.b where they met the power grid (B4).
 
 .. list-table::
    :header-rows: 1
@@ -358,14 +360,18 @@ fixes tried so far cost more than they gave, so the library cells stay as they w
      - Fix
      - Covered by
    * - B1
-     - Pin Q of atsyn_dfsstc_1 has a clear pad, but the cell's Metal2 lies 0.21 to 0.22 um from it on all
-       four sides, so no Metal2 can leave the pad. The detailed router stood at 19 Metal2 shorts, every
+     - Pin Q of atsyn_dfsstc_1 had a clear pad, but the cell's Metal2 lay 0.21 to 0.22 um from it on all
+       four sides, so no Metal2 could leave the pad. The detailed router stood at 19 Metal2 shorts, every
        one at a Q pin, after 15 of its iterations.
      - high
-     - Open. Tried: each pin landing keeps an escape beside its pad, Metal2 up, down, left or right that
-       makes a piece under M2.d with the pad. Then the flip-flop routed at 24 sites and hit B2.
-     - ``atsyn:routed:uses/atsyn_dfsstc_1`` and ``part:block_registers`` on ``signoff/pending``;
-       ``tests/cases/qa/pin_boxed_in.json``, which the QA deck passes, a listed miss
+     - Fixed in 3e61449: each signal pin is a Metal2 stripe of 0.21 by 0.77 um over a Via1 on its Metal1
+       landing, long enough that a Metal3 track crosses it with room for a Via2 in every row, and its
+       Metal1 is an obstruction in the LEF. Other nets' Metal2 keeps M2.b from it. Tried before: an
+       escape beside each pad (B2).
+     - ``make block`` (the registered adder) and ``signoff run --only routed``; the ``pin_stripe`` check
+       of the QA deck and its planted cases ``tests/cases/qa/pin_stripe_*.json``;
+       ``test_pin_stripes_keep_clear_of_other_nets_metal2``. ``tests/cases/qa/pin_boxed_in.json`` stays a
+       listed miss of the deck's Metal1 landing check.
    * - B2
      - With B1's escape, pin CLK of the rebuilt flip-flop had a clear pad at one x only, 5.76 to 5.785 um.
        The pin access step found no access point for CLK at any of the seven offsets (DRT-0073); with the
@@ -374,12 +380,11 @@ fixes tried so far cost more than they gave, so the library cells stay as they w
        tracks and half-tracks, and at a shape's centre only where fewer than two tracks cross it; the
        enclosure positions move y alone.
      - high
-     - Open. Tried: the landing and its pad slide 0.105 um each way, a quarter of the block's Metal2
-       pitch. The pin access step then found every pin of the four cells at all seven offsets, but the
-       full adder grew to 22 sites and the majority gate to 9, the full adder and pins2 cases found no
-       routing, and the block routed with B3. Also tried: a signal pin drawn as its landing alone, with
-       the rest of its net's Metal1 as obstruction; the pin access step then refused that landing at
-       all seven offsets, for CLK of the flip-flop and A of the full adder.
+     - Fixed with B1: a stripe is narrower than the block's Metal2 pitch, so fewer than two tracks cross
+       it and its centre is a candidate on every Metal3 track that crosses it, whatever the offset; the
+       registered block then routed with no fault. Tried before: the landing and its pad slid
+       0.105 um each way (the full adder grew to 22 sites, the majority gate to 9, and B3 followed), and a
+       signal pin drawn as its landing alone, which the pin access step refused at all seven offsets.
      - as B1
    * - B3
      - With B1 and B2's rules, pins whose Metal1 runs between two Metal2 pieces of the cell 0.215 to
@@ -387,7 +392,15 @@ fixes tried so far cost more than they gave, so the library cells stay as they w
        pieces: 3 Metal2 shorts at CI in the unregistered block, and 29 Metal2 faults (23 at D, 6 at CI)
        in the registered one after 20 iterations.
      - high
-     - Open. A landing with one escape does not steer the block router, which picks its own access
-       point along the pin; every clear pad along a pin needs a way out, or the pin must end where
-       its landing is.
+     - Fixed with B1: the LEF gives a signal's Metal1 as obstruction, so the block router no longer picks
+       an access point along it.
      - as B1
+   * - B4
+     - The first registered block with stripes broke M2.b 13 times in the kit's deck: the power grid's
+       Via1 arrays on the rails carry Metal2 0.145 um into each row, and stripes of the flip-flop ran up to
+       0.07 um from them.
+     - high
+     - Fixed in 3e61449: no Metal2 of a cell comes within 0.355 um (V1.a / 2 + M2.c1 + M2.b) of its top
+       or bottom edge.
+     - ``make block`` and ``signoff run --only routed``; the ``rail_keep`` check of the QA deck and its
+       planted cases ``tests/cases/qa/metal2_*rail_keep*.json``

@@ -467,6 +467,18 @@ if cell_width
     end
   end
   checks << "pin_stripe"
+
+  # The block's power grid puts Via1 arrays on the rails, whose Metal2 reaches a Via1 pad's end into the cell;
+  # the cell's Metal2 keeps M2.b from it.
+  rail_keep = via / 2 + rule_nm(rules, "M2.c1") + metal2_space
+  boxes_of.call(metal2_merged).each do |piece|
+    if piece.bottom < rail_keep || piece.top > cell_height - rail_keep
+      edge = piece.bottom < rail_keep ? "bottom" : "top"
+      miss.call("rail_keep", "Metal2 comes within #{microns(rail_keep)} um of the #{edge} edge, where the block's power " \
+                             "grid puts Via1 arrays on the rail", piece.center.x, piece.center.y)
+    end
+  end
+  checks << "rail_keep"
 end
 
 # report

@@ -42,6 +42,10 @@ def one_cell_gds(source, name, folder, case=None):
         shapes = cell.shapes(layout.layer(*layers[layer]))
         for box in boxes:
             shapes.insert(db.Box(*box))
+    for layer, texts in (case or {}).get("labels", {}).items():
+        shapes = cell.shapes(layout.layer(*layers[layer]))
+        for text, x, y in texts:
+            shapes.insert(db.Text(text, db.Trans(x, y)))
     folder.mkdir(parents=True)
     path = folder / f"{name}.gds"
     layout.write(str(path))
