@@ -15,11 +15,11 @@ module atsyn_dfsstc_1 (D, CLK, Q, QN);
 
   // rise and fall delays at a 0.0966 ns input slew and a 0.0234 pF load, a point of its tables
   specify
-    (posedge CLK => (Q +: D)) = (0.235, 0.265);
-    (posedge CLK => (QN -: D)) = (0.236, 0.256);
+    (posedge CLK => (Q +: D)) = (0.237, 0.252);
+    (posedge CLK => (QN -: D)) = (0.224, 0.247);
     // setup and hold with 0.0966 ns slews on both pins, interpolated in the constraint tables
-    $setuphold(posedge CLK, posedge D, 0.359, 0.138);
-    $setuphold(posedge CLK, negedge D, 0.409, 0.062);
+    $setuphold(posedge CLK, posedge D, 0.355, 0.125);
+    $setuphold(posedge CLK, negedge D, 0.408, 0.058);
   endspecify
 endmodule
 `endcelldefine

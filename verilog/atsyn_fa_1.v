@@ -13,12 +13,12 @@ module atsyn_fa_1 (A, B, CI, S, CO);
 
   // rise and fall delays at a 0.0966 ns input slew and a 0.0234 pF load, a point of its tables
   specify
-    (A => S) = (0.346, 0.346);
-    (B => S) = (0.355, 0.349);
-    (CI => S) = (0.353, 0.344);
-    (A => CO) = (0.263, 0.268);
-    (B => CO) = (0.266, 0.273);
-    (CI => CO) = (0.261, 0.269);
+    (A => S) = (0.351, 0.354);
+    (B => S) = (0.361, 0.354);
+    (CI => S) = (0.351, 0.343);
+    (A => CO) = (0.266, 0.271);
+    (B => CO) = (0.270, 0.276);
+    (CI => CO) = (0.259, 0.265);
   endspecify
 endmodule
 `endcelldefine

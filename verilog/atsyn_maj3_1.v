@@ -11,9 +11,9 @@ module atsyn_maj3_1 (A, B, C, Y);
 
   // rise and fall delays at a 0.0966 ns input slew and a 0.0234 pF load, a point of its tables
   specify
-    (A => Y) = (0.207, 0.205);
-    (B => Y) = (0.204, 0.203);
-    (C => Y) = (0.195, 0.190);
+    (A => Y) = (0.200, 0.196);
+    (B => Y) = (0.198, 0.196);
+    (C => Y) = (0.189, 0.183);
   endspecify
 endmodule
 `endcelldefine

@@ -10,8 +10,8 @@ module atsyn_xor2_1 (A, B, Y);
 
   // rise and fall delays at a 0.0966 ns input slew and a 0.0234 pF load, a point of its tables
   specify
-    (A => Y) = (0.238, 0.178);
-    (B => Y) = (0.242, 0.178);
+    (A => Y) = (0.241, 0.182);
+    (B => Y) = (0.243, 0.181);
   endspecify
 endmodule
 `endcelldefine

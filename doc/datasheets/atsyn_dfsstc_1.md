@@ -1,6 +1,6 @@
 # atsyn_dfsstc_1
 
-atsyn_dfsstc_1 stores D as IQ on the rising edge of CLK, and shows Q = IQ, QN = ~IQ. Its area is 48.9888 um2 (typ run).
+atsyn_dfsstc_1 stores D as IQ on the rising edge of CLK, and shows Q = IQ, QN = ~IQ. Its area is 47.1744 um2 (typ run).
 
 Every figure below was simulated by ngspice on the netlist that `signoff extract` writes with wire resistance and capacitance, and each column names the run that made it.
 
@@ -8,15 +8,15 @@ Every figure below was simulated by ngspice on the netlist that `signoff extract
 
 | Run | Corner | Command | Commit |
 | --- | --- | --- | --- |
-| typ | typ_1p20V_25C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner typ_1p20V_25C` | `81683dc39f6d` |
-| slow | slow_1p08V_125C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner slow_1p08V_125C` | `81683dc39f6d` |
+| typ | typ_1p20V_25C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner typ_1p20V_25C` | `1e8f38ba41a4` |
+| slow | slow_1p08V_125C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner slow_1p08V_125C` | `1e8f38ba41a4` |
 
 ## Pins
 
 | Pin | Direction | Capacitance, typ run (fF) | Capacitance, slow run (fF) |
 | --- | --- | --- | --- |
-| D | input | 3.10 | 3.04 |
-| CLK | input | 4.17 | 3.99 |
+| D | input | 3.90 | 3.84 |
+| CLK | input | 5.01 | 4.82 |
 | Q | output |  |  |
 | QN | output |  |  |
 
@@ -34,10 +34,10 @@ At a 0.0966 ns input slew (20 % to 80 %) and a 23.4 fF load, the slowest side st
 
 | Arc | Output edge | Delay, typ run (ps) | Delay, slow run (ps) | Slew, typ run (ps) | Slew, slow run (ps) | Energy, typ run (fJ) | Energy, slow run (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| CLK to Q | rise | 234.8 | 359.0 | 191.0 | 296.8 | 11.1 | 8.5 |
-| CLK to Q | fall | 264.9 | 416.7 | 76.4 | 123.1 | 11.7 | 8.8 |
-| CLK to QN | rise | 236.4 | 363.1 | 191.0 | 297.1 | 11.7 | 8.8 |
-| CLK to QN | fall | 256.0 | 400.5 | 74.0 | 119.3 | 11.1 | 8.5 |
+| CLK to Q | rise | 237.4 | 362.9 | 192.5 | 299.2 | 10.6 | 8.1 |
+| CLK to Q | fall | 251.7 | 391.0 | 77.1 | 124.1 | 10.6 | 7.8 |
+| CLK to QN | rise | 224.5 | 339.4 | 191.5 | 297.6 | 10.6 | 7.8 |
+| CLK to QN | fall | 247.4 | 386.2 | 72.5 | 116.8 | 10.6 | 8.1 |
 
 ## Setup and hold
 
@@ -45,10 +45,10 @@ With a 0.0966 ns slew on both pins, interpolated in the constraint tables: the t
 
 | Check | Data edge | Time, typ run (ps) | Time, slow run (ps) |
 | --- | --- | --- | --- |
-| setup of D | rise | 358.7 | 550.2 |
-| setup of D | fall | 408.7 | 645.4 |
-| hold of D | rise | 137.7 | 198.5 |
-| hold of D | fall | 61.7 | 94.6 |
+| setup of D | rise | 354.8 | 542.0 |
+| setup of D | fall | 408.3 | 656.2 |
+| hold of D | rise | 125.0 | 136.3 |
+| hold of D | fall | 57.9 | 108.2 |
 
 ## Energy per clock edge
 
@@ -57,21 +57,21 @@ Internal energy, without the loads' CV2 and leakage, at a 0.0966 ns slew and a 2
 | Data | Energy, typ run (fJ) | Energy, slow run (fJ) |
 | --- | --- | --- |
 | D held | 0.00 | 0.00 |
-| D toggling while CLK is idle | 20.99 | 16.69 |
-| D toggling just after the active edge | 20.78 | 15.43 |
+| D toggling while CLK is idle | 20.44 | 16.12 |
+| D toggling just after the active edge | 20.62 | 14.92 |
 
 ## Leakage
 
 | Inputs | Leakage, typ run (pW) | Leakage, slow run (pW) |
 | --- | --- | --- |
 | !D !CLK !Q | 275.3 | 1125.8 |
-| !D CLK !Q | 182505.0 | 2196.5 |
+| !D CLK !Q | 182537.0 | 2196.3 |
 | D !CLK !Q | 297.6 | 1480.6 |
-| D CLK !Q | 1437.5 | 5041.4 |
+| D CLK !Q | 1437.5 | 5041.7 |
 | !D !CLK Q | 285.1 | 1411.5 |
-| !D CLK Q | 1425.0 | 4972.0 |
+| !D CLK Q | 1425.1 | 4972.4 |
 | D !CLK Q | 287.8 | 1194.7 |
-| D CLK Q | 182533.0 | 2265.4 |
-| mean with Q = 0 | 46128.9 | 2461.1 |
-| mean with Q = 1 | 46132.7 | 2460.9 |
-| mean | 46130.9 | 2461.0 |
+| D CLK Q | 182555.0 | 2265.2 |
+| mean with Q = 0 | 46136.9 | 2461.1 |
+| mean with Q = 1 | 46138.2 | 2460.9 |
+| mean | 46137.6 | 2461.0 |

@@ -1,6 +1,6 @@
 # atsyn_fa_1
 
-atsyn_fa_1 computes S = ((A ^ B) ^ CI), CO = (((A & B) | (B & CI)) | (CI & A)). Its area is 36.288 um2 (typ run).
+atsyn_fa_1 computes S = ((A ^ B) ^ CI), CO = (((A & B) | (B & CI)) | (CI & A)). Its area is 39.9168 um2 (typ run).
 
 Every figure below was simulated by ngspice on the netlist that `signoff extract` writes with wire resistance and capacitance, and each column names the run that made it.
 
@@ -8,16 +8,16 @@ Every figure below was simulated by ngspice on the netlist that `signoff extract
 
 | Run | Corner | Command | Commit |
 | --- | --- | --- | --- |
-| typ | typ_1p20V_25C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner typ_1p20V_25C` | `81683dc39f6d` |
-| slow | slow_1p08V_125C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner slow_1p08V_125C` | `81683dc39f6d` |
+| typ | typ_1p20V_25C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner typ_1p20V_25C` | `1e8f38ba41a4` |
+| slow | slow_1p08V_125C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner slow_1p08V_125C` | `1e8f38ba41a4` |
 
 ## Pins
 
 | Pin | Direction | Capacitance, typ run (fF) | Capacitance, slow run (fF) |
 | --- | --- | --- | --- |
-| A | input | 7.41 | 7.19 |
-| B | input | 7.57 | 7.37 |
-| CI | input | 6.02 | 5.88 |
+| A | input | 8.18 | 7.96 |
+| B | input | 8.23 | 8.04 |
+| CI | input | 6.26 | 6.12 |
 | S | output |  |  |
 | CO | output |  |  |
 
@@ -40,18 +40,18 @@ At a 0.0966 ns input slew (20 % to 80 %) and a 23.4 fF load, the slowest side st
 
 | Arc | Output edge | Delay, typ run (ps) | Delay, slow run (ps) | Slew, typ run (ps) | Slew, slow run (ps) | Energy, typ run (fJ) | Energy, slow run (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| A to S | rise | 346.2 | 542.3 | 121.0 | 191.1 | 10.9 | 8.7 |
-| A to S | fall | 346.4 | 547.1 | 129.0 | 208.7 | 14.4 | 11.6 |
-| B to S | rise | 355.0 | 557.7 | 121.3 | 191.6 | 10.7 | 8.6 |
-| B to S | fall | 348.6 | 552.1 | 129.0 | 208.7 | 13.9 | 11.2 |
-| CI to S | rise | 353.2 | 552.0 | 120.9 | 191.2 | 10.4 | 8.4 |
-| CI to S | fall | 343.7 | 543.1 | 129.1 | 208.7 | 12.9 | 10.5 |
-| A to CO | rise | 263.0 | 412.6 | 128.3 | 200.6 | 5.5 | 4.5 |
-| A to CO | fall | 268.0 | 413.8 | 121.3 | 197.1 | 10.9 | 8.7 |
-| B to CO | rise | 266.4 | 418.2 | 129.3 | 202.3 | 6.0 | 4.9 |
-| B to CO | fall | 272.8 | 418.2 | 123.6 | 200.3 | 10.7 | 8.6 |
-| CI to CO | rise | 260.6 | 408.6 | 129.6 | 202.8 | 6.2 | 5.1 |
-| CI to CO | fall | 268.7 | 413.1 | 123.8 | 200.7 | 10.4 | 8.4 |
+| A to S | rise | 350.9 | 551.0 | 121.0 | 191.2 | 11.0 | 8.8 |
+| A to S | fall | 354.0 | 558.8 | 128.7 | 208.2 | 14.6 | 11.7 |
+| B to S | rise | 360.8 | 568.6 | 121.5 | 191.8 | 11.0 | 8.8 |
+| B to S | fall | 354.0 | 562.8 | 128.7 | 208.2 | 14.3 | 11.5 |
+| CI to S | rise | 351.2 | 549.8 | 121.1 | 191.1 | 10.5 | 8.4 |
+| CI to S | fall | 342.8 | 542.2 | 128.7 | 208.2 | 13.1 | 10.6 |
+| A to CO | rise | 266.3 | 417.9 | 128.6 | 201.1 | 5.5 | 4.5 |
+| A to CO | fall | 271.0 | 419.0 | 121.6 | 197.7 | 11.0 | 8.8 |
+| B to CO | rise | 270.3 | 425.6 | 129.3 | 202.5 | 5.9 | 4.9 |
+| B to CO | fall | 276.3 | 424.1 | 123.4 | 200.4 | 11.0 | 8.8 |
+| CI to CO | rise | 258.6 | 404.7 | 129.6 | 203.0 | 6.0 | 4.9 |
+| CI to CO | fall | 265.2 | 408.2 | 123.6 | 200.8 | 10.5 | 8.4 |
 
 ## Leakage
 
@@ -60,9 +60,9 @@ At a 0.0966 ns input slew (20 % to 80 %) and a 23.4 fF load, the slowest side st
 | !A !B !CI | 278.6 | 1137.8 |
 | !A !B CI | 286.9 | 1177.9 |
 | !A B !CI | 269.1 | 1235.8 |
-| !A B CI | 284.2 | 1274.5 |
+| !A B CI | 284.2 | 1274.6 |
 | A !B !CI | 272.4 | 1321.0 |
 | A !B CI | 274.1 | 1362.0 |
-| A B !CI | 281.9 | 1457.2 |
+| A B !CI | 281.8 | 1457.2 |
 | A B CI | 273.1 | 1523.9 |
 | mean | 277.5 | 1311.3 |

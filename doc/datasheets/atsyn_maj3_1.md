@@ -8,16 +8,16 @@ Every figure below was simulated by ngspice on the netlist that `signoff extract
 
 | Run | Corner | Command | Commit |
 | --- | --- | --- | --- |
-| typ | typ_1p20V_25C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner typ_1p20V_25C` | `81683dc39f6d` |
-| slow | slow_1p08V_125C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner slow_1p08V_125C` | `81683dc39f6d` |
+| typ | typ_1p20V_25C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner typ_1p20V_25C` | `1e8f38ba41a4` |
+| slow | slow_1p08V_125C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner slow_1p08V_125C` | `1e8f38ba41a4` |
 
 ## Pins
 
 | Pin | Direction | Capacitance, typ run (fF) | Capacitance, slow run (fF) |
 | --- | --- | --- | --- |
-| A | input | 4.63 | 4.48 |
-| B | input | 4.21 | 4.06 |
-| C | input | 2.20 | 2.12 |
+| A | input | 4.55 | 4.41 |
+| B | input | 4.52 | 4.37 |
+| C | input | 2.38 | 2.30 |
 | Y | output |  |  |
 
 ## Function
@@ -39,12 +39,12 @@ At a 0.0966 ns input slew (20 % to 80 %) and a 23.4 fF load, the slowest side st
 
 | Arc | Output edge | Delay, typ run (ps) | Delay, slow run (ps) | Slew, typ run (ps) | Slew, slow run (ps) | Energy, typ run (fJ) | Energy, slow run (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| A to Y | rise | 206.9 | 314.3 | 122.4 | 189.9 | 4.0 | 3.5 |
-| A to Y | fall | 205.0 | 312.0 | 81.0 | 130.2 | 12.8 | 10.3 |
-| B to Y | rise | 203.6 | 307.2 | 122.4 | 189.9 | 4.5 | 3.9 |
-| B to Y | fall | 203.1 | 304.5 | 82.7 | 132.8 | 12.2 | 9.8 |
-| C to Y | rise | 194.5 | 291.0 | 122.6 | 189.7 | 4.8 | 4.0 |
-| C to Y | fall | 190.4 | 283.7 | 83.1 | 133.5 | 9.7 | 7.8 |
+| A to Y | rise | 199.8 | 302.2 | 120.6 | 187.0 | 3.6 | 3.1 |
+| A to Y | fall | 195.7 | 296.9 | 78.0 | 125.6 | 11.9 | 9.6 |
+| B to Y | rise | 198.1 | 297.9 | 120.6 | 187.1 | 4.0 | 3.5 |
+| B to Y | fall | 195.5 | 292.4 | 79.8 | 128.4 | 11.4 | 9.2 |
+| C to Y | rise | 188.7 | 281.3 | 120.8 | 187.1 | 4.3 | 3.7 |
+| C to Y | fall | 182.9 | 271.7 | 80.2 | 129.1 | 8.9 | 7.2 |
 
 ## Leakage
 

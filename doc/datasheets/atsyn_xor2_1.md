@@ -8,15 +8,15 @@ Every figure below was simulated by ngspice on the netlist that `signoff extract
 
 | Run | Corner | Command | Commit |
 | --- | --- | --- | --- |
-| typ | typ_1p20V_25C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner typ_1p20V_25C` | `81683dc39f6d` |
-| slow | slow_1p08V_125C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner slow_1p08V_125C` | `81683dc39f6d` |
+| typ | typ_1p20V_25C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner typ_1p20V_25C` | `1e8f38ba41a4` |
+| slow | slow_1p08V_125C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner slow_1p08V_125C` | `1e8f38ba41a4` |
 
 ## Pins
 
 | Pin | Direction | Capacitance, typ run (fF) | Capacitance, slow run (fF) |
 | --- | --- | --- | --- |
-| A | input | 4.45 | 4.27 |
-| B | input | 5.04 | 4.89 |
+| A | input | 4.83 | 4.64 |
+| B | input | 5.26 | 5.12 |
 | Y | output |  |  |
 
 ## Function
@@ -34,10 +34,10 @@ At a 0.0966 ns input slew (20 % to 80 %) and a 23.4 fF load, the slowest side st
 
 | Arc | Output edge | Delay, typ run (ps) | Delay, slow run (ps) | Slew, typ run (ps) | Slew, slow run (ps) | Energy, typ run (fJ) | Energy, slow run (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| A to Y | rise | 238.4 | 356.6 | 221.6 | 342.3 | 9.0 | 7.2 |
-| A to Y | fall | 178.1 | 270.5 | 159.0 | 262.0 | 10.7 | 8.5 |
-| B to Y | rise | 241.6 | 362.2 | 221.7 | 342.3 | 6.9 | 5.5 |
-| B to Y | fall | 178.2 | 266.5 | 159.0 | 261.9 | 10.5 | 8.4 |
+| A to Y | rise | 240.5 | 360.0 | 222.1 | 343.1 | 9.1 | 7.3 |
+| A to Y | fall | 181.5 | 276.1 | 159.2 | 262.5 | 11.1 | 8.8 |
+| B to Y | rise | 243.3 | 364.9 | 222.0 | 343.0 | 7.0 | 5.6 |
+| B to Y | fall | 180.8 | 270.8 | 159.3 | 262.5 | 10.8 | 8.7 |
 
 ## Leakage
 
