@@ -3,7 +3,7 @@
 #     openroad -exit -no_init block/pin_access.tcl
 # Seven copies in one row, each 0.06 um further along the block's 0.42 um Metal2 tracks, then the
 # router's own pin access step; a pin with no access point stops it with DRT-0073 naming the pin.
-# Not a gate: one cell takes about 45 s, and the routed block in make block is the test.
+# Not a gate: one cell takes 9 s to about 45 s, and the routed block in make block is the test.
 if {![info exists ::env(FLOW_HOME)]} { error "pin access: FLOW_HOME is not set" }
 set plat $::env(FLOW_HOME)/platforms/ihp-sg13g2
 read_lef $plat/lef/sg13g2_tech.lef

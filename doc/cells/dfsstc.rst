@@ -213,39 +213,41 @@ edge, and an edge that never comes.
 Characterisation
 ----------------
 
-``make lib`` characterises the extracted cell (27 sites, with wire resistance) at both corners, as
+``make lib`` characterises the extracted cell (26 sites, with wire resistance) at both corners, as
 ``doc/characterisation.rst`` describes, and ``doc/datasheets/atsyn_dfsstc_1.md`` gives its figures with the
-runs that made them. At a 0.0966 ns slew on both pins and 23.4 fF on each output, against the kit's
-sg13g2_dfrbpq_1 in the kit's Liberty files:
+runs that made them (1e8f38b). At a 0.0966 ns slew on both pins and 23.4 fF on each output, against the
+kit's sg13g2_dfrbpq_1 in the kit's Liberty files:
 
 ==========================  ==============  ==============  ==============  ==============
 Figure                      ours, typ       kit, typ        ours, slow      kit, slow
 ==========================  ==============  ==============  ==============  ==============
-CLK to Q rise (ps)          234.8           259.6           359.0           387.9
-CLK to Q fall (ps)          264.9           246.8           416.7           374.9
-setup, D rise (ps)          358.7           126.1           550.2           207.0
-setup, D fall (ps)          408.7           120.7           645.4           187.1
-hold, D rise (ps)           137.7           -71.6           198.5           -114.3
-hold, D fall (ps)           61.7            -42.8           94.6            -57.9
-D capacitance (fF)          3.10            1.42            3.04            1.35
-CLK capacitance (fF)        4.17            2.77            3.99            2.59
-area (um2)                  48.99           48.99           48.99           48.99
+CLK to Q rise (ps)          237.4           259.6           362.9           387.9
+CLK to Q fall (ps)          251.7           246.8           391.0           374.9
+setup, D rise (ps)          354.8           126.1           542.0           207.0
+setup, D fall (ps)          408.3           120.7           656.2           187.1
+hold, D rise (ps)           125.0           -71.6           136.3           -114.3
+hold, D fall (ps)           57.9            -42.8           108.2           -57.9
+D capacitance (fF)          3.90            1.42            3.84            1.35
+CLK capacitance (fF)        5.01            2.77            4.82            2.59
+area (um2)                  47.17           48.99           47.17           48.99
 ==========================  ==============  ==============  ==============  ==============
 
 Setup and hold are interpolated between the constraint grid's first two slews (0.0186 and 0.51636 ns), and
 each of our table points is the passing end of its search, so they err on the long side by up to the
 search's bracket (``doc/characterisation.rst``). The kit's cell also has a reset.
 
-The falling Q edge at the slow corner is 416.7 ps on the extracted cell, 57 ps more than the 359.3 ps of the
-capture bench on the schematic, so the nominal clock-to-Q alone is past the 400 ps of the locked row
-``dfsstc_clk_to_q_3sigma``.
+The falling Q edge at the slow corner is 391.0 ps on the extracted cell, 32 ps more than the 359.3 ps of the
+capture bench on the schematic. With mismatch on top, signoff's 50 samples of the locked row
+``dfsstc_clk_to_q_3sigma`` reach 420.6 ps for the mean plus three sigma, past its 400 ps (``signoff/pending``).
+The cell with Metal1 pins, at 27 sites, had 416.7 ps nominal and 450.9 ps for that row.
 
 With D steady the clock edges draw under 0.01 fJ from the supply, because only the clock's own gates switch.
-A store draws about 22 fJ at the typical corner, 2.2 fJ of it on the falling edge after it, when the master
-charges back the output that the slave's write coupled down. With CLK held high and D equal to Q the
+With D toggling, the datasheet gives about 20 fJ a clock edge at the typical corner. Part of a store's energy
+falls on the falling edge after it, when the master charges back the output that the slave's write coupled
+down. With CLK held high and D equal to Q the
 master's high output floats. At its DC operating point it sits at 0.81 V on the schematic, with ``cp``, so
-the inverter on ``cp`` conducts, and the extracted cell leaks 182 nW at the typical corner, against under
-0.3 nW with CLK low. The leakage at the slow corner in that state is 2.2 nW. A clock stopped high pays this
+the inverter on ``cp`` conducts, and the extracted cell leaks 182.5 nW at the typical corner, against under
+0.3 nW with CLK low. The leakage at the slow corner in that state is 2.2 to 2.3 nW. A clock stopped high pays this
 current.
 
 Not run

@@ -237,7 +237,7 @@ mapping in simulation and 583.9 ps from its Liberty tables.
 Layout
 ------
 
-The cell is not in the library yet. Trial runs of ``atsyn layout`` on this
+Before the cell joined the library, trial runs of ``atsyn layout`` on this
 schematic, with the generator at 7d23f3c, routed it at 20 sites, the goal, by
 negotiation in 42.8 s of processor time. That layout misses two Metal2 goals:
 its longest horizontal piece is 5 pitches against 4, and Metal2 covers 14.0 %
@@ -260,9 +260,13 @@ narrowest at 14.91 µm), but they routed at 22 sites. We
 have not traced the cause of this split in the router, so a router change may
 move it, and the cell's 20 sites rest on it.
 
+Since every signal pin takes a Metal2 stripe of 0.21 by 0.77 um (3e61449, ``doc/generator.rst``),
+the cell routes at 22 sites, two past the goal, with a horizontal Metal2 piece of 6 pitches and Metal2 on
+14.5 % of the cell (``reports/cells.md``, made at d4963ff). The width stands on ``signoff/pending``.
+
 Not run
 -------
 
-No other transition or load point, no fast corner, no power and no extracted
-netlist have been simulated for this cell. It has no drawn layout in the
-repository, no sign-off run and no Liberty, Verilog model or datasheet yet.
+The sizing study above simulated no other transition or load point, no fast
+corner, no power and no extracted netlist; the cell's Liberty, made from its
+extracted netlist, and its datasheet give those figures.

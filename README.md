@@ -14,7 +14,7 @@ atsyn synthesises the layout of IHP SG13G2 standard cells from a sized SPICE sub
 | `make cells-report` | writes `reports/cells.md`, each cell's and case's width against its goal and its Metal2 figures |
 | `make bench-layout` | lays out every cell and case alone on one core and prints the head of each layout report |
 | `make compare` | extracts each central cell and its nearest kit cell, runs both through the same benches at both corners, checks the kit cells against the kit's own Liberty, and writes `reports/kit_comparison.md`; `make test` runs it into `build/compare/` |
-| `make block` | places and routes the test block in `block/` with the OpenROAD flow scripts and copies `6_final.odb` and `6_final.gds` to `build/block/` (see `block/README.md`) |
+| `make block` | places and routes the test block, the registered adder in `block/registered`, with the OpenROAD flow scripts and copies `6_final.odb` and `6_final.gds` to `build/block/` (see `block/README.md`) |
 
 These two commands do all the set-up. Both first check the machine (`scripts/check-machine`), then create the virtual environment `.venv` from `requirements.txt`, or refresh it when `requirements.txt` is newer, and run every Python step in it. A missing tool or a `PDK_ROOT` without the kit stops them with one line that names it.
 
