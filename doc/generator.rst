@@ -241,7 +241,7 @@ elements that a net must hold, as a path of ``[layer, x, y]`` points. A pre-rout
 another net's Metal2 within M2.b, or its own net's at a gap under M2.b, is refused.
 
 ``make bench-layout`` lays out every cell and case alone on one core and prints the head of each report.
-Its output after the placer gained split-free candidates and stage moves:
+Its output with signal pins on Metal2 stripes:
 
 .. include:: bench_layout.txt
    :literal:
