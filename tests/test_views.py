@@ -27,14 +27,18 @@ def xor2_gds(xor2_layout, tmp_path_factory):
     return draw.draw(xor2_layout, folder / "atsyn_xor2_1.gds", folder / "run", **INPUTS)
 
 
-def moved_label(gds, port, to, out):
+def moved_label(gds, port, to, out, layer="Metal1.text"):
+    """A copy of the GDS with one label moved to a point, or deleted when to is None."""
     layout = db.Layout()
     layout.read(str(gds))
     cell = layout.cell("atsyn_xor2_1")
-    index = layout.find_layer(*measure.kit_layers(draw.DRAWN)["Metal1.text"])
+    index = layout.find_layer(*measure.kit_layers(draw.DRAWN)[layer])
     labels = [shape for shape in cell.shapes(index).each() if shape.is_text() and shape.text_string == port]
     assert len(labels) == 1
-    labels[0].text_trans = db.Trans(*to)
+    if to is None:
+        labels[0].delete()
+    else:
+        labels[0].text_trans = db.Trans(*to)
     layout.write(str(out))
     return out
 
@@ -85,6 +89,21 @@ def test_label_off_every_pin_fails(xor2, xor2_gds, tmp_path, row):
     with pytest.raises(AtsynError, match="the label A sits on no Metal1.pin shape"):
         lef.write(gds, xor2, tmp_path / "off_pin.lef", row.site)
     assert not (tmp_path / "off_pin.lef").exists()
+
+
+def test_stripe_label_off_its_stripe_fails(xor2, xor2_gds, tmp_path, row):
+    gds = moved_label(xor2_gds, "A", (5000, 1890), tmp_path / "off_stripe.gds", "Metal2.text")
+    with pytest.raises(AtsynError, match="the label A sits on no Metal2.pin shape"):
+        lef.write(gds, xor2, tmp_path / "off_stripe.lef", row.site)
+    assert not (tmp_path / "off_stripe.lef").exists()
+
+
+def test_signal_without_a_stripe_label_fails(xor2, xor2_gds, tmp_path, row):
+    gds = moved_label(xor2_gds, "Y", None, tmp_path / "no_stripe_label.gds", "Metal2.text")
+    # The stripe then carries no label, which the writer names first.
+    with pytest.raises(AtsynError, match="the Metal2.pin shape at .* carries no label"):
+        lef.write(gds, xor2, tmp_path / "no_stripe_label.lef", row.site)
+    assert not (tmp_path / "no_stripe_label.lef").exists()
 
 
 def test_label_on_another_pin_fails(xor2, xor2_layout, xor2_gds, tmp_path, row):

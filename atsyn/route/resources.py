@@ -255,7 +255,7 @@ class Grid:
                 self._add("poly", (("lane", x0), ("lane", x1)), [("GatPoly", Rect(x0 - half, bottom, x1 + half, top))],
                           (x1 - x0) * POLY_FACTOR, -1, (x0, (bottom + top) // 2))
 
-        # pins: a Via1 on a Metal1 landing and a Metal2 stripe above or below it, which the block router
+        # pins: a Via1 on a Metal1 landing and a Metal2 stripe above, below or around it, which the block router
         # reaches with a Via2 from any Metal3 track; no other Metal2 comes within M2.b of the stripe
         nets = {group.net for group in self.groups}
         for port in ports:
