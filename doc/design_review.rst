@@ -125,7 +125,8 @@ Before design work
      - A block that uses every row cell can't be routed first while only the central cells exist.
      - medium
      - The block's RTL uses exactly the library's row cells.
-     - Not built yet (``part:block``).
+     - ``make block``: the registered adder holds the four central cells and no other row cell, and
+       ``signoff run``'s routed check fails while a row cell is missing from it.
 
 Second pass
 -----------
@@ -201,11 +202,13 @@ Router change
        router no room for its Via1 and Metal2 pad. The first XOR2 lost 22 of 31 Y pins in a small block
        to its own Y stub.
      - high
-     - Each pin landing carries the block flow's Via1 Metal2 pad, which no Metal2 of the cell may come
-       within M2.b of, its own net's included. A pre-route that breaks this is refused, naming the pin.
-     - ``tests/test_layout_cases.py``: ``atsyn_case_pin_own`` and ``atsyn_case_pin_other`` are
-       refused naming pin A; ``tests/test_solve.py`` checks the XOR2's pins. The routed block is not
-       built yet (``part:block``).
+     - Each pin landing carried the block flow's Via1 Metal2 pad, which no Metal2 of the cell could come
+       within M2.b of, its own net's included. Superseded by the registered block's B1 to B3: a signal
+       pin is now a Metal2 stripe, which other nets' Metal2 keeps M2.b from and its own net's may join.
+       A pre-route that breaks this is refused, naming the pin.
+     - ``tests/test_layout_cases.py``: ``atsyn_case_pin_other`` is refused naming pin A, and
+       ``atsyn_case_pin_own``'s pre-route stands (the case then finds no routing, a listed miss);
+       ``tests/test_solve.py`` checks the XOR2's stripes; ``make block``.
    * - R2
      - Two landings 0.19 um apart on track 4 are legal when solved, but growing each to M1.d afterwards
        leaves 0.05 um between them.
@@ -249,8 +252,9 @@ Router change
    * - R7
      - The block flow's Metal2 tracks lie at x = 0.42 k, so a pin meets them at seven offsets.
      - medium
-     - The pin is the whole Metal1 piece of its net under the label.
-     - The routed block, not built yet (``part:block``). A one-off probe script on the landed XOR2 and
+     - The pin was the whole Metal1 piece of its net under the label; it is now the net's Metal2 stripe
+       (B1 to B3).
+     - ``make block``, whose cells sit at six or seven offsets each (``block/README.md``). A one-off probe script on the landed XOR2 and
        MAJ3 layouts, not kept, looked for a default Via1 landing inside each pin with its Metal2 pad
        clear of the cell's Metal2 at each of the seven offsets: XOR2 A had all seven, MAJ3 C four,
        and the other five pins one or two, so the block must show whether off-track access serves.
