@@ -178,7 +178,7 @@ block: flow-home $(BLOCK_WORK)/6_final.odb $(BLOCK_WORK)/6_final.gds
 flow-home:
 	@test -f $(FLOW_HOME)/Makefile || { echo "atsyn: FLOW_HOME=$(FLOW_HOME) holds no OpenROAD flow scripts" >&2; exit 1; }
 
-$(BLOCK_WORK)/6_final.odb $(BLOCK_WORK)/6_final.gds &: $(BLOCK_CONFIG) block/atsyn_adder.v $(dir $(BLOCK_CONFIG))$(BLOCK_DESIGN).v $(dir $(BLOCK_CONFIG))$(BLOCK_DESIGN).sdc $(GDS) $(LEFS) $(LIBS)
+$(BLOCK_WORK)/6_final.odb $(BLOCK_WORK)/6_final.gds &: $(BLOCK_CONFIG) block/config.mk block/atsyn_adder.v $(dir $(BLOCK_CONFIG))$(BLOCK_DESIGN).v $(dir $(BLOCK_CONFIG))$(BLOCK_DESIGN).sdc $(GDS) $(LEFS) $(LIBS)
 	rm -rf $(BLOCK_WORK)
 	mkdir -p $(BLOCK_WORK)
 	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/$(BLOCK_CONFIG) \

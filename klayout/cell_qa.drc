@@ -361,16 +361,17 @@ if cell_width
   # A slanted Metal2 piece stands in by its bounding box, which is stricter than the kit's space check.
   # The Metal2 piece that holds a pin's own stripe is of the pin's net and blocks none of its landings.
   metal2_merged = shapes.call("Metal2").merged
-  own_metal2 = lambda do |name|
-    return RBA::Region.new unless stripes[name]
-    metal2_merged.interacting(RBA::Region.new(stripes[name].map { |index| stripe_polygons[index] }))
-  end
   boxes_of = lambda do |region|
     boxes = []
     region.each do |polygon|
       polygon.decompose_trapezoids(RBA::Polygon::TD_htrapezoids).each { |piece| boxes << piece.bbox }
     end
     boxes
+  end
+  # Metal2 boxes that block a pin: all but the piece of its own stripe, once a pin
+  other_metal2 = Hash.new do |memo, name|
+    own = stripes[name] ? metal2_merged.interacting(RBA::Region.new(stripes[name].map { |index| stripe_polygons[index] })) : RBA::Region.new
+    memo[name] = boxes_of.call(metal2_merged - own)
   end
   metal2_boxes = []
   pad_clear = lambda do |x, y, pad_x, pad_y|
@@ -401,7 +402,7 @@ if cell_width
     pin = RBA::Region.new(pins[name]["polygons"].map { |index| pin_polygons[index] })
     outline = pin.bbox
     point = pins[name]["point"]
-    metal2_boxes = boxes_of.call(metal2_merged - own_metal2.call(name))
+    metal2_boxes = other_metal2[name]
     on_rows = false
     landing = nil
     turns.each do |turn, (landing_x, landing_y, pad_x, pad_y)|
@@ -456,7 +457,7 @@ if cell_width
       miss.call("pin_stripe", "the stripe of #{name} is #{microns(box.width)} x #{microns(box.height)} um, under " \
                               "#{microns(stripe_width)} x #{microns(stripe_length)} um", spot.x, spot.y)
     end
-    near = boxes_of.call(metal2_merged - own_metal2.call(name)).find do |piece|
+    near = other_metal2[name].find do |piece|
       dx = [piece.left - box.right, box.left - piece.right, 0].max
       dy = [piece.bottom - box.top, box.bottom - piece.top, 0].max
       dx * dx + dy * dy < metal2_space * metal2_space

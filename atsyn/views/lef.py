@@ -35,6 +35,11 @@ def _region(cell, layout, pair):
     return region
 
 
+def pin_metal(port):
+    """The metal that a port's LEF pin is on: a supply's rail, a signal's stripe."""
+    return "Metal1" if port in netlist.SUPPLIES else "Metal2"
+
+
 def _pins(cell, layout, layers, metal, gds):
     """{port: region} of the pin shapes on one metal under that metal's labels; each shape carries one label."""
     import klayout.db as db
@@ -81,31 +86,27 @@ def abstract(gds, cell_netlist, site_width):
 
     # Supplies are pinned on their Metal1 rails, signals on their Metal2 stripes; a signal's Metal1 is an
     # obstruction, so that the block router reaches it only through the stripe.
-    pins, layer_of = {}, {}
-    for metal in ("Metal1", "Metal2"):
-        found_pins = _pins(cell, layout, layers, metal, gds)
-        for port, region in found_pins.items():
+    metals = {metal: _region(cell, layout, layers[metal]).merged() for metal in ("Metal1", "Metal2")}
+    pins = {}
+    for metal in metals:
+        for port, region in _pins(cell, layout, layers, metal, gds).items():
             if port not in cell_netlist.ports:
                 raise AtsynError(f"{gds}: label {port} on {metal}.text names no port of {cell_netlist.name}")
-            wanted = "Metal1" if port in netlist.SUPPLIES else "Metal2"
-            if metal == wanted:
+            if metal == pin_metal(port):
                 # A stripe's pin is the whole Metal2 piece of its net that holds it, so that no obstruction
                 # meets it.
-                if metal == "Metal2":
-                    region = _region(cell, layout, layers["Metal2"]).merged().interacting(region) + region
-                pins[port], layer_of[port] = region.merged(), metal
+                pins[port] = (metals[metal].interacting(region) + region).merged() if metal == "Metal2" else region
     for port in cell_netlist.ports:
         if port not in pins:
-            wanted = "Metal1" if port in netlist.SUPPLIES else "Metal2"
-            raise AtsynError(f"{gds}: port {port} has no label on {wanted}.text")
+            raise AtsynError(f"{gds}: port {port} has no label on {pin_metal(port)}.text")
 
     obstructions = {}
-    for metal in ("Metal1", "Metal2"):
+    for metal, drawn in metals.items():
         covered = db.Region()
         for port, region in pins.items():
-            if layer_of[port] == metal:
+            if pin_metal(port) == metal:
                 covered += region
-        obstructions[metal] = _region(cell, layout, layers[metal]) - covered
+        obstructions[metal] = drawn - covered
     return boundary, pins, obstructions
 
 
@@ -122,7 +123,7 @@ def write(gds, cell_netlist, out, site_width):
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")
-        lines += ["    PORT", f"      LAYER {'Metal1' if port in netlist.SUPPLIES else 'Metal2'} ;"]
+        lines += ["    PORT", f"      LAYER {pin_metal(port)} ;"]
         lines += [f"        RECT {' '.join(_um(value) for value in rect)} ;" for rect in _rects(pins[port])]
         lines += ["    END", f"  END {port}"]
     if any(not region.is_empty() for region in obstructions.values()):
