@@ -5,18 +5,22 @@ import math
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from atsyn import netlist, spice
+from atsyn import liberty, netlist, spice
 from atsyn.errors import AtsynError
+from atsyn.views import verilog
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "cells" / "atsyn_dfsstc_1.sp"
 CAPTURE = ROOT / "benches" / "capture_dfsstc.sp"
 SLOW_FALL = ROOT / "benches" / "slow_clock_fall_dfsstc.sp"
+FALLING_EDGE = ROOT / "benches" / "falling_edge_dfsstc.sp"
 CONFIG = "signoff/atsyn.toml"
+SLOW_LIBERTY = ROOT / "lib" / "atsyn_slow_1p08V_125C.lib"
 
 PORTS = ["D", "CLK", "Q", "QN", "VDD", "VSS"]
 MASTER_NETS = {"cp", "cpn", "m", "mb"}
@@ -148,9 +152,25 @@ def test_q_holds_through_the_slowest_clock_fall(corner):
     assert float(values["held"]) == 1
 
 
+def falling_edge_row(config=ROOT / CONFIG):
+    rows = [row for row in tomllib.loads(Path(config).read_text()).get("spec", []) if row["name"] == "dfsstc_falling_edge_push"]
+    assert len(rows) == 1, f"{config} holds {len(rows)} rows dfsstc_falling_edge_push"
+    return rows[0]
+
+
+def test_falling_edge_row_runs_at_the_slow_liberty_setup():
+    """The row's clock runs at twice the slow Liberty's setup of a falling D plus 100 ps, both pins at 0.0186 ns."""
+    row = falling_edge_row()
+    assert row["corners"] == ["slow_1p08V_125C"]
+    setup = re.fullmatch(r"([\d.]+)p", row["at"]["setup"])
+    assert setup, row["at"]
+    listed = verilog.limits(liberty.read(SLOW_LIBERTY), "atsyn_dfsstc_1", slew=0.0186)[("D", "fall")]["setup"]
+    assert float(setup.group(1)) == pytest.approx(listed * 1e3, abs=0.5)
+
+
 # the benches' own checks, on stand-ins whose Q and QN are ideal sources
 
-def stand_in(q, qn):
+def stand_in(q, qn, name="atsyn_dfsstc_1"):
     """A subcircuit that plays Q and QN as given: a start level and (time in ns, level) steps, levels in vdd."""
     def wave(start, steps):
         points, level = [f"0 {{{start}*vdd}}"], start
@@ -158,8 +178,8 @@ def stand_in(q, qn):
             points += [f"{time - 0.025:g}n {{{level}*vdd}}", f"{time + 0.025:g}n {{{new}*vdd}}"]
             level = new
         return " ".join(points)
-    return "\n".join([f".subckt atsyn_dfsstc_1 {' '.join(PORTS)}",
-                      f"Vq Q VSS pwl({wave(*q)})", f"Vqn QN VSS pwl({wave(*qn)})", ".ends atsyn_dfsstc_1"])
+    return "\n".join([f".subckt {name} {' '.join(PORTS)}",
+                      f"Vq Q VSS pwl({wave(*q)})", f"Vqn QN VSS pwl({wave(*qn)})", f".ends {name}"])
 
 
 def flip_flop(delays=(0.2, 0.3, 0.2, 0.3), high=1.0, low=0.0):
@@ -264,3 +284,50 @@ def test_missing_bench_or_cell_fails(tmp_path):
         run_bench(tmp_path / "none.sp", stand_in(*flip_flop()), tmp_path / "run")
     with pytest.raises(AtsynError):
         run_bench(CAPTURE, "", tmp_path / "empty")
+
+
+# the falling-edge bench's figures, each of its two copies played by a stand-in of its own
+
+FAST_PERIOD, SLOW_PERIOD = 2 * 0.606 + 0.1, 4.0  # ns, with the bench's default setup
+
+
+def toggling(period, delays, high=1.0, low=0.0):
+    """Q and QN of a copy that stores 1, 0, 1, 0 and 1 at its second to sixth edges, each after its delay in ns."""
+    q = [(1 + period * edge + delay, high if edge % 2 else low) for edge, delay in enumerate(delays, 1)]
+    qn = [(time, 0.0 if edge % 2 else 1.0) for edge, (time, _level) in enumerate(q, 1)]
+    return (low, q), (1.0, qn)
+
+
+def falling_edge(tmp_path, fast, slow):
+    bench = FALLING_EDGE.read_text()
+    for copy, name in (("Xdut d clk q qn", "stand_in_fast"), ("Xref d_slow clk_slow q_slow qn_slow", "stand_in_slow")):
+        assert f"{copy} vdd vss atsyn_dfsstc_1" in bench
+        bench = bench.replace(f"{copy} vdd vss atsyn_dfsstc_1", f"{copy} vdd vss {name}")
+    copy = tmp_path / "falling_edge.sp"
+    copy.write_text(bench)
+    cells = stand_in(*fast, name="stand_in_fast") + "\n" + stand_in(*slow, name="stand_in_slow")
+    return run_bench(copy, cells, tmp_path / "run")
+
+
+@pytest.mark.parametrize("fast, slow", [((0.40, 0.38), (0.36, 0.36)), ((0.38, 0.40), (0.36, 0.36)),
+                                        ((0.40, 0.40), (0.36, 0.38)), ((0.40, 0.40), (0.38, 0.36))])
+def test_falling_edge_share_is_the_slower_store(tmp_path, fast, slow):
+    values = falling_edge(tmp_path, toggling(FAST_PERIOD, (0.3, fast[0], 0.3, fast[1], 0.3)),
+                          toggling(SLOW_PERIOD, (0.3, slow[0], 0.3, slow[1], 0.3)))
+    assert values["clk_to_q_share_pct"] == pytest.approx(100 * 0.40 / 0.36, abs=0.2)
+    assert values["clk_to_q_fall_ps"] == pytest.approx(400, abs=1)
+    assert values["stored"] == 1
+
+
+def test_falling_edge_store_that_never_comes_fails(tmp_path):
+    (low, q), (high, qn) = toggling(FAST_PERIOD, (0.3, 0.4, 0.3, 0.4, 0.3))
+    values = falling_edge(tmp_path, ((low, q[:3]), (high, qn[:3])), toggling(SLOW_PERIOD, (0.3, 0.36, 0.3, 0.36, 0.3)))
+    assert values["clk_to_q_share_pct"] is None and values["clk_to_q_fall_ps"] is None
+    assert values["stored"] == 0
+
+
+@pytest.mark.parametrize("high, low, stored", [(0.91, 0.0, 1), (0.89, 0.0, 0), (1.0, 0.09, 1), (1.0, 0.11, 0)])
+def test_falling_edge_store_must_reach_ten_percent_of_its_rail(tmp_path, high, low, stored):
+    fast = toggling(FAST_PERIOD, (0.3, 0.4, 0.3, 0.4, 0.3), high=high, low=low)
+    values = falling_edge(tmp_path, fast, toggling(SLOW_PERIOD, (0.3, 0.36, 0.3, 0.36, 0.3)))
+    assert values["stored"] == stored
