@@ -126,7 +126,7 @@ EXTRACTED := $(CHARACTERISED:%=build/extracted/%.spice)
 LIBS := $(LIB_CORNERS:%=build/lib/atsyn_%.lib)
 VERILOG := $(CHARACTERISED:%=build/verilog/%.v)
 DATASHEETS := $(CHARACTERISED:%=build/datasheets/%.md)
-CHAR_SOURCES := $(wildcard atsyn/char/*.py) atsyn/spice.py atsyn/liberty.py atsyn/function.py cells/functions.toml
+CHAR_SOURCES := $(filter-out atsyn/char/bisection.py,$(wildcard atsyn/char/*.py)) atsyn/spice.py atsyn/liberty.py atsyn/function.py cells/functions.toml
 
 .PHONY: lib lib-views
 
@@ -144,6 +144,13 @@ build/verilog/%.v: build/lib/atsyn_typ_1p20V_25C.lib cells/%.sp cells/functions.
 
 build/datasheets/%.md: $(LIBS) cells/%.sp cells/functions.toml atsyn/views/datasheet.py | $(READY)
 	$(ATSYN) datasheet cells/$*.sp --liberty $(LIBS) --out $@
+
+# points of the flip-flop's setup and hold tables against a bisection to 1 ps in decks of their own
+.PHONY: constraint-check
+constraint-check: $(LIBS) build/extracted/atsyn_dfsstc_1.spice | $(READY)
+	@status=0; for corner in $(LIB_CORNERS); do \
+	  $(ATSYN) bisect atsyn_dfsstc_1 --corner $$corner --liberty build/lib/atsyn_$$corner.lib || status=1; \
+	done; exit $$status
 
 # copy the characterised views over the committed ones, after a change that moves them
 lib-views: lib
@@ -247,6 +254,7 @@ test:
 	$(call stage,central cells,central)
 	$(call stage,library,library)
 	$(call stage,characterisation,lib)
+	$(call stage,constraints against a bisection,constraint-check)
 	$(call stage,kit comparison,compare COMPARE_REPORT=build/compare/kit_comparison.md)
 	$(call stage,routed block,block)
 	$(call stage,planted layout cases,cases)

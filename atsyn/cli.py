@@ -18,6 +18,7 @@ COMMANDS = {
     "datasheet": ("atsyn.views.datasheet", "write a cell's datasheet from the Liberty files of both corners"),
     "qa": ("atsyn.qa", "check a drawn cell against the kit's template figures"),
     "char": ("atsyn.char.characterise", "characterise cells on their extracted netlists into a Liberty file"),
+    "bisect": ("atsyn.char.bisection", "hold points of a flip-flop's setup and hold tables to a bisection of our own"),
     "mc": ("atsyn.mc.run", "run a bench on a netlist for a range of mismatch samples with our own draws"),
     "mc-report": ("atsyn.mc.report", "write the Monte Carlo report from run records of atsyn mc"),
     "mc-compare": ("atsyn.mc.compare", "compare a figure's sigma from atsyn mc with signoff's spec samples"),

@@ -95,47 +95,65 @@ about 0.3 V, and the next falling clock edge charges it back (2.2 fJ at the typi
 belongs to the store, so the store's energy takes in the falling edge after it, less that edge's energy
 with the data held, and the held clock edges are taken only after a cycle that stored nothing.
 
-The deck at rest loads each stored level with one clock edge and then sets D and CLK to each of their four
-states, eight copies in all. The transient only reaches the state. ngspice writes its node voltages
-(``wrnodev``), and a second deck finds every state's DC operating point from them (``.nodeset``), which gives
-the leakage. This matters for the SSTC flip-flop, because with CLK held high its master's high output floats,
-and it drifts to mid-rail over microseconds. A transient a few nanoseconds long would miss most of that
-current.
+The deck at rest loads each stored level with one clock edge, then sets D and CLK to each of their four
+states, eight copies in all, and holds them for 2 ms. The outputs must still show the stored state at the end.
+ngspice then writes its node voltages (``wrnodev``), and a second deck finds every state's DC operating point
+from them (``.nodeset``), which gives the leakage. The hold matters for the SSTC flip-flop, because with CLK
+held high its master's high output floats and takes up to a millisecond to settle. Seeded from the node
+voltages 9 ns into the transient, the operating point of the state with CLK high, D low and Q low found a state
+with Q and QN both at 0.13 V and 28 uA from the supply, which a 2 ms transient of the same cell never reaches.
 
 Setup and hold
 ~~~~~~~~~~~~~~
 
 Setup and hold are searched on the kit's 4 by 4 constraint grid, which ``atsyn char`` reads from the kit's
 Liberty file (data pin slew by clock slew, 0.0186 to 2.5074 ns on both). The limit is the data time at which
-clock-to-output has grown by 10 % over the bracket's passing end. Setup counts the data edge's half-swing
-crossing before the clock's, and hold after it, so in both a larger time passes.
+clock-to-output has grown by 10 % over a reference run whose data edge lies 2 ns further out than the passing
+end of the bracket below. Setup counts the data edge's half-swing crossing before the clock's, and hold after
+it, so in both a larger time passes. Both outputs carry 1 fF, the lightest load of the delay tables, and the
+slower of the two decides. The light load asks for the longest times, because the push-out of the master's
+late decision stays about the same in picoseconds while the output's own delay grows with its load. On the
+extracted flip-flop at the slow corner, setup of a falling D at the fastest slews is 12 ps longer with 1 fF
+than with 23.4 fF.
 
-One deck holds the 16 points of a table as 16 copies, each with its own clock and data source. Each copy
-loads the opposite level, meets the rising-data test at its second clock edge, loads the opposite level
-again and meets the falling-data test at its fourth, so both data edges are searched in the same deck. A
-test passes when every output crosses half swing before the next idle clock edge, ends within 10 % of the
-right rail, and has grown by at most 10 %. Where the outputs differ, the worse one decides.
+Every test of a point follows a clock edge that loads the opposite level. That edge rewrites the level already
+stored, which is the harder case: a store writes the slave, whose falling ``sn`` couples the master's floating
+high output down, and a master output that starts lower is the quicker to pull down. Setup is tested after two
+data histories, and a step passes for a data edge only when both pass, so the worse one sets the point.
 
-The bracket's ends are two decks. At the passing end the data edge ends 1 ns before the clock edge starts
-(setup) or starts 1 ns after it ends (hold). At the failing end the two edges abut (setup), or the data edge
-ends 1 ns before the clock edge starts (hold). A passing end that fails, or a failing end that passes, is an
-error that names the deck, the data edge and the point. Then come at most 6 steps, each one deck. A step in
-which an output never switches is a failing step. Each step is a secant step on the inverse of the push-out,
-which grows about in proportion to the time from the point where the cell stops switching. With one
-measured push-out it is false position against the failing end, and where none is measured yet, or the last
-step did not halve the bracket, the bracket is halved. Push-outs under 0.5 % are noise of the time step and
-are not used. The table holds each point's passing end, so each value is a time at which the cell was seen
-to pass.
+- The data edge comes in the idle phase, half a period after the idle (falling) clock edge.
+- The data edge comes together with the idle clock edge, which moves with it, so that the clock rises again
+  after the setup time. This is the history of a 50 % duty cycle whose half period is the setup time, and it is
+  the one in which the master's released output is left undriven while the falling clock couples into it.
+  Where the setup time is shorter than the clock's ramp, the idle edge ends 10 ps before the active edge starts.
 
-Most of a bracket gives no information, because the cell behaves the same for every time well clear of its
-limit, so the first steps mostly halve it. The widest bracket left after 6 steps is printed by ``atsyn
-char``. On the extracted SSTC flip-flop it was 146 ps for setup at both corners, and 328 ps (typical) and
-194 ps (slow) for hold. A table point can therefore be pessimistic by up to its bracket.
+Hold is tested after the first history only.
 
-The searches leave the time step to ngspice's error control, with a largest step of 0.5 ns, because they
-compare delays of one copy with each other. On a search deck of the flip-flop this kept delays within 1 ps of
-the table decks' settings, in under a third of the time. ngspice's KLU solver ran past 5 minutes on a clock
-row that takes 15 s without it, so it is not used.
+Each point is one ngspice process. Its deck holds one copy of the cell, a clock with a load edge and a test edge
+for each data edge and history, and a control block that runs the reference, both ends of the bracket and then
+the steps. Between runs it moves the data edges with ``alterparam`` and ``reset``, judges each run itself and
+prints every run, and ``atsyn char`` reads the bracket back from those lines. A test passes when each output
+starts within 10 % of its old rail, crosses half swing before the next idle clock edge, ends within 10 % of the
+new rail and has grown by at most 10 %. A measure that fails because an output never switches makes a failing
+test, not an error.
+
+At the passing end the data edge ends 1 ns before the clock edge starts (setup) or starts 1 ns after it ends
+(hold). At the failing end the two edges abut (setup), or the data edge ends 1 ns before the clock edge starts
+(hold). A reference run that fails, a passing end that fails or a failing end that passes is an error that
+names the point and the data edge. Each step then halves the bracket of each data edge until it is at most
+1 ps wide, or 1 % of its passing end where that is wider. The count of steps is fixed from the first bracket,
+ceil(log2(W0 / 1 ps)), which is 11 at the fastest setup point and 14 at the slowest hold point, so every
+bracket reaches that width. The table holds each point's passing end, a time at which the cell was seen to
+pass, at most one bracket above the limit.
+
+The searches leave the time step to ngspice's error control with ``reltol=1e-4``, up to 0.5 ns between edges.
+With ``reltol=1e-3`` one run at a slow clock and data slew stopped with "timestep too small". ngspice's KLU
+solver ran past 5 minutes on a clock row that takes 15 s without it, so it is not used.
+
+``make constraint-check`` (``atsyn bisect``) holds three points of each table at each corner (setup at the
+fastest slews, hold at the fastest slews and hold with a 2.5074 ns data slew) to a bisection to 1 ps by the
+same rule, in decks written apart from the search. It takes each history with the load edge both rewriting
+and writing anew, keeps the worst, and fails when a table point lies more than 5 % or 2 ps from it.
 
 Figures of a clocked cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -10,7 +10,8 @@ import numpy as np
 import pytest
 
 from atsyn import function, liberty, netlist, spice
-from atsyn.char import characterise, clocked, decks, library
+from atsyn.char import bisection, characterise, clocked, constraint, decks, library
+from atsyn.char.decks import EDGES
 from atsyn.errors import AtsynError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -33,140 +34,187 @@ def dff_cell(path=None):
                       tuple(schematic.outputs), function.read(schematic), function.storage(schematic))
 
 
-def kit_search(kind="setup"):
-    return clocked.Search(dff_cell(), kind, characterise.grid(CORNER))
+def kit_point(kind="setup", row=0, column=0):
+    return constraint.Point(dff_cell(), kind, characterise.grid(CORNER), row, column)
 
 
-def made_up(search, delays):
-    """An outcome with the same delay for every test, or the given array."""
-    shape = (2, len(search.points), len(search.cell.outputs))
-    return clocked.Outcome(np.broadcast_to(np.asarray(delays, float), shape).copy())
+# a search's printed lines, made up
+
+def printed(point, reference=(1, 1), ends=((1, 1), (0, 0)), steps=None, bracket=None):
+    """The lines that a search prints: each step halves both brackets, passing at every step by default."""
+    lines = [f"atsyn reference {reference[0]} {reference[1]} r1_q 1E-10 r1_qn 2E-10"]
+    lines += [f"atsyn pass_end {ends[0][0]} {ends[0][1]}", f"atsyn fail_end {ends[1][0]} {ends[1][1]}"]
+    low, high = {edge: point.failing for edge in EDGES}, {edge: point.passing for edge in EDGES}
+    for step, goods in enumerate(steps if steps is not None else [(1, 1)] * point.count, 1):
+        tried = {edge: (low[edge] + high[edge]) / 2 for edge in EDGES}
+        for edge, good in zip(EDGES, goods):
+            if good:
+                high[edge] = tried[edge]
+            else:
+                low[edge] = tried[edge]
+        lines.append(f"atsyn step {step} {tried['rise']:.6g} {goods[0]} {tried['fall']:.6g} {goods[1]} r1 1")
+    found = bracket or (low["rise"], high["rise"], low["fall"], high["fall"])
+    lines.append("atsyn bracket " + " ".join(f"{value:.6g}" for value in found))
+    return "\n".join(lines)
 
 
-def bracketed(kind="setup"):
-    search = kit_search(kind)
-    search.take_bracket(made_up(search, 100e-12), made_up(search, np.nan), ("pass", "fail"))
-    return search
+def test_search_reads_its_bracket():
+    point = kit_point()
+    found = point.read(printed(point))
+    assert found.steps == point.count
+    assert found.passing["rise"] - found.failing["rise"] <= constraint.RESOLUTION
+    assert found.passing["rise"] == pytest.approx(point.failing + (point.passing - point.failing) / 2 ** point.count, rel=1e-4)
+    assert found.references["r1"] == {"q": 1e-10, "qn": 2e-10}
 
 
-# the search on made-up outcomes
-
-def test_pass_end_that_fails_names_its_deck():
-    search = kit_search()
-    passing = made_up(search, 100e-12)
-    passing.delays[1, 5, 0] = np.nan
-    with pytest.raises(AtsynError, match=r"deck setup_pass_end: both ends of the bracket fail in the setup of D fall "
-                                         r"at D slew 0.51636 ns and CLK slew 0.51636 ns"):
-        search.take_bracket(passing, made_up(search, np.nan), ("setup_pass_end", "setup_fail_end"))
-
-
-@pytest.mark.parametrize("late, fails", [(109.9e-12, True), (110.2e-12, False)])
-def test_fail_end_that_still_captures_names_its_deck(late, fails):
-    search = kit_search("hold")
-    failing = made_up(search, np.nan)
-    failing.delays[0, 3, :] = late
-    if fails:
-        with pytest.raises(AtsynError, match=r"deck hold_fail_end: both ends of the bracket pass in the hold of D rise"):
-            search.take_bracket(made_up(search, 100e-12), failing, ("hold_pass_end", "hold_fail_end"))
-    else:
-        search.take_bracket(made_up(search, 100e-12), failing, ("hold_pass_end", "hold_fail_end"))
+@pytest.mark.parametrize("lines, message", [
+    ({"reference": (1, 0)}, "the reference run with the data well clear fails for D fall"),
+    ({"ends": ((1, 0), (0, 0))}, "both ends of the bracket fail for D fall"),
+    ({"ends": ((1, 1), (1, 0))}, "both ends of the bracket pass for D rise"),
+])
+def test_search_ends_that_fail_name_the_deck(lines, message):
+    point = kit_point("hold", 2, 1)
+    with pytest.raises(AtsynError, match=rf"deck hold_d2_c1: the hold of D at D slew 1.263 ns and CLK slew 0.51636 ns: {message}"):
+        point.read(printed(point, **lines))
 
 
 def test_step_that_never_switches_is_a_failing_step():
-    search = bracketed()
-    search.next()
-    tried = search.trying.copy()
-    search.take(made_up(search, np.nan))
-    assert (search.failing == tried).all()
-    assert search.open
+    point = kit_point()
+    found = point.read(printed(point, steps=[(0, 0)] + [(1, 1)] * (point.count - 1)))
+    assert found.failing["rise"] == pytest.approx((point.failing + point.passing) / 2, rel=1e-5)
 
 
-@pytest.mark.parametrize("push, passes", [(0.0999, True), (0.1002, False)])
-def test_push_out_limit(push, passes):
-    search = bracketed()
-    search.next()
-    tried = search.trying.copy()
-    search.take(made_up(search, 100e-12 * (1 + push)))
-    assert (search.passing == tried).all() == passes
-    assert (search.failing == tried).all() != passes
+def test_bracket_wider_than_the_resolution_fails():
+    point = kit_point()
+    with pytest.raises(AtsynError, match="still .* ps wide after 3 steps"):
+        point.read(printed(point, steps=[(1, 1)] * 3))
 
 
-@pytest.mark.parametrize("slower", [0, 1])
-def test_slower_output_decides_in_both_orders(slower):
-    search = bracketed()
-    search.next()
-    tried = search.trying.copy()
-    delays = np.full((2, len(search.points), 2), 105e-12)
-    delays[..., slower] = 112e-12
-    search.take(clocked.Outcome(delays))
-    assert (search.failing == tried).all()
+def test_bracket_that_its_steps_do_not_give_fails():
+    point = kit_point()
+    text = printed(point)
+    low, high = point.failing, point.failing + (point.passing - point.failing) / 2 ** point.count
+    with pytest.raises(AtsynError, match="is not the one its steps give"):
+        point.read(printed(point, bracket=(low, high + 0.5e-12, low, high)))
+    assert point.read(text)
 
 
-@pytest.mark.parametrize("share, kept", [(0.0049, False), (0.0051, True)])
-def test_least_push_out_kept_for_the_secant(share, kept):
-    search = bracketed()
-    search.next()
-    search.take(made_up(search, 100e-12 * (1 + share)))
-    assert bool(search.history[0][0]) == kept
+@pytest.mark.parametrize("cut", ["atsyn bracket", "atsyn reference", "atsyn fail_end"])
+def test_missing_or_garbled_search_lines_fail(cut):
+    point = kit_point()
+    text = printed(point)
+    with pytest.raises(AtsynError, match="printed 0"):
+        point.read("\n".join(line for line in text.splitlines() if not line.startswith(cut)))
+    with pytest.raises(AtsynError, match="not numbers"):
+        point.read(text.replace("atsyn pass_end 1 1", "atsyn pass_end 1 x"))
 
 
-def test_at_most_six_steps():
-    search = bracketed()
-    for _ in range(clocked.STEPS):
-        assert search.open
-        search.next()
-        search.take(made_up(search, np.nan))
-    assert not search.open
+def test_more_steps_than_the_count_fail():
+    point = kit_point()
+    steps = [(1, 1)] * point.count + [(1, 1)]
+    with pytest.raises(AtsynError, match="past the count"):
+        point.read(printed(point, steps=steps))
 
 
-@pytest.mark.parametrize("width, open_", [(0.49e-12, False), (0.51e-12, True)])
-def test_resolution_stops_a_search(width, open_):
-    search = bracketed()
-    search.failing = search.passing - width
-    assert search.open == open_
+@pytest.mark.parametrize("kind, row, column, count", [("setup", 0, 0, 11), ("hold", 3, 3, 14)])
+def test_step_count_against_hand_figure(kind, row, column, count):
+    # the first bracket is both ramps plus 1 ns (setup) or 2 ns (hold): 1.062 ns at the fastest slews and
+    # 10.358 ns at the slowest, so 11 and 14 halvings to 1 ps
+    point = kit_point(kind, row, column)
+    assert point.passing - point.failing == pytest.approx({"setup": 1.062e-9, "hold": 10.358e-9}[kind], rel=1e-3)
+    assert point.count == count
 
 
-@pytest.mark.parametrize("share, taken", [(0.019, False), (0.021, True), (0.979, True), (0.981, False)])
-def test_secant_guess_near_an_end_gives_way_to_halving(share, taken):
-    # two points on a line through 1/PUSH at low + share * width
-    low, high, root = 0.0, 100e-12, share * 100e-12
-    history = [(root + 10e-12, 1 / clocked.PUSH + 1.0), (root + 20e-12, 1 / clocked.PUSH + 2.0)]
-    found = clocked.guess(low, high, history, True)
-    assert found == pytest.approx(root if taken else 50e-12)
+def evaluated(expression, times, point):
+    names = {"t_rise": times[0], "t_fall": times[1], "rc": point.clock_ramp, "rd": point.data_ramp, "supply": SUPPLY}
+    return eval(expression.strip("{}"), {"max": max}, names)
 
 
-def test_one_point_guess_never_below_the_middle():
-    # a push-out of 5 % half way up: false position against the failing end lands at a quarter
-    assert clocked.guess(0.0, 100e-12, [(50e-12, 20.0)], True) == pytest.approx(50e-12)
-    assert clocked.guess(0.0, 100e-12, [(80e-12, 10.5)], True) == pytest.approx(80e-12 * 10 / 10.5)
+@pytest.mark.parametrize("kind", constraint.KINDS)
+@pytest.mark.parametrize("row, column", [(0, 0), (0, 3), (3, 0), (3, 3)])
+def test_deck_edges_in_order(kind, row, column):
+    """Both sources rise in time at the failing end, the passing end and the reference, and the idle clock edge of
+    the second history falls with the data edge once the ramps allow it."""
+    point = kit_point(kind, row, column)
+    deck, may_fail = point.deck()
+    assert len(may_fail) == 2 * len(point.tests)
+    for time in (point.failing, point.passing, point.reference):
+        for source in ("Vclock", "Vdata"):
+            points = re.search(rf"^{source} \S+ 0 pwl\((.*)\)$", deck.text, re.M).group(1).split()
+            instants = [evaluated(value, (time, time), point) for value in points[::2]]
+            assert all(later > earlier for earlier, later in zip(instants, instants[1:])), (source, time)
+    if kind == "setup":
+        test = next(test for test in point.tests if test.history == "idle_edge")
+        idle = evaluated(point.idle_edge(test), (point.reference, point.reference), point)
+        assert idle == pytest.approx(point.edges[test.edge] - point.reference)
 
 
-def test_halving_after_a_step_that_did_not_halve():
-    history = [(30e-12, 12.0), (40e-12, 14.0)]
-    assert clocked.guess(0.0, 100e-12, history, False) == pytest.approx(50e-12)
+# a search's judgement of one run, in ngspice on made-up measures
+
+def judged(tmp_path, point, values):
+    """good_<tag> and good_<edge> of the verdict lines, given {name: value}; an unset delay reads -1, as after a
+    measure that failed."""
+    tags = [f"{test.tag}_{output}" for test in point.tests for output in ("q", "qn")]
+    lines = ["* verdicts on made-up measures", "Vdummy dummy 0 1", "Rdummy dummy 0 1k", ".control"]
+    lines += [f"let reference_{tag} = {values.get(f'reference_{tag}', 100e-12):g}" for tag in tags]
+    lines += ["op"]
+    for tag in tags:
+        test = next(test for test in point.tests if test.tag == tag.split("_")[0])
+        output = tag.split("_")[1].upper()
+        lines += [f"let delay_{tag} = {values.get(f'delay_{tag}', 100e-12):g}",
+                  f"let before_{tag} = {values.get(f'before_{tag}', test.before[output] * SUPPLY):g}",
+                  f"let final_{tag} = {values.get(f'final_{tag}', test.after[output] * SUPPLY):g}"]
+    lines += point.verdicts(False)
+    names = [f"good_{test.tag}" for test in point.tests] + ["good_rise", "good_fall"]
+    lines += ["echo atsyn judged " + " ".join(f"{name} $&{name}" for name in names), ".endc", ".end", ""]
+    folder = tmp_path / f"judged_{len(list(tmp_path.iterdir()))}"
+    spice.run("\n".join(lines), folder, CORNER)
+    said = re.search(r"^atsyn judged (.*)$", (folder / "ngspice.out").read_text(), re.M).group(1).split()
+    return {name: int(float(value)) for name, value in zip(said[::2], said[1::2])}
 
 
-def test_tables_are_constrained_by_related():
-    search = kit_search()
-    for copy, (row, column) in enumerate(search.points):
-        search.passing[:, copy] = 1000 * row + column
-    table = search.table(0)
-    assert table.shape == (len(search.constrained), len(search.related))
-    assert table[2, 1] == 2001
+@pytest.mark.parametrize("push, good", [(0.0999, 1), (0.1002, 0)])
+def test_push_out_limit(tmp_path, push, good):
+    point = kit_point()
+    found = judged(tmp_path, point, {"delay_r1_q": 100e-12 * (1 + push)})
+    assert found["good_r1"] == good and found["good_rise"] == good and found["good_fall"] == 1
 
 
-@pytest.mark.parametrize("kind", clocked.KINDS)
-def test_deck_edges_in_order_at_both_ends(kind):
-    search = kit_search(kind)
-    for times in (search.passing, search.failing, (search.passing + search.failing) / 2):
-        deck, may_fail = search.deck(times, "check")
-        sources = re.findall(r"^V(?:clock|data)_\d+ \S+ 0 pwl\(([^)]*)\)", deck.text, re.M)
-        assert len(sources) == 2 * 16
-        for points in sources:
-            instants = [float(value) for value in points.split()[::2]]
-            assert all(later > earlier for earlier, later in zip(instants, instants[1:])), points
-        assert len(re.findall(r"^X\d+ ", deck.text, re.M)) == 16
-        assert len(may_fail) == 2 * 16 * 2
+@pytest.mark.parametrize("slower", ["q", "qn"])
+def test_slower_output_decides_in_both_orders(tmp_path, slower):
+    point = kit_point()
+    faster = "qn" if slower == "q" else "q"
+    found = judged(tmp_path, point, {f"delay_f3_{slower}": 112e-12, f"delay_f3_{faster}": 105e-12})
+    assert found["good_f3"] == 0 and found["good_fall"] == 0
+
+
+@pytest.mark.parametrize("worse", ["f3", "f7"])
+def test_worse_history_decides_in_both_orders(tmp_path, worse):
+    point = kit_point()
+    assert {test.tag: test.history for test in point.tests if test.data_edge == "fall"} == {"f3": "idle", "f7": "idle_edge"}
+    found = judged(tmp_path, point, {f"delay_{worse}_q": 115e-12})
+    assert found[f"good_{worse}"] == 0 and found["good_fall"] == 0 and found["good_rise"] == 1
+
+
+def test_measure_that_failed_fails_the_test(tmp_path):
+    point = kit_point("hold")
+    found = judged(tmp_path, point, {"delay_r1_qn": -1})
+    assert found["good_r1"] == 0 and found["good_rise"] == 0 and found["good_fall"] == 1
+
+
+@pytest.mark.parametrize("name, level, good", [("before_r1_q", 0.099, 1), ("before_r1_q", 0.101, 0),
+                                               ("final_r1_q", 0.901, 1), ("final_r1_q", 0.899, 0)])
+def test_levels_within_ten_percent_of_their_rails(tmp_path, name, level, good):
+    point = kit_point()
+    assert judged(tmp_path, point, {name: level * SUPPLY})["good_r1"] == good
+
+
+def test_crossing_after_the_window_fails(tmp_path):
+    point = kit_point()
+    test = point.tests[0]
+    late = point.window(test)[2] - point.edges[test.edge]
+    found = judged(tmp_path, point, {"reference_r1_q": late, "delay_r1_q": late * 1.01})
+    assert found["good_r1"] == 0
 
 
 # the flip-flop on a small grid, its schematic standing in for the extracted netlist
@@ -238,18 +286,20 @@ def stated(result, kind, data_edge, row, column):
     return constraint.values[data_edge][row, column]
 
 
-@pytest.mark.parametrize("kind", clocked.KINDS)
-def test_constraint_against_direct_transient(small, tmp_path, kind):
-    """Captures within the push-out at the stated time and is disturbed 30 % short of it, at the fastest slews."""
+@pytest.mark.parametrize("kind", constraint.KINDS)
+def test_constraint_against_bisection(small, tmp_path, kind):
+    """At the fastest slews each data edge's table point lies within 5 % or 2 ps of a bisection to 1 ps in decks
+    written apart from the search, the worse history kept."""
     result, netlist_path, _lib, _count = small
-    for data_edge in ("rise", "fall"):
+    for data_edge in EDGES:
         value = stated(result, kind, data_edge, 0, 0)
-        assert value > 20e-12, "the check needs a time well away from zero"
-        reference = direct(netlist_path, tmp_path / "far", kind, data_edge, FAST, FAST, 3e-9)
-        at_value = direct(netlist_path, tmp_path / "at", kind, data_edge, FAST, FAST, value)
-        short = direct(netlist_path, tmp_path / "short", kind, data_edge, FAST, FAST, 0.7 * value)
-        assert at_value is not None and at_value <= 1.1 * reference, (kind, data_edge, value)
-        assert short is None or short > 1.1 * reference, (kind, data_edge, value)
+        runner = bisection.Runner(NAME, netlist_path, CORNER, tmp_path / data_edge, float(LOADS[0]))
+        limits = [runner.limit(bisection.Trial(kind, data_edge, history, written, FAST, FAST))
+                  for history, written in bisection.HISTORIES[kind]]
+        within, allowed = bisection.verdict(value, bisection.worst(limits))
+        assert within, (kind, data_edge, value, limits, allowed)
+        # each side's own bracket is 1 ps, so the two decks can place the same limit up to that far apart
+        assert value >= bisection.worst(limits) - bisection.RESOLUTION, "the table must not lie short of the limit"
 
 
 def test_setup_table_is_data_by_clock(small, tmp_path):
@@ -374,8 +424,8 @@ def test_leakage_against_operating_point(small, tmp_path, when, nodes):
 
 
 def test_small_grid_deck_count(small):
-    # rest, one clock row, and for setup and hold a bracket of two decks and at most six steps
-    assert small[3] <= 2 + 2 * (2 + clocked.STEPS)
+    # rest, one clock row, and a search for each of the four points of setup and of hold
+    assert small[3] == 1 + 1 + 2 * 4
 
 
 def test_liberty_reads_back(small):
@@ -429,13 +479,11 @@ def test_wrong_next_state_fails_at_rest(tmp_path):
 
 
 def test_late_end_that_still_captures_fails_in_ngspice(tmp_path):
-    """A real bracket whose failing end is moved up to its passing end."""
-    cell = dff_cell()
-    table_grid = characterise.Grid(CORNER, SUPPLY, np.array([SLEW]), LOADS, np.array([FAST]), np.array([FAST]))
-    search = clocked.Search(cell, "setup", table_grid)
-    search.failing = search.passing.copy()
-    (passing, pass_fail), (failing, fail_fail) = search.first()
-    results = list(characterise.run_each([(passing, tmp_path / "pass", CORNER, pass_fail),
-                                          (failing, tmp_path / "fail", CORNER, fail_fail)], 2))
-    with pytest.raises(AtsynError, match="deck setup_fail_end: both ends of the bracket pass"):
-        search.take_bracket(search.outcome(results[0]), search.outcome(results[1]), ("setup_pass_end", "setup_fail_end"))
+    """A real search whose failing end is moved up to 1 ps short of its passing end."""
+    point = kit_point()
+    point.failing = point.passing - 1e-12
+    point.count = 0
+    deck, may_fail = point.deck()
+    values = characterise.run_deck((deck, tmp_path / "search", CORNER, may_fail))
+    with pytest.raises(AtsynError, match="deck setup_d0_c0: .* both ends of the bracket pass for D rise"):
+        point.read(values["printed"])

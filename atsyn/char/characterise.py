@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from atsyn import function, kit, liberty, netlist, spice
-from atsyn.char import clocked, decks
+from atsyn.char import clocked, constraint, decks
 from atsyn.char.decks import EDGES
 from atsyn.errors import AtsynError
 
@@ -118,6 +118,8 @@ def run_deck(job):
     may_fail = rest[0] if rest else ()
     try:
         values = spice.run(deck.text, folder, corner_name, measures=deck.measures, may_fail=may_fail)
+        if deck.printed:
+            values["printed"] = (Path(folder) / "ngspice.out").read_text()
         if deck.follow:
             second = deck.follow(Path(folder))
             values.update(spice.run(second.text, Path(folder) / second.name, corner_name, measures=second.measures))
@@ -232,72 +234,58 @@ def characterise(names, corner_name, folder, schematics="cells", extracted="buil
     def job(cell, deck, may_fail=()):
         return (deck, Path(folder) / cell.name / deck.name, corner_name, may_fail)
 
-    jobs, spans, searches = [], [], {}
+    # Each cell's deck at rest comes first, so that a netlist that does not do its function stops the run
+    # with that said before any of its rows is read. The searches, the longest jobs, start next.
+    rests, searches, planned = [], [], []
     for cell in cells:
         shutil.rmtree(Path(folder) / cell.name, ignore_errors=True)
         if cell.storage:
             if table_grid.constrained is None:
                 raise AtsynError(f"{cell.name} is clocked, and the grid of {table_grid.corner} has no constraint slews")
             rows = clocked.plan_rows(cell, table_grid)
-            cell_decks = [clocked.rest_deck(cell)] + [clocked.row_deck(cell, row) for row in rows]
-            searches[cell.name] = [clocked.Search(cell, kind, table_grid) for kind in clocked.KINDS]
+            rests.append(job(cell, clocked.rest_deck(cell)))
+            planned.append((rows, [job(cell, clocked.row_deck(cell, row)) for row in rows]))
+            searches += [(cell, kind, point) for kind in constraint.KINDS for point in constraint.points(cell, kind, table_grid)]
         else:
             rows = plan(cell, table_grid)
-            cell_decks = [decks.rest_deck(cell)] + [decks.row_deck(cell, row) for row in rows]
-        spans.append((len(jobs), rows))
-        jobs += [job(cell, deck) for deck in cell_decks]
-    fixed = len(jobs)
-    # the two ends of every bracket run beside the tables
-    for cell in cells:
-        for search in searches.get(cell.name, []):
-            jobs += [job(cell, deck, may_fail) for deck, may_fail in search.first()]
+            rests.append(job(cell, decks.rest_deck(cell)))
+            planned.append((rows, [job(cell, decks.row_deck(cell, row)) for row in rows]))
+    jobs = rests + [job(cell, *point.deck()) for cell, _kind, point in searches]
+    jobs += [each for _rows, row_jobs in planned for each in row_jobs]
 
-    # Each cell's deck at rest comes first, so that a netlist that does not do its function stops the run
-    # with that said, before any of its rows is read.
     results, states = [], {}
-    firsts = {first: cell for cell, (first, _rows) in zip(cells, spans)}
     for index, values in enumerate(run_each(jobs, count)):
-        if index in firsts:
-            cell = firsts[index]
-            if cell.storage:
-                states[cell.name] = clocked.leakage(cell, values, table_grid, LEVEL)
-            else:
-                states[cell.name] = leakage(cell, values, table_grid)
+        if index < len(cells):
+            cell = cells[index]
+            states[cell.name] = (clocked.leakage(cell, values, table_grid, LEVEL) if cell.storage
+                                 else leakage(cell, values, table_grid))
         results.append(values)
 
-    ends = iter(results[fixed:])
-    every = [search for cell in cells for search in searches.get(cell.name, [])]
-    for search in every:
-        passing, failing = next(ends), next(ends)
-        search.take_bracket(search.outcome(passing), search.outcome(failing),
-                            (f"{search.kind}_pass_end", f"{search.kind}_fail_end"))
-    count_run = len(jobs)
-    while any(search.open for search in every):
-        live = [search for search in every if search.open]
-        steps = [job(search.cell, *search.next()) for search in live]
-        for search, values in zip(live, run_each(steps, count)):
-            search.take(search.outcome(values))
-        count_run += len(steps)
+    found = {}
+    for (cell, kind, point), values in zip(searches, results[len(cells):]):
+        found.setdefault((cell.name, kind), []).append(point.read(values["printed"]))
+    row_results = iter(results[len(cells) + len(searches):])
 
     characterised = []
-    for cell, cell_area, (first, rows) in zip(cells, areas, spans):
-        row_results = results[first + 1:first + 1 + len(rows)]
+    for cell, cell_area, (rows, row_jobs) in zip(cells, areas, planned):
+        row_values = [next(row_results) for _ in row_jobs]
         functions = {output: function.liberty(tree, cell.storage) for output, tree in cell.trees.items()}
         if not cell.storage:
-            arcs, capacitance = gather(cell, rows, row_results, table_grid)
+            arcs, capacitance = gather(cell, rows, row_values, table_grid)
             characterised.append(Result(cell.name, cell_area, cell.inputs, cell.outputs, functions, capacitance,
                                         states[cell.name], arcs))
             continue
         edge = "rising" if cell.storage.edge == "rise" else "falling"
-        figures = clocked.gather_rows(cell, rows, row_results, table_grid, decks.SETTLED)
+        figures = clocked.gather_rows(cell, rows, row_values, table_grid, decks.SETTLED)
         arcs = [Arc(output, cell.storage.clock, "non_unate", tables["delay"], tables["slew"], tables["energy"], f"{edge}_edge")
                 for output, tables in figures.tables.items()]
-        constraints = [Constraint(search.data, search.clock, f"{search.kind}_{edge}",
-                                  {name: search.table(at) for at, name in enumerate(EDGES)}, search.width)
-                       for search in searches[cell.name]]
+        constraints = []
+        for kind in constraint.KINDS:
+            values, width = constraint.tables(cell, kind, table_grid, found[(cell.name, kind)])
+            constraints.append(Constraint(cell.storage.data[0], cell.storage.clock, f"{kind}_{edge}", values, width))
         characterised.append(Result(cell.name, cell_area, cell.inputs, cell.outputs, functions, figures.capacitance,
                                     states[cell.name], arcs, cell.storage, constraints, figures.pin_energy))
-    return table_grid, characterised, count_run
+    return table_grid, characterised, len(jobs)
 
 
 def commit():

@@ -1,4 +1,4 @@
-"""Decks of clocked cells: clock-to-output rows, every state at rest, and the setup and hold searches."""
+"""Decks of clocked cells: clock-to-output rows and every state at rest."""
 
 import dataclasses
 import functools
@@ -12,27 +12,17 @@ from atsyn.char import decks
 from atsyn.char.decks import EDGES, LOWER, OPTIONS, SETTLE, SETTLE_PER_FARAD, START, STEP, UPPER
 from atsyn.errors import AtsynError
 
-# Setup and hold are the data times at which clock-to-output has grown by this share.
-PUSH = 0.1
-STEPS = 6
-# At the ends of a bracket a data edge ends this long before the clock edge starts, or starts this long after
-# it ends.
-GAP = 1.0e-9
-# a search stops once its bracket is this narrow
-RESOLUTION = 0.5e-12
-# Push-outs under this are left out of the secant, being mostly noise of the time step.
-PUSH_LEAST = 0.005
-# a secant guess this close to an end of the bracket gives way to halving
-EDGE_SHARE = 0.02
-# A search compares delays of one copy with each other, so its time step is left to ngspice's own error control
-# up to 0.5 ns between edges. On a search deck of the SSTC flip-flop this kept delays within 1 ps of the table
-# decks' settings, in under a third of the time.
-SEARCH_STEP = 0.5e-9
-SEARCH_OPTIONS = ".option method=gear reltol=1e-3 chgtol=1e-16"
 # edges that only lead up to a state, in the deck at rest
 QUICK = 50e-12
+# A floating node can take a millisecond to settle (the SSTC master's high output with CLK held high), and an
+# operating point seeded before that can land on a state that the cell never reaches, so each state is held this
+# long before its node voltages are written.
+HOLD = 2e-3
+# The hold needs no edge accuracy, only its settled levels, so the time step is left to ngspice's default error
+# control, up to this step.
+REST_OPTIONS = ".option method=gear reltol=1e-3 chgtol=1e-16"
+REST_STEP = 10e-6
 NODES = "nodes.txt"
-KINDS = ("setup", "hold")
 # an output at rest lies within this share of the swing from its rail
 LEVEL = 0.1
 
@@ -204,12 +194,14 @@ def condition(cell, state, stored_state):
 
 
 def rest_deck(cell):
-    """Each copy loads a state with one clock edge, then sets its inputs. The transient only reaches the state,
-    and its node voltages start the operating point of the deck that follows, which gives the leakage."""
+    """Each copy loads a state with one clock edge, then sets its inputs and holds them. The outputs are read at the
+    end of the hold, and the node voltages there start the operating point of the deck that follows, which gives
+    the leakage."""
     clock, data, active = roles(cell)
     length = ramp(QUICK)
-    load_at, clock_at, data_at, rest_at = 1e-9, 3e-9, 4e-9, 9e-9
-    lines = [f"* {cell.name} every input state with either state stored", f".include {Path(cell.netlist).resolve()}", OPTIONS]
+    load_at, clock_at, data_at, rest_at = 1e-9, 3e-9, 4e-9, HOLD
+    lines = [f"* {cell.name} every input state with either state stored", f".include {Path(cell.netlist).resolve()}",
+             REST_OPTIONS]
     measures = []
     for copy, (state, stored_state) in enumerate(rest_states(cell)):
         loading = next(level for level in (0, 1) if stored(cell, level) == stored_state)
@@ -223,7 +215,7 @@ def rest_deck(cell):
         for output in cell.outputs:
             lines.append(f".meas tran level_{output.lower()}_{copy} find v({decks.node(output, copy)}) at={rest_at:.6g}")
             measures.append(f"level_{output.lower()}_{copy}")
-    lines += ["", ".control", f"tran 10p {rest_at + 0.1e-9:.6g}", f"wrnodev {NODES}", ".endc", ".end", ""]
+    lines += ["", ".control", f"tran 10p {rest_at + 1e-9:.6g} 0 {REST_STEP:.6g}", f"wrnodev {NODES}", ".endc", ".end", ""]
     return decks.Deck(cell.name, "rest", "\n".join(lines), tuple(measures), functools.partial(operating_deck, cell))
 
 
@@ -385,220 +377,3 @@ def gather_rows(cell, rows, results, table_grid, settled):
         if min(edges.values()) <= 0:
             raise AtsynError(f"{cell.name} at {table_grid.corner}: pin {pin} takes no charge ({edges})")
     return RowFigures(tables, capacitance, pin_energy)
-
-
-# setup and hold
-
-@dataclasses.dataclass
-class Outcome:
-    """What one deck of a search found: each test's output delays (nan where the step failed)."""
-    delays: np.ndarray  # data edge, point, output
-
-
-class Search:
-    """Setup or hold of both data edges on the constraint grid, every point a copy of the cell in one deck.
-
-    A copy loads the opposite state, meets the rising data test at its second clock edge, loads the opposite
-    state again, and meets the falling data test at its fourth. A test passes when every output crosses half
-    swing inside its window, ends at the right rail, and is at most PUSH later than at the bracket's passing
-    end. Setup counts the data edge before the clock edge and hold after it, so that in both a larger time
-    passes.
-    """
-
-    def __init__(self, cell, kind, table_grid):
-        if kind not in KINDS:
-            raise AtsynError(f"unknown constraint {kind!r}")
-        self.cell, self.kind, self.corner = cell, kind, table_grid.corner
-        self.clock, self.data, self.active = roles(cell)
-        self.supply = table_grid.supply
-        self.load = float(table_grid.loads[0])
-        self.constrained = np.asarray(table_grid.constrained, float)
-        self.related = np.asarray(table_grid.related, float)
-        self.points = [(row, column) for row in range(len(self.constrained)) for column in range(len(self.related))]
-        self.data_ramps = np.array([ramp(self.constrained[row]) for row, _ in self.points])
-        self.clock_ramps = np.array([ramp(self.related[column]) for _, column in self.points])
-        # The edges overlap nowhere at either end. A setup fails once the data edge starts after the clock edge
-        # has ended, but every other end needs GAP for the cell to settle.
-        overlap = self.data_ramps / 2 + self.clock_ramps / 2
-        self.passing = np.tile(overlap + GAP, (2, 1))
-        self.failing = np.tile(-overlap - (GAP if kind == "hold" else 0.0), (2, 1))
-        self.history = [[[] for _ in self.points] for _ in EDGES]  # (time, 1 / push-out) of each test
-        self.shrunk = np.ones((2, len(self.points)), bool)
-        self.references = None
-        self.trying = None
-        self.steps = 0
-        # the clock's half period leaves room for the widest bracket, and for a data edge between tests
-        widest_clock, widest_data = self.clock_ramps.max(), self.data_ramps.max()
-        self.half = widest_clock + 2 * widest_data + 3 * GAP
-        self.edges = [START + widest_clock / 2 + self.half + 2 * self.half * at for at in range(4)]
-        self.settle = widest_clock / 2 + GAP + widest_data / 2
-
-    # decks
-
-    def tests(self):
-        """(captured data level, clock edge index, output levels before, after) for each data edge."""
-        found = []
-        for edge in (0, 1):
-            level = 1 - edge  # the data level after a rise is 1
-            captured = level if self.kind == "setup" else 1 - level
-            after = shown(self.cell, stored(self.cell, captured))
-            before = shown(self.cell, stored(self.cell, 1 - captured))
-            found.append((captured, 1 + 2 * edge, before, after))
-        return found
-
-    def deck(self, times, name):
-        cell, clock, data = self.cell, self.clock, self.data
-        lines = [f"* {cell.name} {self.kind} of {data} to {clock}, {len(self.points)} points of the constraint grid, one copy each",
-                 f".include {Path(cell.netlist).resolve()}", SEARCH_OPTIONS, ""]
-        measures, may_fail = [], []
-        half, edges = self.half, self.edges
-        for copy, (row, column) in enumerate(self.points):
-            clock_changes = []
-            for middle in edges:
-                clock_changes += [(middle, self.clock_ramps[copy], self.active), (middle + half, self.clock_ramps[copy], 1 - self.active)]
-            data_changes, start_level = self.data_changes(copy, times[:, copy])
-            nodes = {clock: f"{clock.lower()}_{copy}", data: f"{data.lower()}_{copy}"}
-            nodes.update({output: decks.node(output, copy) for output in cell.outputs})
-            lines += [f"* copy {copy}, {data} slew {self.constrained[row] * 1e9:g} ns, {clock} slew {self.related[column] * 1e9:g} ns",
-                      f"Vclock_{copy} {nodes[clock]} 0 {waveform(1 - self.active, clock_changes)}",
-                      f"Vdata_{copy} {nodes[data]} 0 {waveform(start_level, data_changes)}",
-                      *decks.instance(cell, copy, nodes)]
-            lines += [f"Cload_{output.lower()}_{copy} {decks.node(output, copy)} 0 {self.load:.6g}" for output in cell.outputs]
-            for edge, (_captured, at, before, after) in enumerate(self.tests()):
-                opens, closes = self.window(at)
-                for output in cell.outputs:
-                    net = decks.node(output, copy)
-                    tag = f"{EDGES[edge][0]}_{output.lower()}_{copy}"
-                    if before[output] != after[output]:
-                        out_edge = EDGES[1 - after[output]]
-                        lines.append(f".meas tran delay_{tag} trig v({nodes[clock]}) val={{supply/2}} {EDGES[1 - self.active]}=1 "
-                                     f"td={opens:.6g} targ v({net}) val={{supply/2}} {out_edge}=1 td={opens:.6g}")
-                        may_fail.append(f"delay_{tag}")
-                    lines.append(f".meas tran final_{tag} find v({net}) at={closes:.6g}")
-                    measures.append(f"final_{tag}")
-            lines.append("")
-        end = edges[-1] + half
-        lines += [f".tran {SEARCH_STEP:.6g} {end + SEARCH_STEP:.6g}", ".end", ""]
-        return decks.Deck(cell.name, name, "\n".join(lines), tuple(measures)), tuple(may_fail)
-
-    def window(self, at):
-        """From the middle of the idle phase before a test's clock edge to the start of the next idle edge."""
-        middle = self.edges[at]
-        return middle - self.half / 2, middle + self.half - self.clock_ramps.max() / 2
-
-    def data_changes(self, copy, times):
-        """The data source of one copy: its level at the start and its edges, with the tests at the given times."""
-        length, edges, later = self.data_ramps[copy], self.edges, self.settle - self.half
-        if self.kind == "setup":
-            # load 0, rise before the second edge, load 1 again at the third, fall before the fourth
-            return [(edges[1] - times[0], length, 1), (edges[3] - times[1], length, 0)], 0
-        # load 1, fall early in the idle phase, rise after the second edge, fall, load 0 at the third, rise,
-        # then fall after the fourth
-        return [(edges[1] + later, length, 0), (edges[1] + times[0], length, 1), (edges[2] + later, length, 0),
-                (edges[3] + later, length, 1), (edges[3] + times[1], length, 0)], 1
-
-    def outcome(self, values):
-        """Delays by data edge, point and output, nan for a test that failed."""
-        delays = np.full((2, len(self.points), len(self.cell.outputs)), np.nan)
-        for edge, (_captured, at, before, after) in enumerate(self.tests()):
-            _opens, closes = self.window(at)
-            for copy in range(len(self.points)):
-                for place, output in enumerate(self.cell.outputs):
-                    tag = f"{EDGES[edge][0]}_{output.lower()}_{copy}"
-                    if abs(values[f"final_{tag}"] - after[output] * self.supply) > LEVEL * self.supply:
-                        continue
-                    if before[output] == after[output]:
-                        delays[edge, copy, place] = 0.0
-                        continue
-                    delay = values.get(f"delay_{tag}")
-                    if delay is not None and self.edges[at] + delay <= closes:
-                        delays[edge, copy, place] = delay
-        return Outcome(delays)
-
-    # the search
-
-    def first(self):
-        """The two ends of the bracket, each a deck."""
-        return [self.deck(self.passing, f"{self.kind}_pass_end"), self.deck(self.failing, f"{self.kind}_fail_end")]
-
-    def pushed(self, outcome):
-        """Each test's push-out over the passing end, the worst output kept; inf where the test failed."""
-        with np.errstate(divide="ignore", invalid="ignore"):
-            share = np.where(self.references > 0, outcome.delays / self.references - 1, 0.0)
-        share = np.where(np.isnan(outcome.delays), np.inf, share)
-        return share.max(axis=2)
-
-    def take_bracket(self, passing, failing, names):
-        if np.isnan(passing.delays).any():
-            edge, copy = (int(at) for at in np.argwhere(np.isnan(passing.delays).any(axis=2))[0])
-            raise AtsynError(self.failed_bracket(names[0], edge, copy, "both ends of the bracket fail"))
-        self.references = passing.delays
-        share = self.pushed(failing)
-        if (share <= PUSH).any():
-            edge, copy = (int(at) for at in np.argwhere(share <= PUSH)[0])
-            raise AtsynError(self.failed_bracket(names[1], edge, copy, "both ends of the bracket pass"))
-        self.record(self.failing, share)
-
-    def failed_bracket(self, name, edge, copy, what):
-        row, column = self.points[copy]
-        return (f"{self.cell.name} at {self.corner}, deck {name}: {what} in the {self.kind} of {self.data} {EDGES[edge]} at "
-                f"{self.data} slew {self.constrained[row] * 1e9:g} ns and {self.clock} slew {self.related[column] * 1e9:g} ns")
-
-    def record(self, times, share):
-        """Keep each measured push-out as its inverse, which grows about in proportion to the time from the
-        point where the cell stops switching."""
-        for edge, copy in np.ndindex(share.shape):
-            if PUSH_LEAST <= share[edge, copy] < np.inf:
-                self.history[edge][copy].append((float(times[edge, copy]), 1 / float(share[edge, copy])))
-
-    @property
-    def open(self):
-        return self.steps < STEPS and ((self.passing - self.failing) > RESOLUTION).any()
-
-    def next(self):
-        """A secant step on the inverse push-out where two measured points are known, false position against the
-        failing end where one is, and halving where none is or the bracket did not halve last time."""
-        self.trying = self.passing.copy()
-        for edge, copy in np.ndindex(self.passing.shape):
-            low, high = self.failing[edge, copy], self.passing[edge, copy]
-            if high - low > RESOLUTION:
-                self.trying[edge, copy] = guess(low, high, self.history[edge][copy], self.shrunk[edge, copy])
-        self.steps += 1
-        return self.deck(self.trying, f"{self.kind}_step{self.steps}")
-
-    def take(self, outcome):
-        share = self.pushed(outcome)
-        live = (self.passing - self.failing) > RESOLUTION
-        width = self.passing - self.failing
-        passes = live & (share <= PUSH)
-        fails = live & (share > PUSH)
-        self.passing = np.where(passes, self.trying, self.passing)
-        self.failing = np.where(fails, self.trying, self.failing)
-        self.shrunk = np.where(live, self.passing - self.failing <= width / 2, self.shrunk)
-        self.record(np.where(live, self.trying, np.nan), np.where(live, share, np.inf))
-
-    def table(self, edge):
-        """The passing end of each point, constrained slew by related slew."""
-        return self.passing[edge].reshape(len(self.constrained), len(self.related)).copy()
-
-    @property
-    def width(self):
-        return float((self.passing - self.failing).max())
-
-
-def guess(low, high, history, shrunk):
-    """The next time to try inside (low, high)."""
-    width, target, middle = high - low, 1 / PUSH, (low + high) / 2
-    found = None
-    if len(history) >= 2:
-        (first, first_value), (second, second_value) = history[-2:]
-        if second_value != first_value:
-            found = second + (target - second_value) * (second - first) / (second_value - first_value)
-    elif len(history) == 1:
-        # False position against the failing end, taken as no push-out at all. Where that end lies far below
-        # the point where switching stops, this guess falls short, so it is never taken below the middle.
-        time, value = history[0]
-        found = max(low + (time - low) * target / value, middle)
-    if found is None or not shrunk or not low + EDGE_SHARE * width < found < high - EDGE_SHARE * width:
-        return middle
-    return found

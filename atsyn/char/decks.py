@@ -69,6 +69,8 @@ class Deck:
     measures: tuple
     # a second deck made from the first one's run folder, run after it in the same job
     follow: object = None
+    # whether the run's printed lines are wanted, as for a search that its control block runs
+    printed: bool = False
 
 
 def flipped(edge):
