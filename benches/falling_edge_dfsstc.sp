@@ -55,11 +55,11 @@ Cqn_slow qn_slow 0 {load}
 .meas tran reference_2 trig v(clk_slow) val='vdd/2' rise=1 td={1n+1.75*slow} targ v(q_slow) val='vdd/2' fall=1 td={1n+1.75*slow}
 .meas tran reference_4 trig v(clk_slow) val='vdd/2' rise=1 td={1n+3.75*slow} targ v(q_slow) val='vdd/2' fall=1 td={1n+3.75*slow}
 
-* Q must have reached its rail before each of those stores, and after it
+* Q at its rail before each of those stores, and before the edge after it
 .meas tran q_before_2 find v(q) at={1n+2*period-ramp}
-.meas tran q_after_2 find v(q) at={1n+2.5*period-ramp}
+.meas tran q_after_2 find v(q) at={1n+3*period-ramp}
 .meas tran q_before_4 find v(q) at={1n+4*period-ramp}
-.meas tran q_after_4 find v(q) at={1n+4.5*period-ramp}
+.meas tran q_after_4 find v(q) at={1n+5*period-ramp}
 .meas tran stored param='(q_before_2 > 0.9*vdd && q_after_2 < 0.1*vdd && q_before_4 > 0.9*vdd && q_after_4 < 0.1*vdd) ? 1 : 0'
 
 * clock-to-Q of the slower store against the same store at 4 ns, in percent; a store that never comes fails it

@@ -44,18 +44,26 @@ CAPTURES = [0, 1, 0, 1, 0]
 def test_schematic_ports_and_devices():
     cell = netlist.read(SCHEMATIC)
     assert cell.ports == PORTS
-    assert len(cell.devices) == 22
+    assert len(cell.devices) == 24
     assert cell.inputs == ["D", "CLK"] and cell.outputs == ["Q", "QN"]
 
 
-def test_master_keeps_the_paper_sizes(row):
-    """Every device of the p-latch and its inverter at the least contacted width, the clocked p-device at twice it."""
-    master = [device for device in netlist.read(SCHEMATIC).devices if {device.drain, device.source} & MASTER_NETS]
-    assert len(master) == 9
-    clocked = [device for device in master if device.gate == "CLK"]
-    assert [device.kind for device in clocked] == ["p"]
-    assert clocked[0].w == 2 * row.min_width
-    assert all(device.w == row.min_width for device in master if device not in clocked)
+def test_master_keeps_the_paper_ratio(row):
+    """The paper's rule for the p-latch at twice its scale: the clocked p-device twice as wide as the cross-coupled
+    p-devices, the inverter on cp and the clamps, which are twice the least width. The input pair takes the widest
+    N finger and the keepers the least width."""
+    master = {device.name: device for device in netlist.read(SCHEMATIC).devices if {device.drain, device.source} & MASTER_NETS}
+    assert len(master) == 11
+    scale = 2 * row.min_width
+    assert [device.kind for device in master.values() if device.gate == "CLK"] == ["p"]
+    assert master["MP1"].w == 2 * scale
+    for name in ("MP2", "MP3", "MN3", "MP4", "MN4", "MN5"):
+        assert master[name].w == scale, name
+    assert (master["MN1"].gate, master["MN2"].gate) == ("db", "D")
+    assert master["MN1"].w == master["MN2"].w == row.max_width("n")
+    keepers = [device for device in master.values() if device.kind == "n" and {device.gate, device.drain} == {"m", "mb"}]
+    assert sorted(device.name for device in keepers) == ["MN13", "MN14"]
+    assert all(device.w == row.min_width and device.source == "VSS" for device in keepers)
 
 
 def fingers(device, row):
@@ -64,7 +72,9 @@ def fingers(device, row):
 
 
 def test_sizes_leave_poly_lanes_and_split_columns(row):
-    devices = netlist.read(SCHEMATIC).devices
+    """Every device but the clocked p-device fits under a poly lane and may share a split column; that one takes a
+    column of its own."""
+    devices = [device for device in netlist.read(SCHEMATIC).devices if device.name != "MP1"]
     spans = {kind: [row.device_span(kind, width) for device in devices if device.kind == kind
                     for width in fingers(device, row)] for kind in ("p", "n")}
     assert all(device.w <= LANE_P_MAX for device in devices if device.kind == "p")
@@ -76,6 +86,7 @@ def test_sizes_leave_poly_lanes_and_split_columns(row):
     (".ends atsyn_dfsstc_1", ""),
     (" sg13_lv_pmos", ""),
     ("w=1.92u", "w=1.92q"),
+    ("XMN13 mb m VSS VSS", "XMN13 mb m VSS"),
     ("XMN10 sn CLK VSS VSS", "XMN10 sn CLK VSS"),
 ])
 def test_garbled_schematic_fails(tmp_path, old, new):
