@@ -179,16 +179,28 @@ Leakage                     Each of the eight states of D, CLK and Q at its DC o
 
 With these groups a timing tool adds up a cycle as follows. An edge that stores a new level costs the two
 output tables, an edge with the data steady costs the held group, a D edge costs its own group, and the
-falling edge after a D change in the high phase costs the release group. The datasheet gives three figures
+falling edge after a D change in the high phase costs the release group. The datasheet gives two figures
 per clock edge at 0.0966 ns and 23.4 fF. With D held it is the mean of the held groups' rise and fall, which
 on the SSTC flip-flop rounds to 0.00 fJ, since only the clock's own gates switch. With D toggling, D changes
-once a cycle, and two cycles (both D edges, both stores and four clock edges) are divided by four edges. D
-changes either while CLK is low or just after the rising edge, as it does behind another flip-flop.
+once a cycle while CLK is low, and two cycles (both D edges, both stores and four clock edges) are divided by
+four edges.
 
-Two clock cycles of the extracted flip-flop at the typical corner, simulated apart with a 4 ns period, took
-21.6 fJ an edge with D changing while CLK is low and 22.2 fJ with D changing just after the edge, against
-21.0 and 20.8 fJ from the Liberty groups. With D held they took under 0.01 fJ. A test holds the same sums on
-the schematic within 10 % (15 % or 0.1 fJ held).
+The groups leave out one current. When D changes while CLK is high, as it does just after the rising edge
+behind another flip-flop, the master clamps and the inverter on ``cp`` draws a current for the rest of the
+high phase, which the release group's window ends too early to take and which grows with the time CLK stays
+high. Two clock cycles of the extracted flip-flop with a 4 ns period (the two-cycle deck of the clocked
+characteriser's tests, run apart at 5e61160, less 2 C V2 of the loads) took the following an edge, against the
+sums of the Liberty groups. The datasheet gives no row for D changing while CLK is high for that reason.
+
+==============================  ===================  ===================
+D                               typ_1p20V_25C (fJ)   slow_1p08V_125C (fJ)
+==============================  ===================  ===================
+held                            under 0.01           under 0.01
+changing while CLK is low       23.73 (groups 23.15) 19.11 (groups 18.32)
+changing just after the edge    27.43 (groups 25.37) 21.33 (groups 19.13)
+==============================  ===================  ===================
+
+A test holds the same sums on the schematic within 10 % (15 % or 0.1 fJ held).
 
 Runs
 ----

@@ -212,12 +212,13 @@ def test_clocked_datasheet(clocked_libs):
     assert "| setup of D | rise | 444.9 | 444.9 |" in text
     assert "| hold of D | fall | 194.9 | 194.9 |" in text
     assert "| CLK to Q | rise | 320.0 | 320.0 |" in text
-    # held: the mean of (1 + 2) / 2 and (3 + 4) / 2 times 1.5 fJ; toggling just after the edge: 4 arc tables of 5
-    # and 6 fJ, the data edges with CLK high (9 + 10) and both releases (5 + 6) times 1.5 fJ, over four
+    # held: the mean of (1 + 2) / 2 and (3 + 4) / 2 times 1.5 fJ
     assert "| D held | 3.75 | 3.75 |" in text
-    # with D changing while CLK is low, its own edges (7 + 8) and the held falling edges (2 + 4)
+    # toggling: 4 arc tables of 5 and 6 fJ, D's own edges with CLK low (7 + 8) and the held falling edges (2 + 4)
+    # times 1.5 fJ, over four
     assert f"| D toggling while CLK is idle | {(2 * 11 + 1.5 * (15 + 6)) / 4:.2f} |" in text
-    assert f"| D toggling just after the active edge | {(2 * 11 + 1.5 * (19 + 11)) / 4:.2f} |" in text
+    assert "just after the active edge |" not in text and "No row is given for D changing while CLK is high" in text
+    assert "hold at typ_1p20V_25C and slow_1p08V_125C only; no other supply or temperature" in text
     assert "| mean with Q = 1 | 155.0 | 155.0 |" in text
     assert "| CLK | input | 3.90 | 3.90 |" in text
 

@@ -75,6 +75,8 @@ def text(cell, trees, corners, storage=None):
                   f"{storage.clock}, and shows {functions}. Its area is {areas.pop():g} um2 ({labels[0]} run).", ""]
     else:
         lines += [f"{cell.name} computes {functions}. Its area is {areas.pop():g} um2 ({labels[0]} run).", ""]
+    lines += [f"The Liberty files and datasheets hold at {' and '.join(corner.name for corner in corners)} only; no other "
+              "supply or temperature has been characterised.", ""]
     lines += ["Every figure below was simulated by ngspice on the netlist that `signoff extract` writes with wire "
               "resistance and capacitance, and each column names the run that made it.", ""]
     lines += ["## Runs", ""]
@@ -185,9 +187,9 @@ def _constraints(cell, corners, groups, labels, storage):
 def _clocked_energy(cell, corners, groups, labels, storage):
     (data,) = sorted(function.pins(storage.next))
     clock = storage.clock
-    active_word, idle_word = (clock, f"!{clock}") if storage.edge == "rise" else (f"!{clock}", clock)
+    idle_word = f"!{clock}" if storage.edge == "rise" else clock
     idle_edge = "fall" if storage.edge == "rise" else "rise"
-    rows = {"held": [], "idle": [], "active": []}
+    rows = {"held": [], "idle": []}
     for corner, group in zip(corners, groups):
         powers = {}
         for pin in (clock, data):
@@ -195,8 +197,7 @@ def _clocked_energy(cell, corners, groups, labels, storage):
                 powers[pin, item.attributes.get("when", "")] = {
                     edge: corner.vector(item, f"{edge}_power").at(SLEW) for edge in EDGES if item.all(f"{edge}_power")}
         still = [edges for (pin, _when), edges in powers.items() if pin == clock and len(edges) == 2]
-        released = [edges[idle_edge] for (pin, _when), edges in powers.items() if pin == clock and list(edges) == [idle_edge]]
-        if len(still) != 2 or len(released) != 2 or {(data, active_word), (data, idle_word)} - set(powers):
+        if len(still) != 2 or (data, idle_word) not in powers:
             raise AtsynError(f"{corner.path}: {cell.name} lacks the {clock} and {data} energies of a clocked cell")
         outputs = 0.0
         for output in cell.outputs:
@@ -206,16 +207,20 @@ def _clocked_energy(cell, corners, groups, labels, storage):
             outputs += sum(corner.table(found[clock], f"{edge}_power").at(SLEW, LOAD) for edge in EDGES)
         rows["held"].append(np.mean([sum(edges.values()) / 2 for edges in still]))
         rows["idle"].append((outputs + sum(powers[data, idle_word].values()) + sum(edges[idle_edge] for edges in still)) / 4)
-        rows["active"].append((outputs + sum(powers[data, active_word].values()) + sum(released)) / 4)
+    active = "high" if storage.edge == "rise" else "low"
     lines = ["", "## Energy per clock edge", "",
              f"Internal energy, without the loads' CV2 and leakage, at a {SLEW} ns slew and a {LOAD * 1e3:g} fF load on "
              f"each output. With {data} held, it is the mean over both stored levels of a rising and a falling {clock} "
-             f"edge. With {data} toggling, {data} changes once a cycle and the next active edge stores it. Two such "
-             f"cycles (both {data} edges, four {clock} edges and both edges of every output) are divided by four.", ""]
-    names = {"held": f"{data} held", "idle": f"{data} toggling while {clock} is idle",
-             "active": f"{data} toggling just after the active edge"}
+             f"edge. With {data} toggling, {data} changes once a cycle while {clock} is idle and the next active edge "
+             f"stores it. Two such cycles (both {data} edges, four {clock} edges and both edges of every output) are "
+             "divided by four.", ""]
+    names = {"held": f"{data} held", "idle": f"{data} toggling while {clock} is idle"}
     lines += _table(["Data", *(f"Energy, {label} run (fJ)" for label in labels)],
                     [[names[key], *(f"{round(value * 1e3, 2) + 0.0:.2f}" for value in values)] for key, values in rows.items()])
+    lines += ["", f"No row is given for {data} changing while {clock} is {active}, as it does just after the active edge "
+              f"behind another flip-flop. The cell then draws a current for the rest of the {active} phase that no "
+              f"internal_power group holds, and that grows with the time {clock} stays {active}. The Characterisation "
+              "notes (Clocked cells) give our own two-cycle figure."]
     return lines
 
 

@@ -1,6 +1,6 @@
 # atsyn
 
-atsyn synthesises the layout of IHP SG13G2 standard cells from a sized SPICE subcircuit. It places the P and N devices on shared-diffusion Euler trails, routes the cell on poly, Metal1 tracks and short Metal2 stubs, draws it with a KLayout Ruby macro, and writes the views that a digital flow needs. The first library holds XOR, majority and adder cells and the single-clock flip-flops of Yuan and Svensson, and its aim is mismatch tolerance.
+atsyn synthesises the layout of IHP SG13G2 standard cells from a sized SPICE subcircuit. It places the P and N devices on shared-diffusion Euler trails, routes the cell on poly, Metal1 tracks and short Metal2 stubs, draws it with a KLayout Ruby macro, and writes the views that a digital flow needs. The first library holds XOR, majority and adder cells and the single-clock flip-flops of Yuan and Svensson, and its aim is mismatch tolerance. The Liberty files and datasheets hold at typ_1p20V_25C and slow_1p08V_125C only; no other supply or temperature has been characterised.
 
 ## Commands
 
