@@ -6,7 +6,8 @@ fix that the plan took and the test or run that now covers it. Where the part is
 names the part and the case stands on ``signoff/pending``. Rows P1 to P5 came from a second pass over
 the plan; they concern the flip-flops, of which only the SSTC flip-flop exists so far, as a schematic.
 Rows R1 to R7 came from the review of the router change, and R8 and R9 are faults of our own code found
-while adding candidate placements and negotiation.
+while adding candidate placements and negotiation. Rows F1 to F3 are faults of the built flip-flop, its
+constraint tables and its documents.
 
 Before design work
 ------------------
@@ -408,3 +409,35 @@ offers it nothing else. The first block with stripes broke M2.b where they met t
        or bottom edge.
      - ``make block`` and ``signoff run --only routed``; the ``rail_keep`` check of the QA deck and its
        planted cases ``tests/cases/qa/metal2_*rail_keep*.json``
+
+Flip-flop constraints
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - D falling with CLK left ``mb`` undriven and CLK coupled it below VSS; 50 ps past the slow
+       Liberty's setup, clock-to-Q grew 18 %.
+     - high
+     - Keepers on ``m`` and ``mb``; a larger master.
+     - row ``dfsstc_falling_edge_push``
+   * - F2
+     - Tables stood up to a 6-step bracket above their limits: hold of a rising D at typ, 128.9 ps
+       against 68.9 ps.
+     - high
+     - Each point bisected to 1 ps in one process, both setup histories.
+     - ``make constraint-check``
+   * - F3
+     - The datasheet's energy for D changing after the edge left out the clamped master's current; no
+       document named the corners held.
+     - low
+     - Row withdrawn, its reason stated; corners named.
+     - the README and datasheets
+
