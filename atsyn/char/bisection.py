@@ -20,6 +20,8 @@ LEVEL = 0.1
 # a trial's data edge this far from the clock edge is the reference
 CLEAR = 7e-9
 RESOLUTION = 1e-12
+# largest time step; delays at 20 ps and at this step agreed within 0.05 ps on the flip-flop
+STEP = 0.2e-9
 # a table point may lie this far from the bisected limit, whichever is larger
 SHARE = 0.05
 LEAST = 2e-12
@@ -104,7 +106,7 @@ def deck(name, netlist_path, trial, time, load):
         f"Vdata d 0 pwl({pwl(data)})",
         f"X0 d clk q qn vdd 0 {name}",
         f"Cq q 0 {load:.6g}", f"Cqn qn 0 {load:.6g}",
-        f".tran 1p {end + 1e-12:.12g} 0 20p",
+        f".tran 1p {end + 1e-12:.12g} 0 {STEP:.6g}",
         *measures, ".end", ""])
 
 
