@@ -323,6 +323,5 @@ def run(args):
     print(f"wrote {out}: {len(results)} cells, {count} decks on {args.workers or workers()} workers "
           f"in {time.monotonic() - started:.0f} s")
     for result in results:
-        for constraint in result.constraints:
-            print(f"  {result.name} {constraint.kind} of {constraint.pin}: the widest bracket left is "
-                  f"{constraint.width * 1e12:.1f} ps")
+        for table in result.constraints:
+            print(f"  {result.name} {table.kind} of {table.pin}: the widest bracket left is {table.width * 1e12:.1f} ps")
