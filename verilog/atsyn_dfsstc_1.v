@@ -15,11 +15,11 @@ module atsyn_dfsstc_1 (D, CLK, Q, QN);
 
   // rise and fall delays at a 0.0966 ns input slew and a 0.0234 pF load, a point of its tables
   specify
-    (posedge CLK => (Q +: D)) = (0.237, 0.252);
-    (posedge CLK => (QN -: D)) = (0.224, 0.247);
+    (posedge CLK => (Q +: D)) = (0.231, 0.253);
+    (posedge CLK => (QN -: D)) = (0.229, 0.247);
     // setup and hold with 0.0966 ns slews on both pins, interpolated in the constraint tables
-    $setuphold(posedge CLK, posedge D, 0.355, 0.125);
-    $setuphold(posedge CLK, negedge D, 0.408, 0.058);
+    $setuphold(posedge CLK, posedge D, 0.219, 0.095);
+    $setuphold(posedge CLK, negedge D, 0.282, 0.028);
   endspecify
 endmodule
 `endcelldefine

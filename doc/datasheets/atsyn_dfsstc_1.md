@@ -1,6 +1,8 @@
 # atsyn_dfsstc_1
 
-atsyn_dfsstc_1 stores D as IQ on the rising edge of CLK, and shows Q = IQ, QN = ~IQ. Its area is 47.1744 um2 (typ run).
+atsyn_dfsstc_1 stores D as IQ on the rising edge of CLK, and shows Q = IQ, QN = ~IQ. Its area is 48.9888 um2 (typ run).
+
+The Liberty files and datasheets hold at typ_1p20V_25C and slow_1p08V_125C only; no other supply or temperature has been characterised.
 
 Every figure below was simulated by ngspice on the netlist that `signoff extract` writes with wire resistance and capacitance, and each column names the run that made it.
 
@@ -8,15 +10,15 @@ Every figure below was simulated by ngspice on the netlist that `signoff extract
 
 | Run | Corner | Command | Commit |
 | --- | --- | --- | --- |
-| typ | typ_1p20V_25C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner typ_1p20V_25C` | `1e8f38ba41a4` |
-| slow | slow_1p08V_125C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner slow_1p08V_125C` | `1e8f38ba41a4` |
+| typ | typ_1p20V_25C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner typ_1p20V_25C` | `9379df8af064` |
+| slow | slow_1p08V_125C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner slow_1p08V_125C` | `9379df8af064` |
 
 ## Pins
 
 | Pin | Direction | Capacitance, typ run (fF) | Capacitance, slow run (fF) |
 | --- | --- | --- | --- |
-| D | input | 3.90 | 3.84 |
-| CLK | input | 5.01 | 4.82 |
+| D | input | 4.45 | 4.33 |
+| CLK | input | 4.96 | 4.74 |
 | Q | output |  |  |
 | QN | output |  |  |
 
@@ -34,10 +36,10 @@ At a 0.0966 ns input slew (20 % to 80 %) and a 23.4 fF load, the slowest side st
 
 | Arc | Output edge | Delay, typ run (ps) | Delay, slow run (ps) | Slew, typ run (ps) | Slew, slow run (ps) | Energy, typ run (fJ) | Energy, slow run (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| CLK to Q | rise | 237.4 | 362.9 | 192.5 | 299.2 | 10.6 | 8.1 |
-| CLK to Q | fall | 251.7 | 391.0 | 77.1 | 124.1 | 10.6 | 7.8 |
-| CLK to QN | rise | 224.5 | 339.4 | 191.5 | 297.6 | 10.6 | 7.8 |
-| CLK to QN | fall | 247.4 | 386.2 | 72.5 | 116.8 | 10.6 | 8.1 |
+| CLK to Q | rise | 231.5 | 353.2 | 197.4 | 306.7 | 10.8 | 8.5 |
+| CLK to Q | fall | 253.0 | 395.6 | 76.1 | 122.7 | 11.3 | 8.8 |
+| CLK to QN | rise | 229.4 | 349.5 | 196.3 | 305.2 | 11.3 | 8.8 |
+| CLK to QN | fall | 247.3 | 386.3 | 72.9 | 117.4 | 10.8 | 8.5 |
 
 ## Setup and hold
 
@@ -45,33 +47,34 @@ With a 0.0966 ns slew on both pins, interpolated in the constraint tables: the t
 
 | Check | Data edge | Time, typ run (ps) | Time, slow run (ps) |
 | --- | --- | --- | --- |
-| setup of D | rise | 354.8 | 542.0 |
-| setup of D | fall | 408.3 | 656.2 |
-| hold of D | rise | 125.0 | 136.3 |
-| hold of D | fall | 57.9 | 108.2 |
+| setup of D | rise | 219.3 | 324.7 |
+| setup of D | fall | 281.7 | 433.8 |
+| hold of D | rise | 94.7 | 148.1 |
+| hold of D | fall | 28.5 | 51.0 |
 
 ## Energy per clock edge
 
-Internal energy, without the loads' CV2 and leakage, at a 0.0966 ns slew and a 23.4 fF load on each output. With D held, it is the mean over both stored levels of a rising and a falling CLK edge. With D toggling, D changes once a cycle and the next active edge stores it. Two such cycles (both D edges, four CLK edges and both edges of every output) are divided by four.
+Internal energy, without the loads' CV2 and leakage, at a 0.0966 ns slew and a 23.4 fF load on each output. With D held, it is the mean over both stored levels of a rising and a falling CLK edge. With D toggling, D changes once a cycle while CLK is idle and the next active edge stores it. Two such cycles (both D edges, four CLK edges and both edges of every output) are divided by four.
 
 | Data | Energy, typ run (fJ) | Energy, slow run (fJ) |
 | --- | --- | --- |
 | D held | 0.00 | 0.00 |
-| D toggling while CLK is idle | 20.44 | 16.12 |
-| D toggling just after the active edge | 20.62 | 14.92 |
+| D toggling while CLK is idle | 23.15 | 18.32 |
+
+No row is given for D changing while CLK is high, as it does just after the active edge behind another flip-flop. The cell then draws a current for the rest of the high phase that no internal_power group holds, and that grows with the time CLK stays high. The Characterisation notes (Clocked cells) give our own two-cycle figure.
 
 ## Leakage
 
 | Inputs | Leakage, typ run (pW) | Leakage, slow run (pW) |
 | --- | --- | --- |
-| !D !CLK !Q | 275.3 | 1125.8 |
-| !D CLK !Q | 182537.0 | 2196.3 |
-| D !CLK !Q | 297.6 | 1480.6 |
-| D CLK !Q | 1437.5 | 5041.7 |
-| !D !CLK Q | 285.1 | 1411.5 |
-| !D CLK Q | 1425.1 | 4972.4 |
-| D !CLK Q | 287.8 | 1194.7 |
-| D CLK Q | 182555.0 | 2265.2 |
-| mean with Q = 0 | 46136.9 | 2461.1 |
-| mean with Q = 1 | 46138.2 | 2460.9 |
-| mean | 46137.6 | 2461.0 |
+| !D !CLK !Q | 406.0 | 1662.6 |
+| !D CLK !Q | 2854.9 | 97963.5 |
+| D !CLK !Q | 428.3 | 2017.4 |
+| D CLK !Q | 2867.4 | 10276.8 |
+| !D !CLK Q | 415.8 | 1948.2 |
+| !D CLK Q | 2854.9 | 10207.7 |
+| D !CLK Q | 418.5 | 1731.5 |
+| D CLK Q | 2867.4 | 98046.6 |
+| mean with Q = 0 | 1639.2 | 27980.1 |
+| mean with Q = 1 | 1639.2 | 27983.5 |
+| mean | 1639.2 | 27981.8 |
