@@ -7,8 +7,9 @@ atsyn synthesises the layout of IHP SG13G2 standard cells from a sized SPICE sub
 | Command | What it does |
 |---|---|
 | `make` | builds the library into `build/`: layout source, GDS, LEF and CDL of every cell |
-| `make test` | runs the unit tests, rebuilds every cell from source, characterises it, compares the central cells with the kit, routes the test block, runs samples 1 to 50 of `make mc` (`make mc-ci`), runs `signoff run signoff/atsyn.toml` whole, and then compares our clock-to-Q sigma with signoff's (`make mc-compare`) |
+| `make test` | runs the unit tests, rebuilds every cell from source, characterises it, holds the flip-flop's setup and hold tables to a bisection of our own (`make constraint-check`), compares the central cells with the kit, routes the test block, runs samples 1 to 50 of `make mc` (`make mc-ci`), runs `signoff run signoff/atsyn.toml` whole, and then compares our clock-to-Q sigma with signoff's (`make mc-compare`) |
 | `make lib` | extracts each cell with `signoff extract`, characterises it at both corners, and writes the Liberty files, Verilog models and datasheets into `build/` |
+| `make constraint-check` | bisects three points of the flip-flop's setup and hold tables at each corner to 1 ps in decks of their own (`atsyn bisect`) and fails where a table point lies more than 5 % or 2 ps from its limit |
 | `make mc` | runs our Monte Carlo driver's samples 1 to 200 of the SSTC flip-flop's capture bench at both corners and writes `reports/monte_carlo.md`, with signoff's spec samples beside ours (run `signoff run signoff/atsyn.toml --only spec` first) |
 | `make cases` | lays out the planted layout cases of `tests/cases` and runs signoff's DRC and LVS on them |
 | `make cells-report` | writes `reports/cells.md`, each cell's and case's width against its goal and its Metal2 figures |
@@ -43,6 +44,7 @@ cells/NAME.sp -> atsyn layout -> build/layout/NAME.json -> atsyn draw -> build/g
 build/gds/NAME.gds -> atsyn qa -> build/qa/NAME.ok (klayout/cell_qa.drc, the kit's template figures and pin access)
 cells/NAME.sp -> atsyn cdl -> build/cdl/NAME.cdl
 build/gds/NAME.gds -> signoff extract -> build/extracted/NAME.spice -> atsyn char -> build/lib/atsyn_CORNER.lib
+build/lib/atsyn_CORNER.lib and build/extracted/atsyn_dfsstc_1.spice -> atsyn bisect (table points against a bisection of our own)
 build/extracted/NAME.spice and a bench -> atsyn mc -> build/mc/NAME_CORNER_COUNT.json (mismatch samples with our own draws)
 build/lib/atsyn_typ_1p20V_25C.lib -> atsyn verilog -> build/verilog/NAME.v; both Liberty files -> atsyn datasheet -> build/datasheets/NAME.md
 build/extracted/NAME.spice, the kit cells (named, or mapped by Yosys) -> atsyn compare -> reports/kit_comparison.md
