@@ -72,11 +72,9 @@ Before design work
      - Characterisation by one ngspice run a point needs about 16,000 runs, 80 minutes on 2 cores.
      - high
      - Batched decks, at most 6 secant steps, both edges a transient, pairs searched once.
-     - ``atsyn char`` runs a table row as one deck and both edges in one transient: 144 decks for the
-       XOR2 and MAJ3 at both corners, 2 to 3 minutes on 2 cores (``doc/characterisation.rst``). With the
-       SSTC flip-flop's 48 decks (setup and hold as 16 copies a deck, both data edges in each, 2 ends and
-       6 steps) the three cells took 10.4 minutes. A 16-copy search deck costs about three times the
-       processor time of the same points as single-copy decks.
+     - ``atsyn char`` runs a table row as one deck and both edges in one transient, and each point of a
+       constraint table as one ngspice process that runs its whole search (Characterisation, Setup and
+       hold); stage times on 2 cores in the CI times report.
    * - 8
      - The budget summed to 21 to 33 minutes on 8 cores, 42 to 132 minutes on the 2-core runner.
      - medium
@@ -114,8 +112,8 @@ Before design work
      - At a true fail rate of 2 %, a 50-sample count row passes 74 % of the time.
      - medium
      - A continuous figure gates too: clock-to-Q mean plus three sigma at most 400 ps.
-     - The locked row ``dfsstc_clk_to_q_3sigma``, met on the schematic (386.9 ps at the slow corner,
-       50 samples, ``doc/cells/dfsstc.rst``); it waits for the layout.
+     - The locked row ``dfsstc_clk_to_q_3sigma``: 351.0 ps on the schematic and 437.0 ps on the extracted
+       cell at the slow corner (50 samples), open on ``signoff/pending``.
    * - 13
      - The dynamic flip-flop's floating node was read half a period after the edge, when it had only
        begun to float.
