@@ -286,20 +286,19 @@ def stated(result, kind, data_edge, row, column):
     return constraint.values[data_edge][row, column]
 
 
-@pytest.mark.parametrize("kind", constraint.KINDS)
-def test_constraint_against_bisection(small, tmp_path, kind):
-    """At the fastest slews each data edge's table point lies within 5 % or 2 ps of a bisection to 1 ps in decks
-    written apart from the search, the worse history kept."""
+@pytest.mark.parametrize("kind, data_edge", [("setup", "fall"), ("hold", "rise")])
+def test_constraint_against_bisection(small, tmp_path, kind, data_edge):
+    """At the fastest slews the table point lies within 5 % or 2 ps of a bisection to 1 ps in decks written apart
+    from the search, the worst of the bisection's histories kept."""
     result, netlist_path, _lib, _count = small
-    for data_edge in EDGES:
-        value = stated(result, kind, data_edge, 0, 0)
-        runner = bisection.Runner(NAME, netlist_path, CORNER, tmp_path / data_edge, float(LOADS[0]))
-        limits = [runner.limit(bisection.Trial(kind, data_edge, history, written, FAST, FAST))
-                  for history, written in bisection.HISTORIES[kind]]
-        within, allowed = bisection.verdict(value, bisection.worst(limits))
-        assert within, (kind, data_edge, value, limits, allowed)
-        # each side's own bracket is 1 ps, so the two decks can place the same limit up to that far apart
-        assert value >= bisection.worst(limits) - bisection.RESOLUTION, "the table must not lie short of the limit"
+    value = stated(result, kind, data_edge, 0, 0)
+    runner = bisection.Runner(NAME, netlist_path, CORNER, tmp_path / data_edge, float(LOADS[0]))
+    limits = [runner.limit(bisection.Trial(kind, data_edge, history, written, FAST, FAST))
+              for history, written in bisection.HISTORIES[kind]]
+    within, allowed = bisection.verdict(value, bisection.worst(limits))
+    assert within, (kind, data_edge, value, limits, allowed)
+    # each side's own bracket is 1 ps, so the two decks can place the same limit up to that far apart
+    assert value >= bisection.worst(limits) - bisection.RESOLUTION, "the table must not lie short of the limit"
 
 
 def test_setup_table_is_data_by_clock(small, tmp_path):

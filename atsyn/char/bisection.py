@@ -17,8 +17,9 @@ from atsyn.errors import AtsynError
 # the same definition as the characteriser's, stated again
 PUSH = 0.1
 LEVEL = 0.1
-# a trial's data edge this far from the clock edge is the reference
+# a trial's data edge this far from the clock edge is the reference, and the bisection starts below PASSING
 CLEAR = 7e-9
+PASSING = 3e-9
 RESOLUTION = 1e-12
 # largest time step; delays at 20 ps and at this step agreed within 0.05 ps on the flip-flop
 STEP = 0.2e-9
@@ -31,9 +32,9 @@ LOWER, UPPER = 0.2, 0.8
 POINTS = (("setup", 0, 0), ("hold", 0, 0), ("hold", 3, 0))
 # Each test follows an edge that loads the opposite level, either rewriting the level that is stored already or
 # writing it anew, whose write couples the master's floating output; setup also comes in the idle phase or
-# with the idle clock edge.
+# with the idle clock edge. Hold gave the same limit after both loads at every point tried, so it takes one.
 HISTORIES = {"setup": (("idle", False), ("idle", True), ("idle_edge", False), ("idle_edge", True)),
-             "hold": (("idle", False), ("idle", True))}
+             "hold": (("idle", False),)}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -187,7 +188,7 @@ class Runner:
         overlap = (ramp(trial.data_slew) + ramp(trial.clock_slew)) / 2
         failing = -overlap - (1e-9 if trial.kind == "hold" else 0.0)
         try:
-            return bisect(trial_passes, failing, CLEAR)[1]
+            return bisect(trial_passes, failing, PASSING)[1]
         except AtsynError as error:
             raise AtsynError(f"{self.name} at {self.corner}, {trial.kind} of D {trial.data_edge} after the {trial.history} "
                              f"history: {error}") from None

@@ -23,13 +23,14 @@ CLEAR = 2 * GAP
 # A search stops once its bracket is this narrow, or this share of its passing end where that is wider. The step
 # count is fixed from the first bracket, so that the resolution is always reached.
 RESOLUTION = 1.0e-12
-SHARE = 0.01
+SHARE = 0.02
 # an output lies within this share of the swing from its rail
 LEVEL = 0.1
 # A search compares delays of one copy with each other, so its time step is left to ngspice's own error control
-# up to 0.5 ns between edges.
+# up to 0.5 ns between edges. The trapezoidal method with reltol=3e-4 takes half the time of gear with 1e-4 on
+# the flip-flop; gear with 1e-3 stopped one slow-slew run with "timestep too small".
 SEARCH_STEP = 0.5e-9
-SEARCH_OPTIONS = ".option method=gear reltol=1e-4 chgtol=1e-16"
+SEARCH_OPTIONS = ".option method=trap reltol=3e-4 chgtol=1e-16"
 # the least idle time between two clock ramps
 QUIET = 10e-12
 # Setup is met after two data histories: the data edge well after the idle clock edge, and the data edge
