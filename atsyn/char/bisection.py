@@ -32,7 +32,7 @@ LOWER, UPPER = 0.2, 0.8
 POINTS = (("setup", 0, 0), ("hold", 0, 0), ("hold", 3, 0))
 # Each test follows an edge that loads the opposite level, either rewriting the level that is stored already or
 # writing it anew, whose write couples the master's floating output; setup also comes in the idle phase or
-# with the idle clock edge. Hold gave the same limit after both loads at every point tried, so it takes one.
+# with the idle clock edge. Hold gave the same limit within 1 ps after both loads at four points, so it takes one.
 HISTORIES = {"setup": (("idle", False), ("idle", True), ("idle_edge", False), ("idle_edge", True)),
              "hold": (("idle", False),)}
 

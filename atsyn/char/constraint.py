@@ -27,10 +27,11 @@ SHARE = 0.02
 # an output lies within this share of the swing from its rail
 LEVEL = 0.1
 # A search compares delays of one copy with each other, so its time step is left to ngspice's own error control
-# up to 0.5 ns between edges. The trapezoidal method with reltol=3e-4 takes half the time of gear with 1e-4 on
-# the flip-flop; gear with 1e-3 stopped one slow-slew run with "timestep too small".
+# up to 0.5 ns between edges. Looser settings stopped runs of the flip-flop with "timestep too small" (gear
+# with reltol=1e-3 at a slow-slew setup point, the trapezoidal method with 3e-4 at a hold point), and the
+# trapezoidal method with 1e-4 moved points by up to 2 % either way.
 SEARCH_STEP = 0.5e-9
-SEARCH_OPTIONS = ".option method=trap reltol=3e-4 chgtol=1e-16"
+SEARCH_OPTIONS = ".option method=gear reltol=1e-4 chgtol=1e-16"
 # the least idle time between two clock ramps
 QUIET = 10e-12
 # Setup is met after two data histories: the data edge well after the idle clock edge, and the data edge
