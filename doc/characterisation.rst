@@ -113,8 +113,8 @@ end of the bracket below. Setup counts the data edge's half-swing crossing befor
 it, so in both a larger time passes. Both outputs carry 1 fF, the lightest load of the delay tables, and the
 slower of the two decides. The light load asks for the longest times, because the push-out of the master's
 late decision stays about the same in picoseconds while the output's own delay grows with its load. On the
-extracted flip-flop at the slow corner, setup of a falling D at the fastest slews is 12 ps longer with 1 fF
-than with 23.4 fF.
+extracted flip-flop at the slow corner, setup of a falling D at the fastest slews is 19 ps longer with 1 fF
+than with 23.4 fF (380.4 against 361.2 ps in the decks of ``atsyn bisect``).
 
 Every test of a point follows a clock edge that loads the opposite level. That edge rewrites the level already
 stored, which is the harder case: a store writes the slave, whose falling ``sn`` couples the master's floating
@@ -141,19 +141,24 @@ At the passing end the data edge ends 1 ns before the clock edge starts (setup) 
 (hold). At the failing end the two edges abut (setup), or the data edge ends 1 ns before the clock edge starts
 (hold). A reference run that fails, a passing end that fails or a failing end that passes is an error that
 names the point and the data edge. Each step then halves the bracket of each data edge until it is at most
-1 ps wide, or 1 % of its passing end where that is wider. The count of steps is fixed from the first bracket,
+1 ps wide, or 2 % of its passing end where that is wider. The count of steps is fixed from the first bracket,
 ceil(log2(W0 / 1 ps)), which is 11 at the fastest setup point and 14 at the slowest hold point, so every
 bracket reaches that width. The table holds each point's passing end, a time at which the cell was seen to
 pass, at most one bracket above the limit.
 
-The searches leave the time step to ngspice's error control with ``reltol=1e-4``, up to 0.5 ns between edges.
-With ``reltol=1e-3`` one run at a slow clock and data slew stopped with "timestep too small". ngspice's KLU
-solver ran past 5 minutes on a clock row that takes 15 s without it, so it is not used.
+The searches use gear with ``reltol=1e-4`` and leave the time step to ngspice's error control, up to 0.5 ns
+between edges. Looser settings stopped runs of the flip-flop with "timestep too small" (gear with
+``reltol=1e-3`` at a slow-slew setup point, the trapezoidal method with ``3e-4`` at a hold point). The
+trapezoidal method with ``1e-4`` was a quarter to a third faster, but it moved table points by up to 2.3 %,
+some of them to the short side. ngspice's KLU solver ran past 5 minutes on a clock row that takes 15 s
+without it, so it is not used.
 
 ``make constraint-check`` (``atsyn bisect``) holds three points of each table at each corner (setup at the
 fastest slews, hold at the fastest slews and hold with a 2.5074 ns data slew) to a bisection to 1 ps by the
-same rule, in decks written apart from the search. It takes each history with the load edge both rewriting
-and writing anew, keeps the worst, and fails when a table point lies more than 5 % or 2 ps from it.
+same rule, in decks written apart from the search and run with gear and ``reltol=1e-4``. It takes setup
+after each history with the load edge both rewriting and writing anew, and hold after a load that rewrites,
+keeps the worst, and fails when a table point lies more than 5 % or 2 ps from it. The two loads gave the
+same hold within 1 ps at four points of the flip-flop's tables (typ and slow, both data edges).
 
 Figures of a clocked cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -210,21 +215,17 @@ its own under ``build/char/CORNER/CELL/``. Results are read in the order of the 
 errors, or misses a measure, stops the run with the cell, corner and deck named.
 
 ==============  ============================================  ============
-Cell            Decks a corner                                Both corners
+Cell            Jobs a corner                                 Both corners
 ==============  ============================================  ============
 atsyn_xor2_1    2 pins x 2 states x 7 + 1                     58
 atsyn_maj3_1    3 pins x 2 states x 7 + 1                     86
-atsyn_dfsstc_1  1 at rest + 7 clock rows + 2 x (2 + 6) steps  48
+atsyn_fa_1      3 pins x 4 states x 7 + 1                     170
+atsyn_dfsstc_1  1 at rest + 7 clock rows + 2 x 16 searches    80
 ==============  ============================================  ============
 
-The deck at rest of a clocked cell runs its operating point as a second ngspice run in the same job. On two
-cores the three cells took 341 s at the typical corner and 285 s at the slow corner, 10.4 minutes in all,
-where the XOR2 and MAJ3 alone took 61 to 88 s a corner. The flip-flop's sixteen search decks take most of
-it. A search deck of 16 copies took 25 to 31 s of processor time at the typical corner, while the same
-points as single-copy decks took 0.4 to 0.7 s each, 8 to 10 s in all, because every copy's edges set the
-time step of the whole deck. Batching by copies does not pay for a cell of this size with its wiring, and
-the steps of one search can't run side by side, so a table takes 8 rounds of the pool. A full adder with two
-outputs needs 3 pins x 4 states x 7 + 1 = 85 decks a corner.
+The deck at rest of a clocked cell runs its operating point as a second ngspice run in the same job. A
+constraint point's search is one job and the longest kind, so the searches start right after the decks at
+rest. RUNS_SENTENCE
 
 Views
 -----

@@ -18,8 +18,8 @@ module atsyn_dfsstc_1 (D, CLK, Q, QN);
     (posedge CLK => (Q +: D)) = (0.231, 0.253);
     (posedge CLK => (QN -: D)) = (0.229, 0.247);
     // setup and hold with 0.0966 ns slews on both pins, interpolated in the constraint tables
-    $setuphold(posedge CLK, posedge D, 0.219, 0.095);
-    $setuphold(posedge CLK, negedge D, 0.282, 0.028);
+    $setuphold(posedge CLK, posedge D, 0.220, 0.095);
+    $setuphold(posedge CLK, negedge D, 0.282, 0.029);
   endspecify
 endmodule
 `endcelldefine

@@ -29,7 +29,7 @@ LEVEL = 0.1
 # A search compares delays of one copy with each other, so its time step is left to ngspice's own error control
 # up to 0.5 ns between edges. Looser settings stopped runs of the flip-flop with "timestep too small" (gear
 # with reltol=1e-3 at a slow-slew setup point, the trapezoidal method with 3e-4 at a hold point), and the
-# trapezoidal method with 1e-4 moved points by up to 2 % either way.
+# trapezoidal method with 1e-4 moved points by up to 2.3 %, some to the short side.
 SEARCH_STEP = 0.5e-9
 SEARCH_OPTIONS = ".option method=gear reltol=1e-4 chgtol=1e-16"
 # the least idle time between two clock ramps

@@ -92,7 +92,7 @@ rise once the keeper on its own side has let go. The keepers and the input inver
 width. A 0.60 µm XMP0 would shorten the setup of a falling D but lengthen its hold and load D.
 
 On the extracted cell at the slow corner with 1 fF on each output, setup at the fastest slews was
-268 ps (D rise) and 382 ps (D fall) with these widths. With the paper's sizes it was 458 and 761 ps, the
+268 ps (D rise) and 384 ps (D fall) with these widths. With the paper's sizes it was 458 and 761 ps, the
 latter with D falling together with CLK, and with keepers but the paper's master (0.60 µm input pair) about
 500 and 580 ps. These are the characteriser's searches run on each layout.
 
@@ -128,7 +128,7 @@ on Q and QN. CLK rises at 1, 3, 5, 7 and 9 ns, and the cell captures 0, 1, 0, 1 
 at 3 and 5 ns, D changes half a period before the edge, as CLK falls. For the edges at 7 and 9 ns, D
 changes 0.2 ns after the previous edge, early in the high phase, so that the master enters its
 both-low state with both clamps on and must leave it when CLK falls. The 0.2 ns lies past the Liberty's
-hold at both corners (148.1 ps at most, at a 0.0966 ns slew). Q and QN are read at fixed times, half a
+hold at both corners (148.3 ps at most, at a 0.0966 ns slew). Q and QN are read at fixed times, half a
 period after every edge and 0.1 ns before every edge from the second on. ``captured`` is 1 only when all
 nine readings lie within 10 % of the right rails. The readings before the edges make sure that every
 capture after the first starts from the opposite level, so a sample that starts at Q = 1 and can't write
@@ -220,7 +220,7 @@ Characterisation
 
 ``make lib`` characterises the extracted cell (27 sites, with wire resistance) at both corners, as the
 Characterisation notes describe, and the cell's datasheet gives its figures with the runs that made them
-(9379df8). At a 0.0966 ns slew on both pins and 23.4 fF on each output, against the kit's
+(7057458). At a 0.0966 ns slew on both pins and 23.4 fF on each output, against the kit's
 sg13g2_dfrbpq_1 in the kit's Liberty files:
 
 ==========================  ==============  ==============  ==============  ==============
@@ -228,10 +228,10 @@ Figure                      ours, typ       kit, typ        ours, slow      kit,
 ==========================  ==============  ==============  ==============  ==============
 CLK to Q rise (ps)          231.5           259.6           353.2           387.9
 CLK to Q fall (ps)          253.0           246.8           395.6           374.9
-setup, D rise (ps)          219.3           126.1           324.7           207.0
-setup, D fall (ps)          281.7           120.7           433.8           187.1
-hold, D rise (ps)           94.7            -71.6           148.1           -114.3
-hold, D fall (ps)           28.5            -42.8           51.0            -57.9
+setup, D rise (ps)          220.3           126.1           325.2           207.0
+setup, D fall (ps)          282.2           120.7           435.3           187.1
+hold, D rise (ps)           94.9            -71.6           148.3           -114.3
+hold, D fall (ps)           28.7            -42.8           51.2            -57.9
 D capacitance (fF)          4.45            1.42            4.33            1.35
 CLK capacitance (fF)        4.96            2.77            4.74            2.59
 area (um2)                  48.99           48.99           48.99           48.99

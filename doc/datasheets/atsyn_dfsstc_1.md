@@ -10,8 +10,8 @@ Every figure below was simulated by ngspice on the netlist that `signoff extract
 
 | Run | Corner | Command | Commit |
 | --- | --- | --- | --- |
-| typ | typ_1p20V_25C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner typ_1p20V_25C` | `9379df8af064` |
-| slow | slow_1p08V_125C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner slow_1p08V_125C` | `9379df8af064` |
+| typ | typ_1p20V_25C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner typ_1p20V_25C` | `705745818e71` |
+| slow | slow_1p08V_125C | `atsyn char atsyn_xor2_1 atsyn_maj3_1 atsyn_fa_1 atsyn_dfsstc_1 --corner slow_1p08V_125C` | `705745818e71` |
 
 ## Pins
 
@@ -47,10 +47,10 @@ With a 0.0966 ns slew on both pins, interpolated in the constraint tables: the t
 
 | Check | Data edge | Time, typ run (ps) | Time, slow run (ps) |
 | --- | --- | --- | --- |
-| setup of D | rise | 219.3 | 324.7 |
-| setup of D | fall | 281.7 | 433.8 |
-| hold of D | rise | 94.7 | 148.1 |
-| hold of D | fall | 28.5 | 51.0 |
+| setup of D | rise | 220.3 | 325.2 |
+| setup of D | fall | 282.2 | 435.3 |
+| hold of D | rise | 94.9 | 148.3 |
+| hold of D | fall | 28.7 | 51.2 |
 
 ## Energy per clock edge
 
