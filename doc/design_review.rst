@@ -71,7 +71,8 @@ Before design work
    * - 7
      - Characterisation by one ngspice run a point needs about 16,000 runs, 80 minutes on 2 cores.
      - high
-     - Batched decks, at most 6 secant steps, both edges a transient, pairs searched once.
+     - Batched decks, both edges a transient, pairs searched once, and each constraint point's whole search in
+       one process.
      - ``atsyn char`` runs a table row as one deck and both edges in one transient, and each point of a
        constraint table as one ngspice process that runs its whole search (Characterisation, Setup and
        hold); stage times on 2 cores in the CI times report.
