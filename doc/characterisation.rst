@@ -130,35 +130,36 @@ data histories, and a step passes for a data edge only when both pass, so the wo
 Hold is tested after the first history only.
 
 Each point is one ngspice process. Its deck holds one copy of the cell, a clock with a load edge and a test edge
-for each data edge and history, and a control block that runs the reference, both ends of the bracket and then
-the steps. Between runs it moves the data edges with ``alterparam`` and ``reset``, judges each run itself and
+for each data edge and history, and a control block that runs the reference and then the steps. Between runs it moves the data edges with ``alterparam`` and ``reset``, judges each run itself and
 prints every run, and ``atsyn char`` reads the bracket back from those lines. A test passes when each output
 starts within 10 % of its old rail, crosses half swing before the next idle clock edge, ends within 10 % of the
 new rail and has grown by at most 10 %. A measure that fails because an output never switches makes a failing
 test, not an error.
 
-At the passing end the data edge ends 1 ns before the clock edge starts (setup) or starts 1 ns after it ends
-(hold). At the failing end the two edges abut (setup), or the data edge ends 1 ns before the clock edge starts
-(hold). A reference run that fails, a passing end that fails or a failing end that passes is an error that
-names the point and the data edge. Each step then halves the bracket of each data edge until it is at most
-1 ps wide, or 2 % of its passing end where that is wider. The count of steps is fixed from the first bracket,
-ceil(log2(W0 / 1 ps)), which is 11 at the fastest setup point and 14 at the slowest hold point, so every
-bracket reaches that width. The table holds each point's passing end, a time at which the cell was seen to
-pass, at most one bracket above the limit.
+The bracket's passing end has the data edge end 1 ns before the clock edge starts (setup) or start 1 ns after
+it ends (hold), and its failing end has the two edges abut (setup) or the data edge end 1 ns before the clock
+edge starts (hold). The ends are not run, because the steps must show both sides: a reference run that fails,
+no step that passes or no step that fails is an error that names the point and the data edge. Each step
+halves the bracket of each data edge until it is at most 1 ps wide, or 2 % of its passing end where that is
+wider. The count of steps is fixed from the first bracket, ceil(log2(W0 / 1 ps)), which is 11 at the fastest
+setup point and 14 at the slowest hold point, so every bracket reaches that width. The table holds each
+point's passing end, a time at which the cell was seen to pass, at most one bracket above the limit.
 
-The searches use gear with ``reltol=1e-4`` and leave the time step to ngspice's error control, up to 0.5 ns
-between edges. Looser settings stopped runs of the flip-flop with "timestep too small" (gear with
-``reltol=1e-3`` at a slow-slew setup point, the trapezoidal method with ``3e-4`` at a hold point). The
-trapezoidal method with ``1e-4`` was a quarter to a third faster, but it moved table points by up to 2.3 %,
-some of them to the short side. ngspice's KLU solver ran past 5 minutes on a clock row that takes 15 s
-without it, so it is not used.
+The searches use gear with ``reltol=1e-4`` and leave the time step to ngspice's error control, up to 2 ns
+between edges, which gave the same table points as 0.5 ns at four points of the flip-flop. Looser settings
+stopped runs of the flip-flop with "timestep too small" (gear with ``reltol=1e-3`` at a slow-slew setup
+point, the trapezoidal method with ``3e-4`` at a hold point). The trapezoidal method with ``1e-4`` was a
+quarter to a third faster, but it moved table points by up to 2.3 %, some of them to the short side.
+ngspice's KLU solver ran past 5 minutes on a clock row that takes 15 s without it, so it is not used.
 
 ``make constraint-check`` (``atsyn bisect``) holds three points of each table at each corner (setup at the
 fastest slews, hold at the fastest slews and hold with a 2.5074 ns data slew) to a bisection to 1 ps by the
 same rule, in decks written apart from the search and run with gear and ``reltol=1e-4``. It takes setup
-after each history with the load edge both rewriting and writing anew, and hold after a load that rewrites,
-keeps the worst, and fails when a table point lies more than 5 % or 2 ps from it. The two loads gave the
-same hold within 1 ps at four points of the flip-flop's tables (typ and slow, both data edges).
+after both histories, the one with the idle edge after a load edge that rewrites the stored level and after
+one that writes it anew, and hold after a load that rewrites. It keeps the worst and fails when a table
+point lies more than 5 % or 2 ps from it. The two loads gave the same limit within 1 ps for hold at four
+points of the flip-flop's tables (typ and slow, both data edges), and for setup in the idle phase at the
+slow corner's fastest point, on the landed cell and on this one.
 
 Figures of a clocked cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -40,12 +40,12 @@ def kit_point(kind="setup", row=0, column=0):
 
 # a search's printed lines, made up
 
-def printed(point, reference=(1, 1), ends=((1, 1), (0, 0)), steps=None, bracket=None):
-    """The lines that a search prints: each step halves both brackets, passing at every step by default."""
+def printed(point, reference=(1, 1), steps=None, bracket=None):
+    """The lines that a search prints: each step halves both brackets, failing at the first step and passing at
+    every other by default."""
     lines = [f"atsyn reference {reference[0]} {reference[1]} r1_q 1E-10 r1_qn 2E-10"]
-    lines += [f"atsyn pass_end {ends[0][0]} {ends[0][1]}", f"atsyn fail_end {ends[1][0]} {ends[1][1]}"]
     low, high = {edge: point.failing for edge in EDGES}, {edge: point.passing for edge in EDGES}
-    for step, goods in enumerate(steps if steps is not None else [(1, 1)] * point.count, 1):
+    for step, goods in enumerate(steps if steps is not None else [(0, 0)] + [(1, 1)] * (point.count - 1), 1):
         tried = {edge: (low[edge] + high[edge]) / 2 for edge in EDGES}
         for edge, good in zip(EDGES, goods):
             if good:
@@ -63,55 +63,62 @@ def test_search_reads_its_bracket():
     found = point.read(printed(point))
     assert found.steps == point.count
     assert found.passing["rise"] - found.failing["rise"] <= constraint.RESOLUTION
-    assert found.passing["rise"] == pytest.approx(point.failing + (point.passing - point.failing) / 2 ** point.count, rel=1e-4)
+    # the first step failed at the middle, every later one passed
+    middle = (point.failing + point.passing) / 2
+    assert found.failing["rise"] == pytest.approx(middle, rel=1e-5)
+    assert found.passing["rise"] == pytest.approx(middle + (point.passing - point.failing) / 2 ** point.count, rel=1e-4)
     assert found.references["r1"] == {"q": 1e-10, "qn": 2e-10}
 
 
-@pytest.mark.parametrize("lines, message", [
-    ({"reference": (1, 0)}, "the reference run with the data well clear fails for D fall"),
-    ({"ends": ((1, 0), (0, 0))}, "both ends of the bracket fail for D fall"),
-    ({"ends": ((1, 1), (1, 0))}, "both ends of the bracket pass for D rise"),
+@pytest.mark.parametrize("reference, first, rest, message", [
+    ((1, 0), (0, 0), (1, 1), "the reference run with the data well clear fails for D fall"),
+    ((1, 1), (0, 0), (0, 0), "no step passed, so both ends of the bracket fail for D rise"),
+    ((1, 1), (0, 1), (0, 1), "no step passed, so both ends of the bracket fail for D rise"),
+    ((1, 1), (1, 1), (1, 1), "no step failed, so both ends of the bracket pass for D rise"),
+    ((1, 1), (0, 1), (1, 1), "no step failed, so both ends of the bracket pass for D fall"),
 ])
-def test_search_ends_that_fail_name_the_deck(lines, message):
+def test_search_ends_that_fail_name_the_deck(reference, first, rest, message):
     point = kit_point("hold", 2, 1)
+    steps = [first] + [rest] * (point.count - 1)
     with pytest.raises(AtsynError, match=rf"deck hold_d2_c1: the hold of D at D slew 1.263 ns and CLK slew 0.51636 ns: {message}"):
-        point.read(printed(point, **lines))
+        point.read(printed(point, reference=reference, steps=steps))
 
 
 def test_step_that_never_switches_is_a_failing_step():
     point = kit_point()
-    found = point.read(printed(point, steps=[(0, 0)] + [(1, 1)] * (point.count - 1)))
-    assert found.failing["rise"] == pytest.approx((point.failing + point.passing) / 2, rel=1e-5)
+    found = point.read(printed(point, steps=[(1, 1), (0, 0)] + [(1, 1)] * (point.count - 2)))
+    assert found.failing["rise"] == pytest.approx(point.failing + (point.passing - point.failing) / 4, rel=1e-5)
 
 
 def test_bracket_wider_than_the_resolution_fails():
     point = kit_point()
     with pytest.raises(AtsynError, match="still .* ps wide after 3 steps"):
-        point.read(printed(point, steps=[(1, 1)] * 3))
+        point.read(printed(point, steps=[(0, 0), (1, 1), (1, 1)]))
 
 
 def test_bracket_that_its_steps_do_not_give_fails():
     point = kit_point()
     text = printed(point)
-    low, high = point.failing, point.failing + (point.passing - point.failing) / 2 ** point.count
+    found = point.read(text)
+    low, high = found.failing["rise"], found.passing["rise"]
     with pytest.raises(AtsynError, match="is not the one its steps give"):
         point.read(printed(point, bracket=(low, high + 0.5e-12, low, high)))
     assert point.read(text)
 
 
-@pytest.mark.parametrize("cut", ["atsyn bracket", "atsyn reference", "atsyn fail_end"])
+@pytest.mark.parametrize("cut", ["atsyn bracket", "atsyn reference"])
 def test_missing_or_garbled_search_lines_fail(cut):
     point = kit_point()
     text = printed(point)
     with pytest.raises(AtsynError, match="printed 0"):
         point.read("\n".join(line for line in text.splitlines() if not line.startswith(cut)))
     with pytest.raises(AtsynError, match="not numbers"):
-        point.read(text.replace("atsyn pass_end 1 1", "atsyn pass_end 1 x"))
+        point.read(text.replace("atsyn reference 1 1", "atsyn reference 1 x"))
 
 
 def test_more_steps_than_the_count_fail():
     point = kit_point()
-    steps = [(1, 1)] * point.count + [(1, 1)]
+    steps = [(0, 0)] + [(1, 1)] * point.count
     with pytest.raises(AtsynError, match="past the count"):
         point.read(printed(point, steps=steps))
 
@@ -478,11 +485,11 @@ def test_wrong_next_state_fails_at_rest(tmp_path):
 
 
 def test_late_end_that_still_captures_fails_in_ngspice(tmp_path):
-    """A real search whose failing end is moved up to 1 ps short of its passing end."""
+    """A real search whose failing end is moved up to 100 ps short of its passing end, so that its one step passes."""
     point = kit_point()
-    point.failing = point.passing - 1e-12
-    point.count = 0
+    point.failing = point.passing - 100e-12
+    point.count = 1
     deck, may_fail = point.deck()
     values = characterise.run_deck((deck, tmp_path / "search", CORNER, may_fail))
-    with pytest.raises(AtsynError, match="deck setup_d0_c0: .* both ends of the bracket pass for D rise"):
+    with pytest.raises(AtsynError, match="deck setup_d0_c0: .* no step failed, so both ends of the bracket pass for D rise"):
         point.read(values["printed"])

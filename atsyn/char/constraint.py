@@ -27,17 +27,18 @@ SHARE = 0.02
 # an output lies within this share of the swing from its rail
 LEVEL = 0.1
 # A search compares delays of one copy with each other, so its time step is left to ngspice's own error control
-# up to 0.5 ns between edges. Looser settings stopped runs of the flip-flop with "timestep too small" (gear
-# with reltol=1e-3 at a slow-slew setup point, the trapezoidal method with 3e-4 at a hold point), and the
-# trapezoidal method with 1e-4 moved points by up to 2.3 %, some to the short side.
-SEARCH_STEP = 0.5e-9
+# up to 2 ns between edges, which gave the same table points as 0.5 ns at four points of the flip-flop. Looser
+# settings stopped runs of the flip-flop with "timestep too small" (gear with reltol=1e-3 at a slow-slew setup
+# point, the trapezoidal method with 3e-4 at a hold point), and the trapezoidal method with 1e-4 moved points
+# by up to 2.3 %, some to the short side.
+SEARCH_STEP = 2e-9
 SEARCH_OPTIONS = ".option method=gear reltol=1e-4 chgtol=1e-16"
 # the least idle time between two clock ramps
 QUIET = 10e-12
 # Setup is met after two data histories: the data edge well after the idle clock edge, and the data edge
 # together with it, where the master's released output is left undriven as the clock couples into it.
 HISTORIES = {"setup": ("idle", "idle_edge"), "hold": ("idle",)}
-PRINTED = re.compile(r"^atsyn (reference|pass_end|fail_end|step|bracket)\b(.*)$", re.M)
+PRINTED = re.compile(r"^atsyn (reference|step|bracket)\b(.*)$", re.M)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -65,7 +66,7 @@ class Found:
 
 class Point:
     """The setup or hold search of one point of the constraint grid: one deck whose control block runs the
-    reference, both ends of the bracket and every step.
+    reference and every step.
 
     Setup tests each data edge after both histories of HISTORIES, and hold after the first only. Each test's
     clock edge follows an edge that loads the opposite level, so every test starts from the opposite state. A
@@ -239,15 +240,12 @@ class Point:
                       f"let try_{data_edge} = 0", f"let tolerance_{data_edge} = 0", f"let pass_{data_edge} = 0"]
         lines += ["let step = 0", "let ready = 0"]
 
-        # reference run, then both ends of the bracket
+        # The ends of the bracket are not run: the steps show a passing and a failing time on either side.
         lines += ["", "* reference: data well clear of the clock", *self.run_lines([f"{self.reference:.9g}"] * 2)]
         lines += self.verdicts(True)
         lines += [f"let reference_{tag} = delay_{tag}" for tag in moved]
         lines.append("echo atsyn reference $&good_rise $&good_fall " + " ".join(f"{tag} $&delay_{tag}" for tag in moved))
         lines.append("destroy all")
-        for name, time in (("pass_end", self.passing), ("fail_end", self.failing)):
-            lines += ["", f"* {name.replace('_', ' ')}", *self.run_lines([f"{time:.9g}"] * 2), *self.verdicts(False),
-                      f"echo atsyn {name} $&good_rise $&good_fall", "destroy all"]
 
         # the steps, each data edge halving its own bracket until it is narrow enough
         lines += ["", "* bisection", f"while step lt {self.count}"]
@@ -280,14 +278,13 @@ class Point:
         found = {}
         for kind, rest in PRINTED.findall(printed):
             found.setdefault(kind, []).append(rest.split())
-        for kind in ("reference", "pass_end", "fail_end", "bracket"):
+        for kind in ("reference", "bracket"):
             if len(found.get(kind, [])) != 1:
                 raise AtsynError(f"{self.where}: the search printed {len(found.get(kind, []))} '{kind}' lines, not one")
         try:
             reference = found["reference"][0]
             flags = [int(float(value)) for value in reference[:2]]
             pairs = dict(zip(reference[2::2], (float(value) for value in reference[3::2])))
-            ends = {kind: [int(float(value)) for value in found[kind][0]] for kind in ("pass_end", "fail_end")}
             steps = [(int(float(step)), float(rise), int(float(rise_good)), float(fall), int(float(fall_good)))
                      for step, rise, rise_good, fall, fall_good, *_tests in found.get("step", [])]
             bracket = [float(value) for value in found["bracket"][0]]
@@ -296,12 +293,6 @@ class Point:
         if flags != [1, 1]:
             edge = EDGES[flags.index(0)]
             raise AtsynError(f"{self.where}: the reference run with the data well clear fails for {self.data} {edge}")
-        if ends["pass_end"] != [1, 1]:
-            edge = EDGES[ends["pass_end"].index(0)]
-            raise AtsynError(f"{self.where}: both ends of the bracket fail for {self.data} {edge}")
-        if ends["fail_end"] != [0, 0]:
-            edge = EDGES[ends["fail_end"].index(1)]
-            raise AtsynError(f"{self.where}: both ends of the bracket pass for {self.data} {edge}")
         if len(steps) > self.count:
             raise AtsynError(f"{self.where}: {len(steps)} steps, past the count of {self.count}")
 
@@ -317,6 +308,10 @@ class Point:
                         failing[edge] = time
         stated = {"rise": bracket[:2], "fall": bracket[2:]}
         for edge in EDGES:
+            if passing[edge] == self.passing:
+                raise AtsynError(f"{self.where}: no step passed, so both ends of the bracket fail for {self.data} {edge}")
+            if failing[edge] == self.failing:
+                raise AtsynError(f"{self.where}: no step failed, so both ends of the bracket pass for {self.data} {edge}")
             if not np.allclose([failing[edge], passing[edge]], stated[edge], rtol=1e-4, atol=1e-16):
                 raise AtsynError(f"{self.where}: the bracket printed for {self.data} {edge} ({stated[edge]}) is not the "
                                  f"one its steps give ({failing[edge]:g}, {passing[edge]:g})")
