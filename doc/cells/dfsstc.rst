@@ -220,7 +220,7 @@ Characterisation
 
 ``make lib`` characterises the extracted cell (27 sites, with wire resistance) at both corners, as the
 Characterisation notes describe, and the cell's datasheet gives its figures with the runs that made them
-(7057458). At a 0.0966 ns slew on both pins and 23.4 fF on each output, against the kit's
+(008e059). At a 0.0966 ns slew on both pins and 23.4 fF on each output, against the kit's
 sg13g2_dfrbpq_1 in the kit's Liberty files:
 
 ==========================  ==============  ==============  ==============  ==============
