@@ -111,10 +111,11 @@ Liberty file (data pin slew by clock slew, 0.0186 to 2.5074 ns on both). The lim
 clock-to-output has grown by 10 % over a reference run whose data edge lies 2 ns further out than the passing
 end of the bracket below. Setup counts the data edge's half-swing crossing before the clock's, and hold after
 it, so in both a larger time passes. Both outputs carry 1 fF, the lightest load of the delay tables, and the
-slower of the two decides. The light load asks for the longest times, because the push-out of the master's
-late decision stays about the same in picoseconds while the output's own delay grows with its load. On the
-extracted flip-flop at the slow corner, setup of a falling D at the fastest slews is 19 ps longer with 1 fF
-than with 23.4 fF (380.4 against 361.2 ps in the decks of ``atsyn bisect``).
+slower of the two decides. For setup the light load asks for the longest times, because the push-out of the
+master's late decision stays about the same in picoseconds while the output's own delay grows with its load.
+On the extracted flip-flop at the slow corner, setup of a falling D at the fastest slews is 19 ps longer with
+1 fF than with 23.4 fF (380.4 against 361.2 ps in the decks of ``atsyn bisect``). Hold grows with the load at
+the fastest slews, so a hold table is the limit at 1 fF and no bound for heavier loads.
 
 Every test of a point follows a clock edge that loads the opposite level. That edge rewrites the level already
 stored, which is the harder case: a store writes the slave, whose falling ``sn`` couples the master's floating

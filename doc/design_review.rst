@@ -6,7 +6,7 @@ fix that the plan took and the test or run that now covers it. Where the part is
 names the part and the case stands on ``signoff/pending``. Rows P1 to P5 came from a second pass over
 the plan; they concern the flip-flops, of which only the SSTC flip-flop exists so far, as a schematic.
 Rows R1 to R7 came from the review of the router change, and R8 and R9 are faults of our own code found
-while adding candidate placements and negotiation. Rows F1 to F3 are faults of the built flip-flop, its
+while adding candidate placements and negotiation. Rows F1 to F4 are faults of the built flip-flop, its
 constraint tables and its documents.
 
 Before design work
@@ -439,4 +439,10 @@ Flip-flop constraints
      - low
      - Row withdrawn, its reason stated; corners named.
      - the README and datasheets
+   * - F4
+     - The Characterisation notes said the 1 fF load asks for the longest times; at the fastest slews hold
+       grows with the load, so the hold tables read as a bound for every load.
+     - low
+     - The sentence is limited to setup; hold tables named the limit at 1 fF only.
+     - Characterisation, Setup and hold
 
