@@ -227,7 +227,9 @@ atsyn_dfsstc_1  1 at rest + 7 clock rows + 2 x 16 searches    80
 
 The deck at rest of a clocked cell runs its operating point as a second ngspice run in the same job. A
 constraint point's search is one job and the longest kind, so the searches start right after the decks at
-rest. RUNS_SENTENCE
+rest. On two cores (``taskset -c 2,3``), in the clean run of ``.ci/run`` at 750bf4f in the CI times report,
+characterisation took 849 s: extraction, then 437 s for the typical corner's 197 jobs and 406 s for the slow
+corner's.
 
 Views
 -----
