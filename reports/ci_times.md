@@ -20,6 +20,4 @@ being the registered adder).
 | Sign-off | `signoff` | 151 | SIGNOFF OPEN |
 | Engine comparison | `mc-compare` | 1 | passed: our clock-to-Q sigma 12.8 % below signoff's, limit 35 % |
 
-Characterisation's 197 jobs a corner are 29 for atsyn_xor2_1, 43 for atsyn_maj3_1, 85 for atsyn_fa_1 and
-40 for atsyn_dfsstc_1, of which 32 are the constraint searches, one ngspice process a table point
-(Characterisation, Runs).
+The jobs of each cell are listed in the Characterisation notes, Runs.
